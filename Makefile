@@ -43,7 +43,7 @@ rtl: build/rtl/dll_ctrl.vvp
 
 build/rtl/dll_ctrl.vvp: rtl/dll_ctrl.sv rtl/dll_ctrl_cosim.sv
 	@mkdir -p build/rtl
-	iverilog -g2012 -o $@ rtl/dll_ctrl_cosim.sv rtl/dll_ctrl.sv
+	iverilog -g2012 -s dll_ctrl_cosim -o $@ rtl/dll_ctrl_cosim.sv rtl/dll_ctrl.sv
 
 build: venv netlist rtl
 
