@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {tap_dummy: gate load of one sampler d input and one clk_buf input} -320 -300 0 0 0.35 0.35 {}
+T {dummy_smp: gate load of one sampler d input} -320 -300 0 0 0.35 0.35 {}
 T {Drains and sources sit on the rails, so nothing switches.} -320 -260 0 0 0.2 0.2 {}
 T {ports} -320 -200 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -300 -140 0 0 {name=p1 lab=vdd}
@@ -24,17 +24,3 @@ C {devices/lab_pin.sym} 20 70 0 0 {name=l6 lab=vss}
 C {devices/lab_pin.sym} 20 100 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 20 130 0 0 {name=l8 lab=vss}
 T {copies sampler M8, W=0.42 L=0.15} 40 140 0 0 0.2 0.2 {}
-
-T {clk_buf input} 280 -220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -100 0 0 {name=M3 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 -100 0 0 {name=l9 lab=in}
-C {devices/lab_pin.sym} 320 -130 0 0 {name=l10 lab=vdd}
-C {devices/lab_pin.sym} 320 -100 0 0 {name=l11 lab=vdd}
-C {devices/lab_pin.sym} 320 -70 0 0 {name=l12 lab=vdd}
-T {copies clk_buf M1, W=0.84 L=0.15} 340 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=M4 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 100 0 0 {name=l13 lab=in}
-C {devices/lab_pin.sym} 320 70 0 0 {name=l14 lab=vss}
-C {devices/lab_pin.sym} 320 100 0 0 {name=l15 lab=vss}
-C {devices/lab_pin.sym} 320 130 0 0 {name=l16 lab=vss}
-T {copies clk_buf M2, W=0.42 L=0.15} 340 140 0 0 0.2 0.2 {}
