@@ -1,0 +1,237 @@
+pfd, cp and loop_cap: charge per cycle against phase offset
+* ----------------------------------------------------------------------------
+* pump.sp                detector and pump gain, offset and override step
+* ----------------------------------------------------------------------------
+
+* Phase offset is the delay of the fb falling edge after the ref falling edge,
+* so a positive offset asserts up. Charge is integrated into loop_cap over
+* cycles 2 and 3, which keeps the result exact whatever the MIM corner.
+.options method=trap reltol=1e-4 vntol=1e-7 abstol=1e-13
+
+* ============================================================================
+* Stimulus
+* ============================================================================
+.param tref   = 12.5n
+.param tedge  = 2n
+.param trf    = 60p
+.param vstart = 0.85
+
+vsup_pfd vdd_pfd 0 {vdd}
+vsup_cp  vdd_cp  0 {vdd}
+vsup_drv vdd_drv 0 {vdd}
+
+* ref falls at tedge and every tref after; the control block moves fb
+vref_src ref_src 0 pulse({vdd} 0 {tedge} {trf} {trf} {tref/2-trf} {tref})
+vfb_src  fb_src  0 pulse({vdd} 0 {tedge} {trf} {trf} {tref/2-trf} {tref})
+
+* level-shifter-like CMOS drivers for phi0 and phi9
+.subckt tap_drv in out vdd
+xn1 mid in  0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 mult=1 m=1
+xp1 mid in  vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 mult=1 m=1
+xn2 out mid 0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=1    nf=1 mult=1 m=1
+xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2    nf=1 mult=1 m=1
+.ends
+xdrv_ref ref_src ref vdd_drv tap_drv
+xdrv_fb  fb_src  fb  vdd_drv tap_drv
+
+* control inputs, static during each run, through buffer-like resistance
+vfu_src  fu_src  0 0
+vfd_src  fd_src  0 0
+vrst_src rst_src 0 0
+vovr_src ovr_src 0 0
+vpre_src pre_src 0 0
+rfu  fu_src  force_up 1k
+rfd  fd_src  force_dn 1k
+rrst rst_src pd_rst   1k
+rovr ovr_src ovr      1k
+rpre pre_src preset   1k
+
+* PTAT stand-in for ib_cp: 10 uA at 27 C from a large resistor whose
+* temperature coefficients give 7.8 uA at -40 C and 13.3 uA at 125 C
+vib ib_src 0 10
+rib ib_src ibp 903k tc1=-3.564e-3 tc2=1.075e-5
+
+* vmid from the bias ladder, about 75 kohm Thevenin
+vmid_src mid_src 0 {0.47*vdd}
+rmid     mid_src vmid 75k
+
+* ============================================================================
+* Devices under test
+* ============================================================================
+xpfd vdd_pfd 0 ref fb force_up force_dn pd_rst up upb dn dnb pfd
+xcp  vdd_cp  0 up upb dn dnb ovr vctl ibp preset vmid cp
+vq   vctl vcap 0
+xlc  vcap 0 loop_cap
+
+* ============================================================================
+* Loads
+* ============================================================================
+* monitor comparator and replica gates on vctl, and the route
+cload_vctl vctl 0 20f
+cw_vctl    vctl 0 30f $ estimated wire, pump to capacitor, monitor and replica
+cw_up      up   0 5f  $ estimated wire
+cw_upb     upb  0 5f  $ estimated wire
+cw_dn      dn   0 5f  $ estimated wire
+cw_dnb     dnb  0 5f  $ estimated wire
+
+.ic v(vctl)={vstart} v(vcap)={vstart} v(xcp.x)={vstart}
+
+.control
+set num_threads=1
+set failed = 0
+
+* ============================================================================
+* Charge per cycle against offset, at three control voltages
+* ============================================================================
+* window: cycles 2 and 3, from mid-cycle to mid-cycle
+let t1 = 2n + 0.5*12.5n
+let t2 = 2n + 2.5*12.5n
+let tstop = t2 + 0.1n
+set t1 = "$&t1"
+set t2 = "$&t2"
+set tstop = "$&tstop"
+let vhi = @vsup_cp[dc]
+set vhi = "$&vhi"
+
+* levels 1 to 3 are vctl = 0.4, 0.85 and 1.3 V, offsets 1 to 5 are
+* -1000, -200, 0, 200 and 1000 ps
+foreach lvl 1 2 3
+  if $lvl = 1
+    alterparam vstart = 0.4
+  end
+  if $lvl = 2
+    alterparam vstart = 0.85
+  end
+  if $lvl = 3
+    alterparam vstart = 1.3
+  end
+  reset
+  foreach off 1 2 3 4 5
+    if $off = 1
+      let td = 1e-9
+    end
+    if $off = 2
+      let td = 1.8e-9
+    end
+    if $off = 3
+      let td = 2e-9
+    end
+    if $off = 4
+      let td = 2.2e-9
+    end
+    if $off = 5
+      let td = 3e-9
+    end
+    alter @vfb_src[pulse] = [ $vhi 0 $&td 60p 60p 6.19n 12.5n ]
+    tran 5p $tstop 0 20p
+    let qm = 1e30
+    let ipm = 1e30
+    let icm = 1e30
+    let ibm = 1e30
+    meas tran qm integ i(vq) from=$t1 to=$t2
+    meas tran ipm avg i(vsup_pfd) from=$t1 to=$t2
+    meas tran icm avg i(vsup_cp) from=$t1 to=$t2
+    meas tran ibm avg i(vib) from=$t1 to=$t2
+    if qm > 1e29
+      set failed = 1
+    end
+    if ipm > 1e29
+      set failed = 1
+    end
+    if icm > 1e29
+      set failed = 1
+    end
+    if ibm > 1e29
+      set failed = 1
+    end
+    let qc = qm/2*1e15
+    let ppfd = -ipm*@vsup_pfd[dc]*1e3
+    let pcp = -icm*@vsup_cp[dc]*1e3
+    let ibu = -ibm*1e6
+    set q_{$lvl}_{$off} = "$&qc"
+    set ppfd_{$lvl}_{$off} = "$&ppfd"
+    set pcp_{$lvl}_{$off} = "$&pcp"
+    set ibu_{$lvl}_{$off} = "$&ibu"
+    echo "q_{$lvl}_{$off}_fc = $&qc"
+  end
+end
+
+* ============================================================================
+* Override step, one unit of ibp held by force_up, then force_dn
+* ============================================================================
+alterparam vstart = 0.85
+reset
+alter @vfb_src[pulse] = [ $vhi 0 2n 60p 60p 6.19n 12.5n ]
+alter vovr_src dc = $vhi
+alter vfu_src dc = $vhi
+tran 5p $tstop 0 20p
+let va = 1e30
+let vb = 1e30
+let qm = 1e30
+meas tran va find v(vctl) at=$t1
+meas tran vb find v(vctl) at=$t2
+meas tran qm integ i(vq) from=$t1 to=$t2
+if vb > 1e29
+  set failed = 1
+end
+if qm > 1e29
+  set failed = 1
+end
+let dvu = (vb - va)/2*1e3
+let iou = qm/2/12.5e-9*1e6
+set dvu = "$&dvu"
+set iou = "$&iou"
+
+alter vfu_src dc = 0
+alter vfd_src dc = $vhi
+tran 5p $tstop 0 20p
+let va = 1e30
+let vb = 1e30
+let qm = 1e30
+meas tran va find v(vctl) at=$t1
+meas tran vb find v(vctl) at=$t2
+meas tran qm integ i(vq) from=$t1 to=$t2
+if vb > 1e29
+  set failed = 1
+end
+if qm > 1e29
+  set failed = 1
+end
+let dvd = (vb - va)/2*1e3
+let iod = qm/2/12.5e-9*1e6
+set dvd = "$&dvd"
+set iod = "$&iod"
+
+* ============================================================================
+* Figures
+* ============================================================================
+* gain from +-0.2 ns, wide gain from +-1 ns, offset where the charge is zero
+let icp_lo   = ($q_1_4  - $q_1_2 ) / 400e-12 * 1e-15 * 1e6
+let icp_mid  = ($q_2_4 - $q_2_2) / 400e-12 * 1e-15 * 1e6
+let icp_hi   = ($q_3_4  - $q_3_2 ) / 400e-12 * 1e-15 * 1e6
+let icp_wide = ($q_2_5 - $q_2_1) / 2e-9 * 1e-15 * 1e6
+let off_lo   = -$q_1_3  / icp_lo  * 1e3
+let off_mid  = -$q_2_3 / icp_mid * 1e3
+let off_hi   = -$q_3_3  / icp_hi  * 1e3
+let off_max  = max(abs(off_lo), abs(off_mid))
+let off_max  = max(off_max, abs(off_hi))
+
+let iovr = (abs($iou) + abs($iod)) / 2
+
+echo "icp_ua = $&icp_mid"
+echo "icp_lo_ua = $&icp_lo"
+echo "icp_hi_ua = $&icp_hi"
+echo "icp_wide_ua = $&icp_wide"
+echo "offset_ps = $&off_mid"
+echo "offset_lo_ps = $&off_lo"
+echo "offset_hi_ps = $&off_hi"
+echo "offset_max_ps = $&off_max"
+echo "override_up_mv = $dvu"
+echo "override_dn_mv = $dvd"
+echo "override_ua = $&iovr"
+echo "ibp_ua = $ibu_2_3"
+echo "cp_power_mw = $pcp_2_3"
+echo "pfd_power_mw = $ppfd_2_3"
+echo "measure_failures = $failed"
+.endc
+.end
