@@ -1,0 +1,267 @@
+tuning: stage delay of every band over the control range
+* ----------------------------------------------------------------------------
+* tuning.sp              delay line tuning range, bands and overlap
+* ----------------------------------------------------------------------------
+
+.include $ROOT/spice/vcdl.spice
+.option method=trap
+.param fref_mhz=40
+.csparam vsup={vdd}
+.csparam tref={1e-6/fref_mhz}
+
+* ============================================================================
+* Supplies and controls
+* ============================================================================
+* The line has its own supply so that its power is read alone.
+vline  vline  0  {vdd}
+vbench vbench 0  {vdd}
+vctl   vctl   0  0.85
+vband0 band0  0  0
+vband1 band1  0  0
+vband2 band2  0  0
+
+* ib and vbn_ls come from PMOS mirror outputs and a 10 uA diode, as the bias
+* block delivers them.
+iref   ref 0 10u
+xref   ref ref vbench vbench sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1
+xib    ib  ref vbench vbench sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1
+xls    lsb ref vbench vbench sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1
+xlsd   lsb lsb 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1
+
+* ============================================================================
+* Clock in
+* ============================================================================
+* The first falling edge is measured, so the source starts high. The low
+* phase is 80% of the period: from a settled line, a 50% first pulse shrinks
+* stage by stage and is lost in the slowest bands at 0 V.
+vclk   clk 0 pulse({vdd} 0 1n 60p 60p {0.8e-6/fref_mhz-60p} {1e-6/fref_mhz})
+rclk   clk in 50
+
+* ============================================================================
+* Line and tap loads
+* ============================================================================
+xline  vline 0 in vctl ib band0 band1 band2
++ p0 n0 p1 n1 p2 n2 p3 n3 p4 n4 p5 n5 p6 n6 p7 n7 p8 n8 p9 n9 vcdl
+
+* Stand-in for the level shifter input until xschem/level_shift.sch exists:
+* an NMOS pair with a mirror load and a tail at vbn_ls.
+.subckt tapload vdd vss inp inn vb
+xa1 da inp tl vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1
+xa2 db inn tl vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1
+xa3 da da vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1
+xa4 db da vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1
+xa5 tl vb vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1
+.ends tapload
+
+xl0 vbench 0 p0 n0 lsb tapload
+xl1 vbench 0 p1 n1 lsb tapload
+xl2 vbench 0 p2 n2 lsb tapload
+xl3 vbench 0 p3 n3 lsb tapload
+xl4 vbench 0 p4 n4 lsb tapload
+xl5 vbench 0 p5 n5 lsb tapload
+xl6 vbench 0 p6 n6 lsb tapload
+xl7 vbench 0 p7 n7 lsb tapload
+xl8 vbench 0 p8 n8 lsb tapload
+xl9 vbench 0 p9 n9 lsb tapload
+
+.control
+set num_threads=1
+option noinit
+
+* ============================================================================
+* Sweep
+* ============================================================================
+* Points are stored at index 5*band+k, k over 0 V, 0.4 V, vmid, 1.3 V, vdd.
+* A delay of -1 marks a point whose edge was not found.
+let vmid = 0.47*vsup
+let level = vector(5)
+let level[1] = 0.4
+let level[2] = vmid
+let level[3] = 1.3
+let level[4] = vsup
+let first = vector(5)
+let first[0] = 3.5e-9
+let first[1] = 3e-9
+let first[2] = 2e-9
+let first[3] = 1.6e-9
+let first[4] = 1.4e-9
+let delay = vector(40)
+let swing = vector(40)
+let power = vector(40)
+
+foreach band 0 1 2 3 4 5 6 7
+  let b = $band
+  let bit0 = vsup*(b - 2*floor(b/2))
+  let bit1 = vsup*(floor(b/2) - 2*floor(b/4))
+  let bit2 = vsup*floor(b/4)
+  alter vband0 dc = $&bit0
+  alter vband1 dc = $&bit1
+  alter vband2 dc = $&bit2
+  foreach k 0 1 2 3 4
+    let i = 5*b + $k
+    let v = level[$k]
+    alter vctl dc = $&v
+    let guess = first[$k]
+    if b > 0
+      if delay[i - 5] > 0
+        let guess = 1.25*delay[i - 5]
+      end
+    end
+
+    * run just past phi9's edge, or on through its low phase where the
+    * swing is read
+    let stop = 1.5e-9 + 10.6*guess
+    if $k = 0 or $k = 4
+      let stop = 1.5e-9 + 10.6*guess + 0.7*tref
+    end
+    let tries = 0
+    let done = 0
+    while done = 0
+      tran 20p $&stop 0 200p
+      let d0 = v(p0) - v(n0)
+      let d9 = v(p9) - v(n9)
+      let t0 = -1
+      let t9 = -1
+      meas tran t0 when d0=0 fall=1
+      meas tran t9 when d9=0 fall=1
+      let tries = tries + 1
+      if t0 > 0 and t9 > t0
+        let done = 1
+      else
+        let stop = 1.6*stop
+        if tries > 2
+          let done = 1
+        end
+      end
+    end
+    let delay[i] = -1
+    let swing[i] = -1
+    if t0 > 0 and t9 > t0
+      let delay[i] = (t9 - t0)/9
+    end
+    if delay[i] > 0 and ($k = 0 or $k = 4)
+      let high = -1
+      let low = -1
+      let lowend = t9 + 0.7*tref
+      meas tran high max v(p9) from=0 to=$&t9
+      meas tran low min v(p9) from=$&t9 to=$&lowend
+      if high > 0 and low > 0
+        let swing[i] = high - low
+      end
+    end
+    let idd = 0
+    meas tran idd avg i(vline) from=0.2n to=0.9n
+    let power[i] = -idd*vsup
+    destroy all
+  end
+end
+
+* ============================================================================
+* Report
+* ============================================================================
+* A point that failed prints as failed. The range and overlap figures rest on
+* the points at 0.4 V and 1.3 V only.
+let failed = 0
+let core = 0
+let fmin = 1e30
+let fmax = 0
+let swmin = 10
+foreach band 0 1 2 3 4 5 6 7
+  let i = 5*$band
+  let k = 0
+  foreach point v0p00 v0p40 vmid v1p30 vdd
+    set text = failed
+    if delay[i + k] > 0
+      let td = delay[i + k]*1e9
+      set text = "$&td"
+    else
+      let failed = failed + 1
+      if k = 1 or k = 3
+        let core = core + 1
+      end
+    end
+    echo "band{$band}_{$point}_td_ns = $text"
+    let k = k + 1
+  end
+
+  * phi9 swing at 0 V and at vdd
+  let k = 0
+  foreach point v0p00 vdd
+    let sw = swing[i + 4*k]
+    set text = failed
+    if sw > 0
+      set text = "$&sw"
+      if sw < swmin
+        let swmin = sw
+      end
+    end
+    echo "band{$band}_{$point}_swing_v = $text"
+    let k = k + 1
+  end
+
+  * reach from vmid, ratio over the pump's range, and the slope of ln(delay)
+  * at vmid from a parabola through the three points
+  if delay[i + 1] > 0 and delay[i + 2] > 0 and delay[i + 3] > 0
+    let slow = delay[i + 1]/delay[i + 2]
+    let fast = delay[i + 2]/delay[i + 3]
+    let ratio = delay[i + 1]/delay[i + 3]
+    let below = vmid - 0.4
+    let above = 1.3 - vmid
+    let sens = (ln(slow)*above/below + ln(fast)*below/above)/(below + above)
+    echo "band{$band}_reach_slow = $&slow"
+    echo "band{$band}_reach_fast = $&fast"
+    echo "band{$band}_ratio = $&ratio"
+    echo "band{$band}_sens_per_v = $&sens"
+    let f = 1e-6/delay[i + 1]
+    if f < fmin
+      let fmin = f
+    end
+    let f = 1e-6/delay[i + 3]
+    if f > fmax
+      let fmax = f
+    end
+  end
+end
+
+* overlap of band k with band k+1, and the band step at vmid
+let omin = 1e30
+let stepmax = 0
+foreach band 0 1 2 3 4 5 6
+  let i = 5*$band
+  if delay[i + 1] > 0 and delay[i + 8] > 0 and delay[i + 2] > 0 and delay[i + 7] > 0
+    let overlap = 100*(delay[i + 1]/delay[i + 8] - 1)
+    let step = delay[i + 7]/delay[i + 2]
+    echo "overlap{$band}_pct = $&overlap"
+    echo "step{$band}_vmid = $&step"
+    if overlap < omin
+      let omin = overlap
+    end
+    if step > stepmax
+      let stepmax = step
+    end
+  end
+end
+
+let pw = power[1]*1e3
+echo "power_v0p40_mw = $&pw"
+let pw = power[2]*1e3
+echo "power_vmid_mw = $&pw"
+let pw = power[3]*1e3
+echo "power_v1p30_mw = $&pw"
+echo "swing_min_v = $&swmin"
+echo "step_max = $&stepmax"
+echo "failed_points = $&failed"
+
+set flow = failed
+set fhigh = failed
+set omintext = failed
+if core = 0
+  set flow = "$&fmin"
+  set fhigh = "$&fmax"
+  set omintext = "$&omin"
+end
+echo "f_low_mhz = $flow"
+echo "f_high_mhz = $fhigh"
+echo "overlap_min_pct = $omintext"
+.endc
+.end

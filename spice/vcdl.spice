@@ -1,0 +1,67 @@
+* ----------------------------------------------------------------------------
+* vcdl.spice             nine-stage delay line with replica bias
+* ----------------------------------------------------------------------------
+* Needs the netlists of vcdl_stage, vcdl_replica and vcdl_driver.
+
+.subckt vcdl vdd vss in vctl ib band0 band1 band2
++ p0 n0 p1 n1 p2 n2 p3 n3 p4 n4 p5 n5 p6 n6 p7 n7 p8 n8 p9 n9
+
+* ============================================================================
+* Bias and input
+* ============================================================================
+xrep  vdd vss vctl ib vbn vbcas vbp vcdl_replica
+xdrv  vdd vss in dp dn vbn vbcas vbp vcdl_driver
+
+* ============================================================================
+* Stages
+* ============================================================================
+xs0   vdd vss dp dn p0 n0 vbn vbcas vbp band0 band1 band2 vcdl_stage
+xs1   vdd vss p0 n0 p1 n1 vbn vbcas vbp band0 band1 band2 vcdl_stage
+xs2   vdd vss p1 n1 p2 n2 vbn vbcas vbp band0 band1 band2 vcdl_stage
+xs3   vdd vss p2 n2 p3 n3 vbn vbcas vbp band0 band1 band2 vcdl_stage
+xs4   vdd vss p3 n3 p4 n4 vbn vbcas vbp band0 band1 band2 vcdl_stage
+xs5   vdd vss p4 n4 p5 n5 vbn vbcas vbp band0 band1 band2 vcdl_stage
+xs6   vdd vss p5 n5 p6 n6 vbn vbcas vbp band0 band1 band2 vcdl_stage
+xs7   vdd vss p6 n6 p7 n7 vbn vbcas vbp band0 band1 band2 vcdl_stage
+xs8   vdd vss p7 n7 p8 n8 vbn vbcas vbp band0 band1 band2 vcdl_stage
+xs9   vdd vss p8 n8 p9 n9 vbn vbcas vbp band0 band1 band2 vcdl_stage
+
+* S10 is a dummy so that S9 drives the same load as every other stage.
+xs10  vdd vss p9 n9 p10 n10 vbn vbcas vbp band0 band1 band2 vcdl_stage
+
+* ============================================================================
+* Wires
+* ============================================================================
+* estimated wire: each tap runs to its level shifter
+cw_p0   p0   vss  8f
+cw_n0   n0   vss  8f
+cw_p1   p1   vss  8f
+cw_n1   n1   vss  8f
+cw_p2   p2   vss  8f
+cw_n2   n2   vss  8f
+cw_p3   p3   vss  8f
+cw_n3   n3   vss  8f
+cw_p4   p4   vss  8f
+cw_n4   n4   vss  8f
+cw_p5   p5   vss  8f
+cw_n5   n5   vss  8f
+cw_p6   p6   vss  8f
+cw_n6   n6   vss  8f
+cw_p7   p7   vss  8f
+cw_n7   n7   vss  8f
+cw_p8   p8   vss  8f
+cw_n8   n8   vss  8f
+cw_p9   p9   vss  8f
+cw_n9   n9   vss  8f
+
+* estimated wire: stage to stage inside the line
+cw_dp   dp   vss  4f
+cw_dn   dn   vss  4f
+cw_p10  p10  vss  4f
+cw_n10  n10  vss  4f
+
+* estimated wire: bias rails along twelve stages
+cw_vbn    vbn    vss  40f
+cw_vbcas  vbcas  vss  40f
+cw_vbp    vbp    vss  40f
+.ends vcdl

@@ -1,0 +1,94 @@
+v {xschem version=3.4.4 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {vcdl_driver: CMOS clock to the differential levels of a delay stage} -600 -560 0 0 0.35 0.35 {}
+T {ports} -600 -480 0 0 0.25 0.25 {}
+C {devices/iopin.sym} -600 -440 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -600 -400 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} -600 -360 0 0 {name=p3 lab=in}
+C {devices/opin.sym} -600 -320 0 0 {name=p4 lab=outp}
+C {devices/opin.sym} -600 -280 0 0 {name=p5 lab=outn}
+C {devices/ipin.sym} -600 -240 0 0 {name=p6 lab=vbn}
+C {devices/ipin.sym} -600 -200 0 0 {name=p7 lab=vbcas}
+C {devices/ipin.sym} -600 -160 0 0 {name=p8 lab=vbp}
+
+T {complementary drive; both edges see the same inverter skew} -600 -60 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} -600 60 0 0 {name=M7 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -620 60 0 0 {name=l1 lab=in}
+C {devices/lab_pin.sym} -580 30 0 0 {name=l2 lab=vdd}
+C {devices/lab_pin.sym} -580 60 0 0 {name=l3 lab=vdd}
+C {devices/lab_pin.sym} -580 90 0 0 {name=l4 lab=a}
+T {small input load for the corrector} -560 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -600 200 0 0 {name=M8 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -620 200 0 0 {name=l5 lab=in}
+C {devices/lab_pin.sym} -580 170 0 0 {name=l6 lab=a}
+C {devices/lab_pin.sym} -580 200 0 0 {name=l7 lab=vss}
+C {devices/lab_pin.sym} -580 230 0 0 {name=l8 lab=vss}
+T {half the PMOS width} -560 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -400 60 0 0 {name=M9 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -420 60 0 0 {name=l9 lab=a}
+C {devices/lab_pin.sym} -380 30 0 0 {name=l10 lab=vdd}
+C {devices/lab_pin.sym} -380 60 0 0 {name=l11 lab=vdd}
+C {devices/lab_pin.sym} -380 90 0 0 {name=l12 lab=b}
+T {as M7} -360 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -400 200 0 0 {name=M10 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -420 200 0 0 {name=l13 lab=a}
+C {devices/lab_pin.sym} -380 170 0 0 {name=l14 lab=b}
+C {devices/lab_pin.sym} -380 200 0 0 {name=l15 lab=vss}
+C {devices/lab_pin.sym} -380 230 0 0 {name=l16 lab=vss}
+T {as M8} -360 160 0 0 0.2 0.2 {}
+
+T {loads, as the delay stage} 0 -420 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=M3 W=2.8 L=3 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -20 -300 0 0 {name=l17 lab=vbp}
+C {devices/lab_pin.sym} 20 -330 0 0 {name=l18 lab=vdd}
+C {devices/lab_pin.sym} 20 -300 0 0 {name=l19 lab=vdd}
+C {devices/lab_pin.sym} 20 -270 0 0 {name=l20 lab=outn}
+T {same load as a stage: same levels} 40 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -300 0 0 {name=M4 W=2.8 L=3 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 380 -300 0 0 {name=l21 lab=vbp}
+C {devices/lab_pin.sym} 420 -330 0 0 {name=l22 lab=vdd}
+C {devices/lab_pin.sym} 420 -300 0 0 {name=l23 lab=vdd}
+C {devices/lab_pin.sym} 420 -270 0 0 {name=l24 lab=outp}
+T {as M3} 440 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 200 -300 0 0 {name=R1 L=140 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 200 -330 0 0 {name=l25 lab=vdd}
+C {devices/lab_pin.sym} 200 -270 0 0 {name=l26 lab=outn}
+C {devices/lab_pin.sym} 180 -300 0 0 {name=l27 lab=vss}
+T {as the stage} 220 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 600 -300 0 0 {name=R2 L=140 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 -330 0 0 {name=l28 lab=vdd}
+C {devices/lab_pin.sym} 600 -270 0 0 {name=l29 lab=outp}
+C {devices/lab_pin.sym} 580 -300 0 0 {name=l30 lab=vss}
+T {as the stage} 620 -360 0 0 0.2 0.2 {}
+
+T {input pair} 0 -140 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=M1 W=6 L=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 -60 0 0 {name=l31 lab=b}
+C {devices/lab_pin.sym} 20 -90 0 0 {name=l32 lab=outn}
+C {devices/lab_pin.sym} 20 -60 0 0 {name=l33 lab=vss}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l34 lab=t}
+T {as the stage} 40 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -60 0 0 {name=M2 W=6 L=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 -60 0 0 {name=l35 lab=a}
+C {devices/lab_pin.sym} 420 -90 0 0 {name=l36 lab=outp}
+C {devices/lab_pin.sym} 420 -60 0 0 {name=l37 lab=vss}
+C {devices/lab_pin.sym} 420 -30 0 0 {name=l38 lab=t}
+T {as the stage} 440 -110 0 0 0.2 0.2 {}
+
+T {tail} 0 60 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 140 0 0 {name=M5 W=4 L=0.5 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 140 0 0 {name=l39 lab=vbcas}
+C {devices/lab_pin.sym} 20 110 0 0 {name=l40 lab=t}
+C {devices/lab_pin.sym} 20 140 0 0 {name=l41 lab=vss}
+C {devices/lab_pin.sym} 20 170 0 0 {name=l42 lab=c}
+T {as the stage} 40 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M6 W=4 L=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l43 lab=vbn}
+C {devices/lab_pin.sym} 20 270 0 0 {name=l44 lab=c}
+C {devices/lab_pin.sym} 20 300 0 0 {name=l45 lab=vss}
+C {devices/lab_pin.sym} 20 330 0 0 {name=l46 lab=vss}
+T {as the stage} 40 260 0 0 0.2 0.2 {}
