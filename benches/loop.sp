@@ -12,10 +12,13 @@ loop: whole DLL on transistors locking from a preset phase error
 * ============================================================================
 .param fref_mhz = 80
 .param tref     = {1u / fref_mhz}
-.param cycles   = 36
+.param cycles   = 30
 .param edge     = 100p
-.param band     = 0
-.param vctl0    = 0.675
+
+* band kept by the search at vmid, and vctl for a delay of 1.1 Tref, both read
+* off the tuning bench at each corner (vdd tells the corners apart)
+.param band     = {vdd > 1.85 ? 1 : 0}
+.param vctl0    = {vdd < 1.75 ? 0.80 : (vdd > 1.85 ? 0.756 : 0.675)}
 .param vp0      = 0.9
 .param vn0      = 0.9
 
@@ -28,7 +31,7 @@ vsupply vdd 0 {vdd}
 vref ref_src 0 pulse(0 {vdd} {tref/4} {edge} {edge} {tref/2 - edge} {tref})
 rref ref_src ref_in 50
 
-vrst rst_src 0 pwl(0 0 {tref} 0 {tref + edge} {vdd})
+vrst rst_src 0 pwl(0 0 {tref/2} 0 {tref/2 + edge} {vdd})
 rrst rst_src rst_n 1k
 
 * band code and presets tied for the run
@@ -45,7 +48,7 @@ cload clk_out 0 0.5p
 .ic v(xtop.xdcc.vctrlp) = {vp0} v(xtop.xdcc.vctrln) = {vn0}
 
 .options method=trap reltol=1e-3 klu
-.tran 25p {cycles*tref}
+.tran 27p {cycles*tref}
 
 .control
 set num_threads=1

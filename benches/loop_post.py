@@ -67,6 +67,11 @@ if not cpu:
 print(f"loop run at {corner}: whole loop on transistors (schematic netlists), "
       f"{len(errors)} detector comparisons over {t[-1] / tref:.0f} reference cycles")
 print("phase error by cycle (ps): " + " ".join(f"{1e12 * e:.1f}" for e in errors))
+for name in flags[:2]:
+    high = waves[name] > vdd / 2
+    if high.any():
+        print(f"{name[7:-1]} held from cycle {t[high.argmax()] / tref:.1f} "
+              f"to cycle {t[len(t) - 1 - high[::-1].argmax()] / tref:.1f}")
 print(f"flags raised in the last {SETTLE_WINDOW} cycles: {', '.join(raised) or 'none'}")
 lock_high = waves["v(lock)"] > vdd / 2
 print("lock output of the logic: "

@@ -43,26 +43,27 @@ rclk   clk in 50
 xline  vline 0 in vctl ib band0 band1 band2
 + p0 n0 p1 n1 p2 n2 p3 n3 p4 n4 p5 n5 p6 n6 p7 n7 p8 n8 p9 n9 vcdl
 
-* Stand-in for the level shifter input until xschem/level_shift.sch exists:
-* an NMOS pair with a mirror load and a tail at vbn_ls.
-.subckt tapload vdd vss inp inn vb
-xa1 da inp tl vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1
-xa2 db inn tl vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1
-xa3 da da vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1
-xa4 db da vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1
-xa5 tl vb vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1
-.ends tapload
-
-xl0 vbench 0 p0 n0 lsb tapload
-xl1 vbench 0 p1 n1 lsb tapload
-xl2 vbench 0 p2 n2 lsb tapload
-xl3 vbench 0 p3 n3 lsb tapload
-xl4 vbench 0 p4 n4 lsb tapload
-xl5 vbench 0 p5 n5 lsb tapload
-xl6 vbench 0 p6 n6 lsb tapload
-xl7 vbench 0 p7 n7 lsb tapload
-xl8 vbench 0 p8 n8 lsb tapload
-xl9 vbench 0 p9 n9 lsb tapload
+* every tap drives its level shifter, which drives a phase's fan-out
+xl0 vbench 0 p0 n0 phi0 lsb level_shift
+xl1 vbench 0 p1 n1 phi1 lsb level_shift
+xl2 vbench 0 p2 n2 phi2 lsb level_shift
+xl3 vbench 0 p3 n3 phi3 lsb level_shift
+xl4 vbench 0 p4 n4 phi4 lsb level_shift
+xl5 vbench 0 p5 n5 phi5 lsb level_shift
+xl6 vbench 0 p6 n6 phi6 lsb level_shift
+xl7 vbench 0 p7 n7 phi7 lsb level_shift
+xl8 vbench 0 p8 n8 phi8 lsb level_shift
+xl9 vbench 0 p9 n9 phi9 lsb level_shift
+cl0 phi0 0 15f
+cl1 phi1 0 15f
+cl2 phi2 0 15f
+cl3 phi3 0 15f
+cl4 phi4 0 15f
+cl5 phi5 0 15f
+cl6 phi6 0 15f
+cl7 phi7 0 15f
+cl8 phi8 0 15f
+cl9 phi9 0 15f
 
 .control
 set num_threads=1

@@ -45,5 +45,11 @@ for bench in tb_dll_ctrl tb_dll_ctrl_reset; do
     fi
 done
 
+# figure of the reset test for the logic bench
+if ! grep -h '^reset_unknown_outputs = [0-9]*$' "$out/tb_dll_ctrl_reset.log"; then
+    echo "FAIL reset test printed no reset_unknown_outputs figure"
+    failed=$((failed + 1))
+fi
+
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]
