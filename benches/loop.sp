@@ -18,7 +18,7 @@ loop: whole DLL on transistors locking from a preset phase error
 * band kept by the search at vmid, and vctl for a delay of 1.1 Tref, both read
 * off the tuning bench at each corner (vdd tells the corners apart)
 .param band     = {vdd > 1.85 ? 1 : 0}
-.param vctl0    = {vdd < 1.75 ? 0.80 : (vdd > 1.85 ? 0.756 : 0.675)}
+.param vctl0    = {vdd < 1.75 ? 0.84 : (vdd > 1.85 ? 0.68 : 0.675)}
 .param vp0      = 0.9
 .param vn0      = 0.9
 
