@@ -34,7 +34,8 @@ xlsd   vbn_ls vbn_ls 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1
 * ============================================================================
 * Reference
 * ============================================================================
-* 50 ohm source with 60 ps edges; the first edge rises at 1 ns.
+* 50 ohm source with 60 ps edges, first rise at 1 ns. The search trims its
+* high time so that phi0 has 50% duty, as the corrector would.
 vclk   clk 0 pulse(0 {vdd} 1n 60p 60p {0.5e-6/fref_mhz - 60p} {1e-6/fref_mhz})
 rclk   clk in 50
 
@@ -59,24 +60,39 @@ xls9   vls 0 p9 n9 phi9 vbn_ls level_shift
 * Phase loads
 * ============================================================================
 * Every phase carries one detector input, one sampler input, one clock-buffer
-* input and two combiner inputs, real or dummy, and 15 fF of wire. The
-* detector's input inverter has the gate sizes of dummy_clk, which stands in
-* for it on phi1 to phi8. A second combiner with phi0 on ph1 and its other
-* inputs low gives phi0 the same top and bottom NAND2 inputs as the others.
-xpfd   vbench 0 phi0 phi9 low low low up upb dn dnb pfd
+* input and two combiner inputs, and 15 fF of wire. The sampler and detector
+* inputs are gate copies (dummy_smp, and dummy_clk, whose gates match the
+* detector's input inverter), which keeps the run short. phi0 drives the real
+* clock buffer, whose output carries the nine sampler clocks as a capacitor.
+* Two more dummy_clk stand in for phi0's combiner inputs (1.7 um of PMOS
+* gate where the combiner has 1.7 um, 0.8 um of NMOS where it has 2 um);
+* phi0 reaches the output only through the residual, which is taken out.
 xclk   vbench 0 phi0 smp_clk clk_buf
-xdsmp0 vbench 0 phi0 dummy_smp
-xdcomb vbench 0 phi0 low low low low low low low low dcomb_out combiner
+cw_smp_clk smp_clk 0 40f
+xdcmb0 vbench 0 phi0 dummy_clk
+xdcmb1 vbench 0 phi0 dummy_clk
 
-xsmp1  vbench 0 phi1 smp_clk q1 sampler
-xsmp2  vbench 0 phi2 smp_clk q2 sampler
-xsmp3  vbench 0 phi3 smp_clk q3 sampler
-xsmp4  vbench 0 phi4 smp_clk q4 sampler
-xsmp5  vbench 0 phi5 smp_clk q5 sampler
-xsmp6  vbench 0 phi6 smp_clk q6 sampler
-xsmp7  vbench 0 phi7 smp_clk q7 sampler
-xsmp8  vbench 0 phi8 smp_clk q8 sampler
-xsmp9  vbench 0 phi9 smp_clk q9 sampler
+xdsmp0 vbench 0 phi0 dummy_smp
+xdsmp1 vbench 0 phi1 dummy_smp
+xdsmp2 vbench 0 phi2 dummy_smp
+xdsmp3 vbench 0 phi3 dummy_smp
+xdsmp4 vbench 0 phi4 dummy_smp
+xdsmp5 vbench 0 phi5 dummy_smp
+xdsmp6 vbench 0 phi6 dummy_smp
+xdsmp7 vbench 0 phi7 dummy_smp
+xdsmp8 vbench 0 phi8 dummy_smp
+xdsmp9 vbench 0 phi9 dummy_smp
+
+xddet0 vbench 0 phi0 dummy_clk
+xddet1 vbench 0 phi1 dummy_clk
+xddet2 vbench 0 phi2 dummy_clk
+xddet3 vbench 0 phi3 dummy_clk
+xddet4 vbench 0 phi4 dummy_clk
+xddet5 vbench 0 phi5 dummy_clk
+xddet6 vbench 0 phi6 dummy_clk
+xddet7 vbench 0 phi7 dummy_clk
+xddet8 vbench 0 phi8 dummy_clk
+xddet9 vbench 0 phi9 dummy_clk
 
 xdclk1 vbench 0 phi1 dummy_clk
 xdclk2 vbench 0 phi2 dummy_clk
@@ -88,30 +104,16 @@ xdclk7 vbench 0 phi7 dummy_clk
 xdclk8 vbench 0 phi8 dummy_clk
 xdclk9 vbench 0 phi9 dummy_clk
 
-xddet1 vbench 0 phi1 dummy_clk
-xddet2 vbench 0 phi2 dummy_clk
-xddet3 vbench 0 phi3 dummy_clk
-xddet4 vbench 0 phi4 dummy_clk
-xddet5 vbench 0 phi5 dummy_clk
-xddet6 vbench 0 phi6 dummy_clk
-xddet7 vbench 0 phi7 dummy_clk
-xddet8 vbench 0 phi8 dummy_clk
-
-cw_phi0    phi0    0 15f
-cw_phi1    phi1    0 15f
-cw_phi2    phi2    0 15f
-cw_phi3    phi3    0 15f
-cw_phi4    phi4    0 15f
-cw_phi5    phi5    0 15f
-cw_phi6    phi6    0 15f
-cw_phi7    phi7    0 15f
-cw_phi8    phi8    0 15f
-cw_phi9    phi9    0 15f
-cw_smp_clk smp_clk 0 20f
-cw_up      up      0 3f
-cw_upb     upb     0 3f
-cw_dn      dn      0 3f
-cw_dnb     dnb     0 3f
+cw_phi0 phi0 0 15f
+cw_phi1 phi1 0 15f
+cw_phi2 phi2 0 15f
+cw_phi3 phi3 0 15f
+cw_phi4 phi4 0 15f
+cw_phi5 phi5 0 15f
+cw_phi6 phi6 0 15f
+cw_phi7 phi7 0 15f
+cw_phi8 phi8 0 15f
+cw_phi9 phi9 0 15f
 
 * ============================================================================
 * Combiner and output buffer
@@ -127,12 +129,18 @@ set wr_singlescale
 set wr_vecnames
 option noinit
 
+let half = 0.5*vsup
+let vmid = 0.47*vsup
+let slot = tref/1800
+let coarse = tref/450
+let pw = 0.5*tref - 60p
+
 * ============================================================================
 * Band
 * ============================================================================
-* The band is the one whose delay at vmid lies nearest one period; a missed
-* bracket below moves it one code toward the period.
-let vmid = 0.47*vsup
+* Each code is about 1.15 times slower than the one below it; band 0 holds
+* 80 MHz at vmid and band 5 holds 40 MHz. A search that leaves the control
+* range moves the band one code toward the period.
 let band = 0
 if tref > 16n
   let band = 5
@@ -141,21 +149,21 @@ end
 * ============================================================================
 * Lock point
 * ============================================================================
-* D is the time from a falling edge of phi0 to the falling edge of phi9 that
-* the same reference edge makes, read on the third edge. A higher vctl gives
-* a shorter D. Secant steps inside a shrinking bracket, at 50 steps an output
-* cycle, until D is within 10 ps of a period.
-let step = tref/450
-let stop = 1n + 3.5*tref + 2*tref
+* D runs from the second falling edge of phi0 to the falling edge of phi9
+* that the same reference edge makes. A higher vctl gives a shorter D, about
+* 0.8 of D a volt, which gives the second point; later points are secant
+* steps in log D inside the bracket. The reference high time is trimmed from
+* the same run until phi0 is within 2 ps of half a period.
+let vc = vmid
 let vlo = 0.2
 let vhi = vsup - 0.2
-let dlo = -1
-let dhi = -1
-let vc = vmid
-let err = 1
+let llo = 0
+let lhi = 0
 let runs = 0
-let bandruns = 0
-while runs < 12
+let moves = 0
+let done = 0
+let stop = 1n + 3*tref
+while done = 0
   let bit0 = vsup*(band - 2*floor(band/2))
   let bit1 = vsup*(floor(band/2) - 2*floor(band/4))
   let bit2 = vsup*floor(band/4)
@@ -163,67 +171,85 @@ while runs < 12
   alter vband1 dc = $&bit1
   alter vband2 dc = $&bit2
   alter vctl dc = $&vc
-  tran $&step $&stop 0 $&step
+  alter @vclk[pulse] = [ 0 $&vsup 1n 60p 60p $&pw $&tref ]
+  tran $&coarse $&stop 0 $&coarse
   let runs = runs + 1
-  let t0 = -1
-  let t9 = -1
-  meas tran t0 when v(phi0)=0.5*vsup fall=3
-  meas tran t9 when v(phi9)=0.5*vsup fall=3
-  let d = t9 - t0
-  echo search: band $&band vctl $&vc d $&d
-  if abs(d - tref) < 10p
-    break
+
+  let r0 = -1
+  let f0 = -1
+  let f9 = -1
+  meas tran r0 when v(phi0)=$&half rise=2
+  meas tran f0 when v(phi0)=$&half fall=2
+  meas tran f9 when v(phi9)=$&half fall=2
+  let d = 2*tref
+  if f9 > f0 and f0 > r0 and r0 > 0
+    let d = f9 - f0
+    let pw = pw - (f0 - r0 - 0.5*tref)
   end
-  if d > tref
-    let vlo = vc
-    let dlo = d
-  else
-    let vhi = vc
-    let dhi = d
+  let lnd = ln(d/tref)
+  echo search $&runs: band $&band vctl $&vc d $&d phi0 high $&f0 - $&r0
+
+  if abs(d - tref) < 10p and abs(f0 - r0 - 0.5*tref) < 2p
+    let done = 1
   end
-  * no bracket at an end of the range: step the band toward the period
-  if vlo > vsup - 0.25 and bandruns < 3
-    let band = band - 1
-    let vlo = 0.2
-    let vhi = vsup - 0.2
-    let dlo = -1
-    let dhi = -1
-    let vc = vmid
-    let bandruns = bandruns + 1
+  if runs > 6
+    let done = 1
   end
-  if vhi < 0.25 and bandruns < 3
-    let band = band + 1
-    let vlo = 0.2
-    let vhi = vsup - 0.2
-    let dlo = -1
-    let dhi = -1
-    let vc = vmid
-    let bandruns = bandruns + 1
-  end
-  if dlo > 0 and dhi > 0
-    let vc = vlo + (dlo - tref)*(vhi - vlo)/(dlo - dhi)
-    let span = vhi - vlo
-    if vc < vlo + 0.1*span
-      let vc = vlo + 0.1*span
+  if done = 0
+    if d > tref
+      let vlo = vc
+      let llo = lnd
+    else
+      let vhi = vc
+      let lhi = lnd
     end
-    if vc > vhi - 0.1*span
-      let vc = vhi - 0.1*span
+
+    * out of range: step the band toward the period
+    if vlo > vsup - 0.25 or vhi < 0.25
+      if vlo > vsup - 0.25
+        let band = band - 1
+      else
+        let band = band + 1
+      end
+      let vc = vmid
+      let vlo = 0.2
+      let vhi = vsup - 0.2
+      let llo = 0
+      let lhi = 0
+      let moves = moves + 1
+      if moves > 2 or band < 0 or band > 7
+        echo edges: no band reaches the period
+        quit 1
+      end
+    else
+      if llo > 0 and lhi < 0
+        let vc = vlo + llo*(vhi - vlo)/(llo - lhi)
+        if vc < vlo or vc > vhi
+          let vc = 0.5*(vlo + vhi)
+        end
+      else
+        let vc = vc + lnd/0.8
+        if vc < 0.2
+          let vc = 0.2
+        end
+        if vc > vsup - 0.2
+          let vc = vsup - 0.2
+        end
+      end
     end
-  else
-    let vc = 0.5*(vlo + vhi)
   end
 end
 
 * ============================================================================
 * Measurement run
 * ============================================================================
-* Four periods at 200 steps an output cycle; the last two are written.
-let step = tref/1800
-let stop = 1n + 5.5*tref
-let from = 1n + 3*tref
-tran $&step $&stop $&from $&step
+* 200 steps an output cycle; the third reference cycle is written.
+let from = 1n + 1.9*tref
+let stop = 1n + 3.45*tref
+tran $&slot $&stop $&from $&slot
 echo band = $&band
 echo vctl_lock = $&vc
+echo search_runs = $&runs
 wrdata edges.dat v(phi0) v(phi1) v(phi2) v(phi3) v(phi4) v(phi5) v(phi6) v(phi7) v(phi8) v(phi9) v(clk_out) i(vline) i(vls) i(vcomb) i(vbuf)
 quit
 .endc

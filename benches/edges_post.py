@@ -33,11 +33,13 @@ level = vdd / 2
 # Residual of the lock
 # ============================================================================
 # The detector compares falling edges of phi0 and phi9, so the line's residual
-# D - Tref is read there, on the first phi0 edge of the window.
+# D - Tref is read there. In the steady state the phi9 edge of one reference
+# edge falls next to the phi0 edge of the following one, one period later, so
+# their difference is the residual.
 t0 = crossings(t, waves["v(phi0)"], level, "fall")[0]
 falls9 = crossings(t, waves["v(phi9)"], level, "fall")
-t9 = falls9[np.argmin(abs(falls9 - t0 - tref))]
-residual = t9 - t0 - tref
+t9 = falls9[np.argmin(abs(falls9 - t0))]
+residual = t9 - t0
 if abs(residual) > 0.1 * tref:
     sys.exit(f"edges_post: phi9 falls {residual * 1e12:.0f} ps from lock")
 
@@ -72,6 +74,7 @@ print(f"period_dj_pp_ps = {peak_to_peak(corrected) * 1e12:.2f}")
 # Duty and power
 # ============================================================================
 print(f"duty_pct = {duty(t, waves['v(clk_out)'], level, t_from=start):.2f}")
+print(f"phi0_duty_pct = {duty(t, waves['v(phi0)'], level):.2f}")
 
 window = (t >= start) & (t <= start + tref)
 if t[window][-1] - t[window][0] < 0.99 * tref:
