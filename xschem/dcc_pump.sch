@@ -68,7 +68,7 @@ C {devices/lab_pin.sym} 620 -10 0 0 {name=l113 lab=pcm}
 C {devices/lab_pin.sym} 620 20 0 0 {name=l114 lab=vss}
 C {devices/lab_pin.sym} 620 50 0 0 {name=l115 lab=ntailb}
 T {same as M4} 640 -30 0 0 0.2 0.2 {}
-T {One pair per control, each against vref. The pairs are odd, so the antiphase ripple of the controls cancels in pcm while the common mode sits at vref.} 380 -480 0 0 0.2 0.2 {}
+T {One pair per control, each against vref. The pairs are odd, so the antiphase ripple of the controls cancels in pcm while the common mode sits near vref.} 380 -480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 180 0 0 {name=M7 W=8 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 180 0 0 {name=l25 lab=pcm}
 C {devices/lab_pin.sym} 420 150 0 0 {name=l26 lab=vdd}
