@@ -133,32 +133,46 @@ let half = 0.5*vsup
 let vmid = 0.47*vsup
 let slot = tref/1800
 let coarse = tref/450
-let pw = 0.5*tref - 60p
 
 * ============================================================================
-* Band
+* Starting point
 * ============================================================================
-* Each code is about 1.15 times slower than the one below it; band 0 holds
-* 80 MHz at vmid and band 5 holds 40 MHz. A search that leaves the control
-* range moves the band one code toward the period.
+* Band, vctl and reference high time found by this search at each corner.
+* Each band code is about 1.15 times slower than the one below it, so band 0
+* holds 80 MHz and band 5 holds 40 MHz. The high time is short of half a
+* period by the duty error of the driver, S0 and LS0.
 let band = 0
+let vc = 0.78
+let trim = 250p
+if vsup < 1.75
+  let vc = 0.95
+  let trim = 440p
+end
+if vsup > 1.85
+  let vc = 0.64
+  let trim = 220p
+end
 if tref > 16n
   let band = 5
 end
+let pw = 0.5*tref - 60p - trim
 
 * ============================================================================
 * Lock point
 * ============================================================================
 * D runs from the second falling edge of phi0 to the falling edge of phi9
-* that the same reference edge makes. A higher vctl gives a shorter D, about
-* 0.8 of D a volt, which gives the second point; later points are secant
-* steps in log D inside the bracket. The reference high time is trimmed from
-* the same run until phi0 is within 2 ps of half a period.
-let vc = vmid
+* that the same reference edge makes, and a higher vctl gives a shorter D.
+* Steps are secant steps in log D, about 0.8 of D a volt until a bracket
+* exists; a run in which phi9 stops toggling counts as too slow and is
+* bisected. The search ends when D is within 25 ps of a period and the high
+* time of phi0, which trims the reference as the corrector would, is within
+* 5 ps of half a period. A search that leaves the control range moves the
+* band one code toward the period.
 let vlo = 0.2
 let vhi = vsup - 0.2
 let llo = 0
 let lhi = 0
+let lofail = 0
 let runs = 0
 let moves = 0
 let done = 0
@@ -181,30 +195,41 @@ while done = 0
   meas tran r0 when v(phi0)=$&half rise=2
   meas tran f0 when v(phi0)=$&half fall=2
   meas tran f9 when v(phi9)=$&half fall=2
-  let d = 2*tref
-  if f9 > f0 and f0 > r0 and r0 > 0
-    let d = f9 - f0
+  let valid = 0
+  let lnd = 0
+  if f0 > r0 and r0 > 0
+    let valid = 1
     let pw = pw - (f0 - r0 - 0.5*tref)
+    let lnd = 0.12
+    if f9 > f0
+      let valid = 2
+      let lnd = ln((f9 - f0)/tref)
+    end
   end
-  let lnd = ln(d/tref)
-  echo search $&runs: band $&band vctl $&vc d $&d phi0 high $&f0 - $&r0
+  echo search $&runs: band $&band vctl $&vc log d/tref $&lnd phi0 high $&f0 - $&r0
 
-  if abs(d - tref) < 10p and abs(f0 - r0 - 0.5*tref) < 2p
+  if valid = 2
+    if abs(f9 - f0 - tref) < 25p and abs(f0 - r0 - 0.5*tref) < 5p
+      let done = 1
+    end
+  end
+  if runs > 7
     let done = 1
   end
-  if runs > 6
-    let done = 1
+  if done = 0 and valid = 0
+    * phi0 itself missed an edge: try a nearby point
+    let vc = vc + 0.01
   end
-  if done = 0
-    if d > tref
+  if done = 0 and valid > 0
+    if lnd > 0
       let vlo = vc
       let llo = lnd
+      let lofail = 2 - valid
     else
       let vhi = vc
       let lhi = lnd
     end
 
-    * out of range: step the band toward the period
     if vlo > vsup - 0.25 or vhi < 0.25
       if vlo > vsup - 0.25
         let band = band - 1
@@ -216,6 +241,7 @@ while done = 0
       let vhi = vsup - 0.2
       let llo = 0
       let lhi = 0
+      let lofail = 0
       let moves = moves + 1
       if moves > 2 or band < 0 or band > 7
         echo edges: no band reaches the period
@@ -223,7 +249,11 @@ while done = 0
       end
     else
       if llo > 0 and lhi < 0
-        let vc = vlo + llo*(vhi - vlo)/(llo - lhi)
+        if lofail = 0
+          let vc = vlo + llo*(vhi - vlo)/(llo - lhi)
+        else
+          let vc = 0.5*(vlo + vhi)
+        end
         if vc < vlo or vc > vhi
           let vc = 0.5*(vlo + vhi)
         end
@@ -245,12 +275,12 @@ end
 * ============================================================================
 * 200 steps an output cycle; the third reference cycle is written.
 let from = 1n + 1.9*tref
-let stop = 1n + 3.45*tref
+let stop = 1n + 3.2*tref
 tran $&slot $&stop $&from $&slot
 echo band = $&band
 echo vctl_lock = $&vc
 echo search_runs = $&runs
-wrdata edges.dat v(phi0) v(phi1) v(phi2) v(phi3) v(phi4) v(phi5) v(phi6) v(phi7) v(phi8) v(phi9) v(clk_out) i(vline) i(vls) i(vcomb) i(vbuf)
+wrdata edges.dat v(phi0) v(phi1) v(phi2) v(phi3) v(phi4) v(phi5) v(phi6) v(phi7) v(phi8) v(phi9) v(clk_out) i(vline) i(vls) i(vcomb) i(vbuf) v(p0) v(n0) v(p1) v(n1) v(p2) v(n2) v(p3) v(n3) v(p4) v(n4) v(p5) v(n5) v(p6) v(n6) v(p7) v(n7) v(p8) v(n8) v(p9) v(n9)
 quit
 .endc
 .end

@@ -24,8 +24,9 @@ if fref is None:
 tref = 1e-6 / float(fref)
 
 phases = [f"v(phi{k})" for k in range(10)]
+tap_names = [f"v({side}{k})" for k in range(10) for side in "pn"]
 supplies = ["i(vline)", "i(vls)", "i(vcomb)", "i(vbuf)"]
-waves = read_wrdata(run / "edges.dat", phases + ["v(clk_out)"] + supplies)
+waves = read_wrdata(run / "edges.dat", phases + ["v(clk_out)"] + supplies + tap_names)
 t = waves["time"]
 level = vdd / 2
 
@@ -46,22 +47,34 @@ if abs(residual) > 0.1 * tref:
 # ============================================================================
 # Output periods
 # ============================================================================
-# Pulse k starts on the rise of phi_k, so each output rise is paired with
-# the last phase rise before it. Period k runs from pulse k to pulse k+1;
-# period 9 wraps to pulse 1 of the next cycle and carries the residual.
+# Pulse k starts on the rise of phi_k, so each output rise is labelled with
+# the phase whose rise came last before it. Ten successive rises give the
+# nine periods; period k runs from pulse k to the next pulse, and period 9
+# wraps to pulse 1 of the next cycle and carries the residual.
 out_rises = crossings(t, waves["v(clk_out)"], level, "rise")
-start = crossings(t, waves["v(phi1)"], level, "rise")[0]
+phase_rises = [crossings(t, waves[f"v(phi{k})"], level, "rise") for k in range(1, 10)]
+first = min(rises[0] for rises in phase_rises)
+labels = []
 edges = []
-for k in list(range(1, 10)) + [1]:
-    rise = crossings(t, waves[f"v(phi{k})"], level, "rise")
-    rise = rise[rise >= start + (tref / 2 if edges and k == 1 else 0)][0]
-    following = out_rises[out_rises > rise]
-    if following.size == 0 or following[0] - rise > tref / 9:
-        sys.exit(f"edges_post: no output rise follows phi{k}")
-    edges.append(following[0])
-period = np.diff(edges)
-if period.size != 9 or np.any(period <= 0):
-    sys.exit("edges_post: output edges out of order")
+for edge in out_rises[out_rises > first]:
+    source = [(edge - rises[rises < edge].max(), k + 1)
+              for k, rises in enumerate(phase_rises) if np.any(rises < edge)]
+    gap, k = min(source)
+    if gap > tref / 9:
+        sys.exit(f"edges_post: output rise at {edge * 1e9:.3f} ns follows no phase")
+    labels.append(k)
+    edges.append(edge)
+if len(edges) < 10:
+    sys.exit(f"edges_post: {len(edges)} output rises in the window, 10 needed")
+labels = labels[:10]
+edges = np.array(edges[:10])
+if any(b != a % 9 + 1 for a, b in zip(labels, labels[1:])):
+    sys.exit(f"edges_post: pulses out of order ({labels})")
+
+period = np.empty(9)
+for a, step in zip(labels[:9], np.diff(edges)):
+    period[a - 1] = step
+start = edges[0]
 
 corrected = period.copy()
 corrected[8] += residual
@@ -71,10 +84,40 @@ print(f"residual_ps = {residual * 1e12:.2f}")
 print(f"period_dj_pp_ps = {peak_to_peak(corrected) * 1e12:.2f}")
 
 # ============================================================================
+# Taps
+# ============================================================================
+# The same figure on the differential taps, where the level shifters and the
+# combiner play no part, tells the delay line's share from theirs.
+taps = [waves[f"v(p{k})"] - waves[f"v(n{k})"] for k in range(10)]
+tap0 = crossings(t, taps[0], 0, "fall")[0]
+falls = crossings(t, taps[9], 0, "fall")
+tap_residual = falls[np.argmin(abs(falls - tap0))] - tap0
+tap_edges = {}
+for k in range(1, 10):
+    rises = crossings(t, taps[k], 0, "rise")
+    tap_edges[k] = rises
+times = [tap_edges[labels[0]][tap_edges[labels[0]] < edges[0]].max()]
+for k in labels[1:]:
+    later = tap_edges[k][tap_edges[k] > times[-1]]
+    if later.size == 0:
+        sys.exit(f"edges_post: tap {k} has no rise after tap {labels[0]}")
+    times.append(later[0])
+tap_period = np.empty(9)
+for a, step in zip(labels[:9], np.diff(times)):
+    tap_period[a - 1] = step
+tap_period[8] += tap_residual
+print(f"line_dj_pp_ps = {peak_to_peak(tap_period) * 1e12:.2f}")
+
+# ============================================================================
 # Duty and power
 # ============================================================================
 print(f"duty_pct = {duty(t, waves['v(clk_out)'], level, t_from=start):.2f}")
-print(f"phi0_duty_pct = {duty(t, waves['v(phi0)'], level):.2f}")
+rise0 = crossings(t, waves["v(phi0)"], level, "rise")[0]
+fall0 = crossings(t, waves["v(phi0)"], level, "fall")
+fall0 = fall0[fall0 > rise0]
+if fall0.size == 0:
+    sys.exit("edges_post: phi0 has no whole high phase in the window")
+print(f"phi0_duty_pct = {100 * (fall0[0] - rise0) / tref:.2f}")
 
 window = (t >= start) & (t <= start + tref)
 if t[window][-1] - t[window][0] < 0.99 * tref:

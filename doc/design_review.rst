@@ -40,8 +40,8 @@ covers it. A test marked *pending* does not exist yet and stands in
      - Bounded override current (``ovr`` selects about 1/15 of Icp in the
        pump); ``pd_rst`` is released on a rising edge of phi0.
      - pump bench override step (exists); RTL bench override cases (exists);
-       transistor loop runs from 0.72 and 1.6 Tref (exist); transistor loop
-       from two periods (pending)
+       transistor loop runs from 0.72 and about 1.8 Tref (exist); transistor
+       loop from two periods (pending)
    * - R3
      - PMOS loads gated directly by vctl are off over most of the pump range.
      - blocks lock
@@ -105,8 +105,8 @@ covers it. A test marked *pending* does not exist yet and stands in
      - Signs fixed in the datasheet: a higher vctl shortens the delay, up and
        force_up raise vctl, rail_hi means the line is at its fast end.
      - RTL bench with the same signs (exists); transistor loop runs from 0.72
-       and 1.6 Tref at tt, rows override_from_under and override_from_over
-       (exist)
+       and about 1.8 Tref at tt, rows override_from_under and
+       override_from_over (exist; the run from 1.8 Tref misses and is listed)
    * - C3
      - A band kept at start-up with its vmid delay near 1.10 Tref has 1 to 2%
        of fast reach left, so temperature drift forces a band change in

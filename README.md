@@ -62,25 +62,29 @@ met or not built stand in `signoff/pending` with their reasons.
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | lock_typical, lock_corners | 1 | 1 | 1 | 1 | loop bench, whole loop on transistors from +0.1 Tref |
-| static_phase_error (ps) | at most 60 | 3.4 | 9.5 | 5.2 | loop bench, mean of the last 10 comparisons |
-| output_duty (%) | 45.5 to 54.5 | 51.0 | 51.3 | 51.6 | loop bench, last 10 cycles |
+| static_phase_error (ps) | at most 60 | 3.4 | 9.5 | 5.8 | loop bench, mean of the last 10 comparisons |
+| output_duty (%) | 45.5 to 54.5 | 51.0 | 51.3 | 51.5 | loop bench, last 10 cycles |
 | power (mW) | at most 12 | 5.28 | | | loop bench, tt only |
-| range_low (MHz) | at most 360 | 165 | 162 | 178 | tuning bench |
-| range_high (MHz) | at least 720 | 996 | 882 | 1234 | tuning bench |
-| band_overlap (%) | at least 10 | 79 | 56 | 98 | tuning bench |
-| corrector_duty (%) | 49.5 to 50.5 | 49.96 to 50.08 | 49.93 to 50.13 | 49.88 to 50.00 | corrector bench, 40 to 60% in, 40 and 80 MHz |
-| override_from_over, override_from_under | 1 | see CI | | | loop bench from 1.6 and 0.72 Tref (the project's own rows) |
+| range_low (MHz) | at most 360 | 165 | 157 | 175 | tuning bench |
+| range_high (MHz) | at least 720 | 996 | 831 | 1192 | tuning bench |
+| band_overlap (%) | at least 10 | 79 | 61 | 103 | tuning bench |
+| corrector_duty (%) | 49.5 to 50.5 | 49.96 to 50.08 | 49.93 to 50.13 | 49.88 to 50.07 | corrector bench, 40 to 60% in, 40 and 80 MHz |
+| override_from_under (own row) | 1 | 0 (pending) | | | loop bench from 0.72 Tref: force_dn for 30 cycles, then lock to 8 ps, one comparison 24 ps off the mean in the last ten |
+| override_from_over (own row) | 1 | 0 (pending) | | | loop bench from about 1.8 Tref: the decode reads under at that stage delay |
 | period_dj (ps) | at most 80 | 101 (80 MHz) | | | edges bench, design run only (pending) |
 
-The tuning figures at ss and ff come from the tuning bench with a stand-in tap
-load, and those at tt with the level shifters as the load. The corrector
-figures at ff for 50 and 60% input and the model rows are not in this table
-yet. The loop run starts from a preset vctl with the line 0.1 Tref long (0.035
-to 0.13 Tref at the three corners), with the corrector's controls preset near
+All 58 corrector runs of the sign-off run (18 nominal, and ten fixed-seed
+mismatch samples at tt for each of four conditions) lie between 49.77 and
+50.13%. The model rows are not in this table because the model is not built
+yet. The loop run starts from a preset vctl with the line about 0.1 Tref long (0.07
+to 0.1 Tref at the three corners), with the corrector's controls preset near
 mid-range, and runs 30 reference cycles. The loop holds lock when its last ten
 detector comparisons lie within 20 ps of their mean with no override and vctl
 inside the monitor's window. The logic's own lock output needs 64 such cycles,
 which is longer than the run, so the bench reports it and does not judge it.
+The loop run at tt takes about 680 s of ngspice analysis time on a quiet
+machine and 850 to 940 s when eight runs share it, over the plan's 12 minutes
+in the second case; this stands in `signoff/pending`.
 
 
 ## 4. Running it
