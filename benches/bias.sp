@@ -42,27 +42,36 @@ xmon  vdd_mon  0 vctl vref_lo vref_hi ib_mon_in rail_lo rail_hi vctl_monitor
 * Loads
 * ============================================================================
 * consumers' diode-connected inputs, each with a sense source
-xload_cp  ib_cp  ib_cp  sense_cp  0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 mult=1 m=1
-xload_dcc ib_dcc ib_dcc sense_dcc 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 mult=1 m=1
-xload_rep ib_rep ib_rep sense_rep 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 mult=1 m=1
+xload_cp  ib_cp  ib_cp  sense_cp  0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1
+xload_dcc ib_dcc ib_dcc sense_dcc 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1
+xload_rep ib_rep ib_rep sense_rep 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1
 vsense_cp  sense_cp  0 0
 vsense_dcc sense_dcc 0 0
 vsense_rep sense_rep 0 0
 vsense_mon ib_mon ib_mon_in 0
 
 * ten level-shifter mirror gates on vbn_ls, drains on their own supply
-xload_ls vdd_load vbn_ls 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 mult=10 m=10
+xload_ls0 vdd_load vbn_ls 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1
+xload_ls1 vdd_load vbn_ls 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1
+xload_ls2 vdd_load vbn_ls 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1
+xload_ls3 vdd_load vbn_ls 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1
+xload_ls4 vdd_load vbn_ls 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1
+xload_ls5 vdd_load vbn_ls 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1
+xload_ls6 vdd_load vbn_ls 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1
+xload_ls7 vdd_load vbn_ls 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1
+xload_ls8 vdd_load vbn_ls 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1
+xload_ls9 vdd_load vbn_ls 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1
 
 * the pump's preset switch into the 5 pF loop capacitor
-xpre_n vmid preset   vcap 0        sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 mult=1 m=1
-xpre_p vmid preset_b vcap vdd_load sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 mult=1 m=1
-xcap vcap 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50 mult=1 m=1
+xpre_n vmid preset   vcap 0        sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
+xpre_p vmid preset_b vcap vdd_load sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1
+xcap vcap 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50
 
 * logic inputs on the rails (minimum inverters)
-xrl_p rail_lo_b rail_lo vdd_load vdd_load sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 mult=1 m=1
-xrl_n rail_lo_b rail_lo 0 0               sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 mult=1 m=1
-xrh_p rail_hi_b rail_hi vdd_load vdd_load sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 mult=1 m=1
-xrh_n rail_hi_b rail_hi 0 0               sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 mult=1 m=1
+xrl_p rail_lo_b rail_lo vdd_load vdd_load sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1
+xrl_n rail_lo_b rail_lo 0 0               sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
+xrh_p rail_hi_b rail_hi vdd_load vdd_load sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1
+xrh_n rail_hi_b rail_hi 0 0               sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
 
 * zero-current probe for the ladder's output resistance
 iprobe 0 vmid 0

@@ -381,7 +381,7 @@ end
 * ============================================================================
 * Figures
 * ============================================================================
-* Setup and hold are the lead and lag of d at the sampler's clk pin at which
+* Setup and hold are how far d leads or lags the sampler's clk pin when
 * clock-to-q has grown by 10%. resolve_worst_ns runs from the falling phi0
 * edge to the last time any q lies between 10% and 90% of vdd, over every
 * run, the runs at the metastable point included.
