@@ -92,19 +92,14 @@ taps = [waves[f"v(p{k})"] - waves[f"v(n{k})"] for k in range(10)]
 tap0 = crossings(t, taps[0], 0, "fall")[0]
 falls = crossings(t, taps[9], 0, "fall")
 tap_residual = falls[np.argmin(abs(falls - tap0))] - tap0
-tap_edges = {}
-for k in range(1, 10):
-    rises = crossings(t, taps[k], 0, "rise")
-    tap_edges[k] = rises
-times = [tap_edges[labels[0]][tap_edges[labels[0]] < edges[0]].max()]
-for k in labels[1:]:
-    later = tap_edges[k][tap_edges[k] > times[-1]]
-    if later.size == 0:
-        sys.exit(f"edges_post: tap {k} has no rise after tap {labels[0]}")
-    times.append(later[0])
+tap_rises = sorted((time, k) for k in range(1, 10)
+                   for time in crossings(t, taps[k], 0, "rise"))[:10]
+tap_labels = [k for _, k in tap_rises]
+if len(tap_rises) < 10 or any(b != a % 9 + 1 for a, b in zip(tap_labels, tap_labels[1:])):
+    sys.exit(f"edges_post: tap rises out of order ({tap_labels})")
 tap_period = np.empty(9)
-for a, step in zip(labels[:9], np.diff(times)):
-    tap_period[a - 1] = step
+for (time, k), (later, _) in zip(tap_rises, tap_rises[1:]):
+    tap_period[k - 1] = later - time
 tap_period[8] += tap_residual
 print(f"line_dj_pp_ps = {peak_to_peak(tap_period) * 1e12:.2f}")
 
