@@ -39,11 +39,13 @@ build/xschem/%.spice: xschem/%.sch xschemrc
 	xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o build/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
 
+RTL := rtl/dll_pkg.sv rtl/dll_sync.sv rtl/dll_loop.sv rtl/dll_refmon.sv rtl/dll_regs.sv rtl/dll_ctrl.sv
+
 rtl: build/rtl/dll_ctrl.vvp
 
-build/rtl/dll_ctrl.vvp: rtl/dll_ctrl.sv rtl/dll_ctrl_cosim.sv
+build/rtl/dll_ctrl.vvp: $(RTL) rtl/dll_ctrl_cosim.sv
 	@mkdir -p build/rtl
-	iverilog -g2012 -s dll_ctrl_cosim -o $@ rtl/dll_ctrl_cosim.sv rtl/dll_ctrl.sv
+	iverilog -g2012 -s dll_ctrl_cosim -o $@ $(RTL) rtl/dll_ctrl_cosim.sv
 
 build: venv netlist rtl
 

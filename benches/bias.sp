@@ -144,6 +144,11 @@ let rail_hi_offset_mv = 1e3*(rail_hi_trip_v - vref_hi_v)
 print rail_lo_trip_v rail_lo_hyst_mv rail_lo_offset_mv
 print rail_hi_trip_v rail_hi_hyst_mv rail_hi_offset_mv
 
+* where each flag asserts, against the pump's working range
+let rail_lo_assert_v   = rail_lo_dn_v
+let rail_hi_headroom_v = vdd_v - rail_hi_up_v
+print rail_lo_assert_v rail_hi_headroom_v
+
 * ============================================================================
 * Window response, steps to 50 mV beyond each reference
 * ============================================================================

@@ -103,12 +103,16 @@ cw_n1 n1 0 8f
 * Measurements
 * ============================================================================
 * Duty at phi0 over the last ten cycles, high time over whole cycles at vdd/2,
-* and the control voltage that each run started from.
+* and the control voltage that each run started from. Settling is the time,
+* in reference cycles from the start, after which every cycle of phi0 lies
+* within 0.5% of 50%. A phi0 that stops toggling fails its measures and
+* voids the run.
 .control
 set num_threads=1
 let from = tstop - 11.95 * tref
 let duties = vector(2)
 let starts = vector(2)
+let settles = vector(2)
 let index = 0
 foreach rail 0 $&vsupply
   alterparam vrail = $rail
@@ -126,13 +130,44 @@ foreach rail 0 $&vsupply
   end
   meas tran last when v(phi0)=$&vhalf rise=11 td=$&from
   let duties[index] = 100 * high / (last - first)
+
+  * cycle by cycle from the start, rise to rise, since pulses are swallowed
+  * while the controls leave the rail
+  let settle = 0
+  let t = 0
+  let lastrise = tstop - 2.5 * tref
+  while t < lastrise
+    let up = -1
+    let down = -1
+    let next = -1
+    meas tran up when v(phi0)=$&vhalf rise=1 td=$&t
+    meas tran down when v(phi0)=$&vhalf fall=1 td=$&up
+    meas tran next when v(phi0)=$&vhalf rise=1 td=$&down
+    if up < 0 or down < 0 or next < 0
+      let settle = cycles
+      break
+    end
+    let cycle_duty = 100 * (down - up) / (next - up)
+    if abs(cycle_duty - 50) > 0.5
+      let settle = next / tref
+    end
+    let t = down
+  end
+  let settles[index] = settle
   let index = index + 1
 end
 let duty_from_low_pct  = duties[0]
 let duty_from_high_pct = duties[1]
 let start_low_v  = starts[0]
 let start_high_v = starts[1]
+let settle_from_low_cycles  = settles[0]
+let settle_from_high_cycles = settles[1]
+let settle_cycles = settle_from_low_cycles
+if settle_from_high_cycles > settle_cycles
+  let settle_cycles = settle_from_high_cycles
+end
 print duty_from_low_pct duty_from_high_pct start_low_v start_high_v
+print settle_from_low_cycles settle_from_high_cycles settle_cycles
 .endc
 
 .end

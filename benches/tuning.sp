@@ -1,13 +1,15 @@
 tuning: stage delay of every band over the control range
 * ----------------------------------------------------------------------------
-* tuning.sp              delay line tuning range, bands and overlap
+* tuning.sp              delay line range, bands, overlap and window reach
 * ----------------------------------------------------------------------------
 
 .include $ROOT/spice/vcdl.spice
 .option method=trap
 .param fref_mhz=40
+.param vctl_hold=0
 .csparam vsup={vdd}
 .csparam tref={1e-6/fref_mhz}
+.csparam hold={vctl_hold}
 
 * ============================================================================
 * Supplies and controls
@@ -20,13 +22,16 @@ vband0 band0  0  0
 vband1 band1  0  0
 vband2 band2  0  0
 
-* ib and vbn_ls come from PMOS mirror outputs and a 10 uA diode, as the bias
-* block delivers them.
-iref   ref 0 10u
-xref   ref ref vbench vbench sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1
-xib    ib  ref vbench vbench sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1
-xls    lsb ref vbench vbench sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1
-xlsd   lsb lsb 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1
+* The bias block itself feeds the replica and the level shifters, so ib
+* carries its PTAT slope and process spread, and the window levels come from
+* its own ladder.
+xbias  vbench 0 vbench ib_cp ib_dcc ib ib_mon lsb vmid vref_lo vref_hi bias
+
+* other current outputs into their consumers' diode inputs
+xld_cp  ib_cp  ib_cp  0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1
+xld_dcc ib_dcc ib_dcc 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1
+xld_mon ib_mon ib_mon 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1
+vsense_ib ib ib_line 0
 
 * ============================================================================
 * Clock in
@@ -40,7 +45,7 @@ rclk   clk in 50
 * ============================================================================
 * Line and tap loads
 * ============================================================================
-xline  vline 0 in vctl ib band0 band1 band2
+xline  vline 0 in vctl ib_line band0 band1 band2
 + p0 n0 p1 n1 p2 n2 p3 n3 p4 n4 p5 n5 p6 n6 p7 n7 p8 n8 p9 n9 vcdl
 
 * every tap drives its level shifter, which drives a phase's fan-out
@@ -70,25 +75,61 @@ set num_threads=1
 option noinit
 
 * ============================================================================
+* Window levels
+* ============================================================================
+* The ladder is read at the operating point of this corner and supply. The
+* monitor's own offset (under 2 mV) and half its hysteresis (6 to 11 mV) are
+* left out, so rail_hi asserts a few mV above the level used here.
+op
+let ladder = v(vref_lo)
+set lotext = "$&ladder"
+let ladder = v(vmid)
+set midtext = "$&ladder"
+let ladder = v(vref_hi)
+set hitext = "$&ladder"
+let ladder = 1e6*i(vsense_ib)
+set ibtext = "$&ladder"
+destroy all
+
+let vref_lo = $lotext
+let vref_hi = $hitext
+let vmid = $midtext
+let ib_rep_ua = $ibtext
+echo "vref_lo_v = $&vref_lo"
+echo "vmid_v = $&vmid"
+echo "vref_hi_v = $&vref_hi"
+echo "ib_rep_ua = $&ib_rep_ua"
+
+* vctl_hold pins the middle point to one level at every supply, for the
+* drift runs
+if hold > 0
+  let vmid = hold
+end
+echo "vctl_mid_v = $&vmid"
+
+* ============================================================================
 * Sweep
 * ============================================================================
-* Points are stored at index 5*band+k, k over 0 V, 0.4 V, vmid, 1.3 V, vdd.
-* A delay of -1 marks a point whose edge was not found.
-let vmid = 0.47*vsup
-let level = vector(5)
+* Points are stored at index 7*band+k, k over 0 V, 0.4 V, vmid, 1.3 V, vdd,
+* vref_lo and vref_hi. A delay of -1 marks a point whose edge was not found.
+let level = vector(7)
 let level[1] = 0.4
 let level[2] = vmid
 let level[3] = 1.3
 let level[4] = vsup
-let first = vector(5)
+let level[5] = vref_lo
+let level[6] = vref_hi
+let first = vector(7)
 let first[0] = 3.5e-9
 let first[1] = 3e-9
 let first[2] = 2e-9
 let first[3] = 1.6e-9
 let first[4] = 1.4e-9
-let delay = vector(40)
-let swing = vector(40)
-let power = vector(40)
+let first[5] = 2.9e-9
+let first[6] = 1.6e-9
+let delay = vector(56)
+let swing = vector(56)
+let power = vector(56)
 
 foreach band 0 1 2 3 4 5 6 7
   let b = $band
@@ -98,14 +139,14 @@ foreach band 0 1 2 3 4 5 6 7
   alter vband0 dc = $&bit0
   alter vband1 dc = $&bit1
   alter vband2 dc = $&bit2
-  foreach k 0 1 2 3 4
-    let i = 5*b + $k
+  foreach k 0 1 2 3 4 5 6
+    let i = 7*b + $k
     let v = level[$k]
     alter vctl dc = $&v
     let guess = first[$k]
     if b > 0
-      if delay[i - 5] > 0
-        let guess = 1.25*delay[i - 5]
+      if delay[i - 7] > 0
+        let guess = 1.25*delay[i - 7]
       end
     end
 
@@ -161,16 +202,20 @@ end
 * Report
 * ============================================================================
 * A point that failed prints as failed. The range and overlap figures rest on
-* the points at 0.4 V and 1.3 V only.
+* the points at 0.4 V and 1.3 V only, the window figures on vref_lo, vmid
+* and vref_hi.
 let failed = 0
 let core = 0
+let window = 0
 let fmin = 1e30
 let fmax = 0
 let swmin = 10
+let wfast = 1e30
+let wslow = 1e30
 foreach band 0 1 2 3 4 5 6 7
-  let i = 5*$band
+  let i = 7*$band
   let k = 0
-  foreach point v0p00 v0p40 vmid v1p30 vdd
+  foreach point v0p00 v0p40 vmid v1p30 vdd vref_lo vref_hi
     set text = failed
     if delay[i + k] > 0
       let td = delay[i + k]*1e9
@@ -179,6 +224,9 @@ foreach band 0 1 2 3 4 5 6 7
       let failed = failed + 1
       if k = 1 or k = 3
         let core = core + 1
+      end
+      if k = 2 or k = 5 or k = 6
+        let window = window + 1
       end
     end
     echo "band{$band}_{$point}_td_ns = $text"
@@ -222,16 +270,30 @@ foreach band 0 1 2 3 4 5 6 7
       let fmax = f
     end
   end
+
+  * reach from vmid inside the monitor's window
+  if delay[i + 2] > 0 and delay[i + 5] > 0 and delay[i + 6] > 0
+    let slow = delay[i + 5]/delay[i + 2]
+    let fast = delay[i + 2]/delay[i + 6]
+    echo "band{$band}_reach_slow_window = $&slow"
+    echo "band{$band}_reach_fast_window = $&fast"
+    if slow < wslow
+      let wslow = slow
+    end
+    if fast < wfast
+      let wfast = fast
+    end
+  end
 end
 
 * overlap of band k with band k+1, and the band step at vmid
 let omin = 1e30
 let stepmax = 0
 foreach band 0 1 2 3 4 5 6
-  let i = 5*$band
-  if delay[i + 1] > 0 and delay[i + 8] > 0 and delay[i + 2] > 0 and delay[i + 7] > 0
-    let overlap = 100*(delay[i + 1]/delay[i + 8] - 1)
-    let step = delay[i + 7]/delay[i + 2]
+  let i = 7*$band
+  if delay[i + 1] > 0 and delay[i + 10] > 0 and delay[i + 2] > 0 and delay[i + 9] > 0
+    let overlap = 100*(delay[i + 1]/delay[i + 10] - 1)
+    let step = delay[i + 9]/delay[i + 2]
     echo "overlap{$band}_pct = $&overlap"
     echo "step{$band}_vmid = $&step"
     if overlap < omin
@@ -264,5 +326,14 @@ end
 echo "f_low_mhz = $flow"
 echo "f_high_mhz = $fhigh"
 echo "overlap_min_pct = $omintext"
+
+set wfasttext = failed
+set wslowtext = failed
+if window = 0
+  set wfasttext = "$&wfast"
+  set wslowtext = "$&wslow"
+end
+echo "reach_fast_window_min = $wfasttext"
+echo "reach_slow_window_min = $wslowtext"
 .endc
 .end

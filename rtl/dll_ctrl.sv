@@ -1,38 +1,42 @@
 // ----------------------------------------------------------------------------
-// dll_ctrl.sv            delay decode, override and lock detect
+// dll_ctrl.sv            control logic of the DLL
 // ----------------------------------------------------------------------------
 
-module dll_ctrl (
+module dll_ctrl
+    import dll_pkg::*;
+(
     input  logic       clk,
     input  logic       rst_n,
     input  logic [9:1] smp,
+    input  logic       tail,
     input  logic       rail_lo,
     input  logic       rail_hi,
+    input  logic       ref_in,
+    input  logic       pclk,
+    input  logic       presetn,
+    input  logic       psel,
+    input  logic       penable,
+    input  logic       pwrite,
+    input  logic [3:0] paddr,
+    input  logic [7:0] pwdata,
+    output logic [7:0] prdata,
+    output logic       pready,
     output logic       force_up,
     output logic       force_dn,
     output logic       ovr,
     output logic       pd_rst,
+    output logic       vctl_preset,
+    output logic       dcc_preset,
+    output logic [2:0] band,
     output logic       lock,
-    output logic       timeout
+    output logic       cal_fail
 );
 
-    localparam int LOCK_CYCLES    = 64;
-    localparam int TIMEOUT_CYCLES = 64;
-
-    typedef enum logic [1:0] {
-        FLAG_NONE  = 2'd0,
-        FLAG_OVER  = 2'd1,
-        FLAG_UNDER = 2'd2
-    } flag_t;
-
-    typedef enum logic [1:0] {
-        MODE_TRACK = 2'd0,
-        MODE_OVER  = 2'd1,
-        MODE_UNDER = 2'd2
-    } mode_t;
+    // The corrector is preset only in reset, never while ref_in runs
+    assign dcc_preset = ~rst_n;
 
     // ========================================================================
-    // Reset and synchronisers
+    // Reset of the clk domain
     // ========================================================================
 
     logic [1:0] reset_pipe;
@@ -44,158 +48,173 @@ module dll_ctrl (
 
     assign reset_n = reset_pipe[1];
 
-    // vctl counts as outside the window until the monitor has been seen
-    logic [1:0] rail_lo_pipe;
-    logic [1:0] rail_hi_pipe;
+    // ========================================================================
+    // Synchronisers into clk
+    // ========================================================================
+
+    logic       tail_sync;
     logic       rail_lo_sync;
     logic       rail_hi_sync;
+    logic       enable;
+    logic       enable_sync;
+    logic       manual;
+    logic       manual_sync;
+    logic [2:0] manual_band;
+    logic [2:0] manual_band_sync;
+    logic       restart_toggle;
+    logic       restart_sync;
+    logic       restart_last;
+    logic       lost_request;
+    logic       lost_request_sync;
 
-    always_ff @(posedge clk or negedge reset_n)
-        if (!reset_n) begin
-            rail_lo_pipe <= 2'b11;
-            rail_hi_pipe <= 2'b11;
-        end else begin
-            rail_lo_pipe <= {rail_lo_pipe[0], rail_lo};
-            rail_hi_pipe <= {rail_hi_pipe[0], rail_hi};
-        end
+    dll_sync tail_pipe (.clk(clk), .rst_n(reset_n), .d(tail), .q(tail_sync));
 
-    assign rail_lo_sync = rail_lo_pipe[1];
-    assign rail_hi_sync = rail_hi_pipe[1];
+    // vctl counts as outside the window until the monitor has been seen
+    dll_sync #(.RESET_VALUE(1'b1)) rail_lo_pipe (.clk(clk), .rst_n(reset_n), .d(rail_lo), .q(rail_lo_sync));
+    dll_sync #(.RESET_VALUE(1'b1)) rail_hi_pipe (.clk(clk), .rst_n(reset_n), .d(rail_hi), .q(rail_hi_sync));
 
-    // ========================================================================
-    // Sampled word and decode
-    // ========================================================================
+    // control bits reset to the register block's own reset values
+    dll_sync #(.RESET_VALUE(1'b1)) enable_pipe (.clk(clk), .rst_n(reset_n), .d(enable), .q(enable_sync));
+    dll_sync manual_pipe (.clk(clk), .rst_n(reset_n), .d(manual), .q(manual_sync));
 
-    // The samplers latch on the falling edge, so one register is enough
-    logic [9:1] word;
-
-    always_ff @(posedge clk or negedge reset_n)
-        if (!reset_n) word <= '0;
-        else          word <= smp;
-
-    logic [8:1] falls;
-    logic       over;
-    logic       under;
-    logic       in_window;
-    logic       over_passed;
-    logic       under_passed;
-    flag_t      flag;
-
-    // two or more 1-to-0 steps along the taps
-    assign falls        = word[8:1] & ~word[9:2];
-    assign over         = (falls & (falls - 8'd1)) != 8'd0;
-    assign under        = &word[6:1];
-    assign in_window    = word[4] & ~word[5];
-
-    // phi8 unwraps below 9/8 T, phi7 wraps above 9/7 T
-    assign over_passed  = ~word[8] & ~over;
-    assign under_passed =  word[7] & ~under;
-
-    always_comb
-        if (over)       flag = FLAG_OVER;
-        else if (under) flag = FLAG_UNDER;
-        else            flag = FLAG_NONE;
-
-    // ========================================================================
-    // Three-decode filter
-    // ========================================================================
-
-    flag_t flag_last;
-    flag_t flag_before;
-    logic  over_held;
-    logic  under_held;
-
-    always_ff @(posedge clk or negedge reset_n)
-        if (!reset_n) begin
-            flag_last   <= FLAG_NONE;
-            flag_before <= FLAG_NONE;
-        end else begin
-            flag_last   <= flag;
-            flag_before <= flag_last;
-        end
-
-    assign over_held  = flag == FLAG_OVER  && flag_last == FLAG_OVER  && flag_before == FLAG_OVER;
-    assign under_held = flag == FLAG_UNDER && flag_last == FLAG_UNDER && flag_before == FLAG_UNDER;
-
-    // ========================================================================
-    // Override
-    // ========================================================================
-
-    mode_t mode;
-    mode_t mode_next;
-
-    always_comb begin
-        mode_next = mode;
-        case (mode)
-            MODE_TRACK:
-                if (over_held)       mode_next = MODE_OVER;
-                else if (under_held) mode_next = MODE_UNDER;
-            MODE_OVER:
-                if (over_passed)     mode_next = MODE_TRACK;
-            MODE_UNDER:
-                if (under_passed)    mode_next = MODE_TRACK;
-            default:
-                mode_next = MODE_TRACK;
-        endcase
+    for (genvar i = 0; i < 3; i++) begin : manual_band_pipe
+        dll_sync bit_pipe (.clk(clk), .rst_n(reset_n), .d(manual_band[i]), .q(manual_band_sync[i]));
     end
 
-    // pd_rst changes on the rising edge only, half a period clear of the
-    // falling edges that the detector compares
+    dll_sync restart_pipe (.clk(clk), .rst_n(reset_n), .d(restart_toggle), .q(restart_sync));
+    dll_sync lost_pipe (.clk(clk), .rst_n(reset_n), .d(lost_request), .q(lost_request_sync));
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) restart_last <= 1'b0;
+        else          restart_last <= restart_sync;
+
+    // ========================================================================
+    // Loop control
+    // ========================================================================
+
+    step_t      step;
+    logic [9:1] word;
+    logic       over;
+    logic       under;
+    logic       loop_lock;
+
+    // a pending loss request holds the sequencer at the start of its wait
+    dll_loop loop (
+        .clk          (clk),
+        .reset_n      (reset_n),
+        .smp          (smp),
+        .tail_sync    (tail_sync),
+        .rail_lo_sync (rail_lo_sync),
+        .rail_hi_sync (rail_hi_sync),
+        .enable       (enable_sync),
+        .manual       (manual_sync),
+        .manual_band  (manual_band_sync),
+        .restart      ((restart_sync ^ restart_last) | lost_request_sync),
+        .force_up     (force_up),
+        .force_dn     (force_dn),
+        .ovr          (ovr),
+        .pd_rst       (pd_rst),
+        .vctl_preset  (vctl_preset),
+        .band         (band),
+        .lock         (loop_lock),
+        .cal_fail     (cal_fail),
+        .step         (step),
+        .word         (word),
+        .over         (over),
+        .under        (under)
+    );
+
+    // ========================================================================
+    // Loss of reference
+    // ========================================================================
+
+    logic lost;
+    logic lost_ack_sync;
+
+    dll_refmon refmon (
+        .ref_in  (ref_in),
+        .rst_n   (rst_n),
+        .pclk    (pclk),
+        .presetn (presetn),
+        .lost    (lost)
+    );
+
+    // lock drops in the pclk domain, because clk stops with the reference
+    assign lock = loop_lock & ~lost;
+
+    // The request stays up until clk has seen it and the reference runs
+    // again, so a loss is never missed while clk is stopped.
+    dll_sync lost_ack_pipe (.clk(pclk), .rst_n(presetn), .d(lost_request_sync), .q(lost_ack_sync));
+
+    always_ff @(posedge pclk or negedge presetn)
+        if (!presetn)           lost_request <= 1'b0;
+        else if (lost)          lost_request <= 1'b1;
+        else if (lost_ack_sync) lost_request <= 1'b0;
+
+    // ========================================================================
+    // Status snapshot into pclk
+    // ========================================================================
+
+    // A toggle handshake carries the multi-bit status. clk loads a new
+    // snapshot only after pclk has taken the last one, so pclk never reads
+    // the bus while it changes.
+    localparam int SNAPSHOT_BITS = 22;
+
+    logic [SNAPSHOT_BITS-1:0] snapshot;
+    logic [SNAPSHOT_BITS-1:0] snapshot_pclk;
+    logic                     snapshot_toggle;
+    logic                     snapshot_toggle_sync;
+    logic                     snapshot_ack;
+    logic                     snapshot_ack_sync;
+
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
-            mode     <= MODE_TRACK;
-            force_up <= 1'b0;
-            force_dn <= 1'b0;
-            ovr      <= 1'b0;
-            pd_rst   <= 1'b1;
-        end else begin
-            mode     <= mode_next;
-            force_up <= mode_next == MODE_OVER;
-            force_dn <= mode_next == MODE_UNDER;
-            ovr      <= mode_next != MODE_TRACK;
-            pd_rst   <= mode_next != MODE_TRACK;
+            snapshot        <= '0;
+            snapshot_toggle <= 1'b0;
+        end else if (snapshot_ack_sync == snapshot_toggle) begin
+            snapshot        <= {word, step, band, ovr, under, over, rail_hi_sync, rail_lo_sync,
+                                cal_fail, loop_lock};
+            snapshot_toggle <= ~snapshot_toggle;
+        end
+
+    dll_sync snapshot_ack_pipe (.clk(clk), .rst_n(reset_n), .d(snapshot_ack), .q(snapshot_ack_sync));
+    dll_sync snapshot_toggle_pipe (.clk(pclk), .rst_n(presetn), .d(snapshot_toggle), .q(snapshot_toggle_sync));
+
+    always_ff @(posedge pclk or negedge presetn)
+        if (!presetn) begin
+            snapshot_pclk <= '0;
+            snapshot_ack  <= 1'b0;
+        end else if (snapshot_toggle_sync != snapshot_ack) begin
+            snapshot_pclk <= snapshot;
+            snapshot_ack  <= snapshot_toggle_sync;
         end
 
     // ========================================================================
-    // Override timeout
+    // Registers
     // ========================================================================
 
-    logic [5:0] run_count;
+    logic [7:0] status;
 
-    always_ff @(posedge clk or negedge reset_n)
-        if (!reset_n) begin
-            run_count <= '0;
-            timeout   <= 1'b0;
-        end else if (mode_next == MODE_TRACK || mode_next != mode) begin
-            run_count <= '0;
-            timeout   <= 1'b0;
-        end else if (run_count == 6'(TIMEOUT_CYCLES - 1)) begin
-            timeout   <= 1'b1;
-        end else begin
-            run_count <= run_count + 6'd1;
-        end
+    assign status = {snapshot_pclk[6:2], lost, snapshot_pclk[1], snapshot_pclk[0] & ~lost};
 
-    // ========================================================================
-    // Lock detect
-    // ========================================================================
-
-    logic [5:0] lock_count;
-    logic       lock_hit;
-
-    assign lock_hit = mode == MODE_TRACK && mode_next == MODE_TRACK && flag == FLAG_NONE
-                      && in_window && !rail_lo_sync && !rail_hi_sync;
-
-    always_ff @(posedge clk or negedge reset_n)
-        if (!reset_n) begin
-            lock_count <= '0;
-            lock       <= 1'b0;
-        end else if (!lock_hit) begin
-            lock_count <= '0;
-            lock       <= 1'b0;
-        end else if (lock_count == 6'(LOCK_CYCLES - 1)) begin
-            lock       <= 1'b1;
-        end else begin
-            lock_count <= lock_count + 6'd1;
-        end
+    dll_regs regs (
+        .pclk           (pclk),
+        .presetn        (presetn),
+        .psel           (psel),
+        .penable        (penable),
+        .pwrite         (pwrite),
+        .paddr          (paddr),
+        .pwdata         (pwdata),
+        .prdata         (prdata),
+        .pready         (pready),
+        .enable         (enable),
+        .manual         (manual),
+        .manual_band    (manual_band),
+        .restart_toggle (restart_toggle),
+        .band           (snapshot_pclk[9:7]),
+        .step           (snapshot_pclk[12:10]),
+        .status         (status),
+        .word           (snapshot_pclk[21:13])
+    );
 
 endmodule

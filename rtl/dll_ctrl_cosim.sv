@@ -4,23 +4,75 @@
 `timescale 1ps / 1ps
 
 // d_cosim maps the first node of each list to the vector's MSB
-module dll_ctrl_cosim (
-    input  logic [12:0] digital_in,
-    output logic [5:0]  digital_out
+module dll_ctrl_cosim
+    import dll_pkg::*;
+(
+    input  logic [31:0] digital_in,
+    output logic [19:0] digital_out
 );
 
+    logic clk;
+    logic rst_n;
+
+    assign clk   = digital_in[0];
+    assign rst_n = digital_in[1];
+
     dll_ctrl core (
-        .clk      (digital_in[0]),
-        .rst_n    (digital_in[1]),
-        .rail_hi  (digital_in[2]),
-        .rail_lo  (digital_in[3]),
-        .smp      (digital_in[12:4]),
-        .force_up (digital_out[5]),
-        .force_dn (digital_out[4]),
-        .ovr      (digital_out[3]),
-        .pd_rst   (digital_out[2]),
-        .lock     (digital_out[1]),
-        .timeout  (digital_out[0])
+        .clk         (clk),
+        .rst_n       (rst_n),
+        .smp         (digital_in[10:2]),
+        .tail        (digital_in[11]),
+        .rail_lo     (digital_in[12]),
+        .rail_hi     (digital_in[13]),
+        .ref_in      (digital_in[14]),
+        .pclk        (digital_in[15]),
+        .presetn     (digital_in[16]),
+        .psel        (digital_in[17]),
+        .penable     (digital_in[18]),
+        .pwrite      (digital_in[19]),
+        .paddr       (digital_in[23:20]),
+        .pwdata      (digital_in[31:24]),
+        .force_up    (digital_out[0]),
+        .force_dn    (digital_out[1]),
+        .ovr         (digital_out[2]),
+        .pd_rst      (digital_out[3]),
+        .vctl_preset (digital_out[4]),
+        .dcc_preset  (digital_out[5]),
+        .band        (digital_out[8:6]),
+        .lock        (digital_out[9]),
+        .cal_fail    (digital_out[10]),
+        .pready      (digital_out[11]),
+        .prdata      (digital_out[19:12])
     );
+
+    // ========================================================================
+    // Bench start state
+    // ========================================================================
+
+    // With +start_acquire the core leaves reset on the first rising clk edge
+    // already acquiring in band +band=N, presets and detector reset released.
+    // The state is written 1 ps after that edge.
+    int start_band;
+
+    initial begin
+        if ($test$plusargs("start_acquire")) begin
+            if (!$value$plusargs("band=%d", start_band)) start_band = 0;
+            $display("dll_ctrl_cosim: start in acquisition, band %0d", start_band);
+
+            @(posedge rst_n);
+            @(posedge clk);
+            #1;
+            core.reset_pipe       = 2'b11;
+            core.loop.step        = STEP_ACQUIRE;
+            core.loop.mode        = MODE_TRACK;
+            core.loop.band        = 3'(start_band);
+            core.loop.count       = '0;
+            core.loop.force_up    = 1'b0;
+            core.loop.force_dn    = 1'b0;
+            core.loop.ovr         = 1'b0;
+            core.loop.pd_rst      = 1'b0;
+            core.loop.vctl_preset = 1'b0;
+        end
+    end
 
 endmodule

@@ -10,27 +10,48 @@ module tb_dll_ctrl;
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
     logic [9:1] smp = '0;
+    logic       tail = 1'b0;
     logic       rail_lo = 1'b0;
     logic       rail_hi = 1'b0;
     logic       force_up;
     logic       force_dn;
     logic       ovr;
     logic       pd_rst;
+    logic       vctl_preset;
+    logic       dcc_preset;
+    logic [2:0] band;
     logic       lock;
-    logic       timeout;
+    logic       cal_fail;
+    logic [7:0] prdata;
+    logic       pready;
 
+    // registers stay at their reset values, which run the whole sequence
     dll_ctrl dut (
-        .clk      (clk),
-        .rst_n    (rst_n),
-        .smp      (smp),
-        .rail_lo  (rail_lo),
-        .rail_hi  (rail_hi),
-        .force_up (force_up),
-        .force_dn (force_dn),
-        .ovr      (ovr),
-        .pd_rst   (pd_rst),
-        .lock     (lock),
-        .timeout  (timeout)
+        .clk         (clk),
+        .rst_n       (rst_n),
+        .smp         (smp),
+        .tail        (tail),
+        .rail_lo     (rail_lo),
+        .rail_hi     (rail_hi),
+        .ref_in      (clk),
+        .pclk        (clk),
+        .presetn     (rst_n),
+        .psel        (1'b0),
+        .penable     (1'b0),
+        .pwrite      (1'b0),
+        .paddr       (4'd0),
+        .pwdata      (8'd0),
+        .prdata      (prdata),
+        .pready      (pready),
+        .force_up    (force_up),
+        .force_dn    (force_dn),
+        .ovr         (ovr),
+        .pd_rst      (pd_rst),
+        .vctl_preset (vctl_preset),
+        .dcc_preset  (dcc_preset),
+        .band        (band),
+        .lock        (lock),
+        .cal_fail    (cal_fail)
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -41,8 +62,10 @@ module tb_dll_ctrl;
 
     // Delays are in reference periods. Under force the line moves by step a
     // cycle, otherwise the detector pulls it by gain toward the whole number
-    // of periods that it paired when pd_rst was released.
+    // of periods that it paired when pd_rst was released. The vctl preset
+    // returns the line to its start delay.
     real        delay       = 1.0;
+    real        start_delay = 1.0;
     real        step        = 0.02;
     real        gain        = 0.3;
     real        delay_min   = 0.3;
@@ -66,12 +89,14 @@ module tb_dll_ctrl;
 
     always @(negedge clk) begin
         if (!frozen) begin
-            if (force_up)     delay = delay - step;
+            if (vctl_preset)   delay = start_delay;
+            else if (force_up) delay = delay - step;
             else if (force_dn) delay = delay + step;
             else if (!pd_rst) delay = delay - gain * (delay - target);
             if (delay < delay_min) delay = delay_min;
             if (delay > delay_max) delay = delay_max;
         end
+        tail <= ~tail;
         if (inject_left > 0) begin
             smp <= inject_word;
             inject_left = inject_left - 1;
@@ -95,7 +120,7 @@ module tb_dll_ctrl;
 
     always @(posedge clk) begin
         last_rise = $realtime;
-        if (dut.lock_hit === 1'b1) hit_run = hit_run + 1;
+        if (dut.loop.lock_hit === 1'b1) hit_run = hit_run + 1;
         else                       hit_run = 0;
     end
 
@@ -136,6 +161,7 @@ module tb_dll_ctrl;
         @(posedge clk);
         rst_n       = 1'b0;
         delay       = start;
+        start_delay = start;
         step        = new_step;
         gain        = new_gain;
         frozen      = freeze;
@@ -147,6 +173,7 @@ module tb_dll_ctrl;
         repeat (3) @(posedge clk);
         #(PERIOD / 4);
         rst_n       = 1'b1;
+        while (vctl_preset !== 1'b0) @(posedge clk);
         edge_faults = 0;
         both_forces = 0;
         ovr_rises   = 0;
@@ -178,13 +205,13 @@ module tb_dll_ctrl;
         restart(d, 0.02, 0.3, 1'b1);
         repeat (10) @(posedge clk);
         #1;
-        ok = dut.over === want_over && dut.under === want_under
-             && dut.in_window === want_window
+        ok = dut.loop.over === want_over && dut.loop.under === want_under
+             && dut.loop.in_window === want_window
              && force_up === want_over && force_dn === want_under
              && ovr === (want_over | want_under) && pd_rst === (want_over | want_under);
         name = $sformatf("decode_%0.2fT", d);
         report(name, ok, $sformatf("word %b over %b under %b window %b force_up %b force_dn %b",
-               dut.word, dut.over, dut.under, dut.in_window, force_up, force_dn));
+               dut.loop.word, dut.loop.over, dut.loop.under, dut.loop.in_window, force_up, force_dn));
     endtask
 
     // ========================================================================
@@ -267,29 +294,45 @@ module tb_dll_ctrl;
         report($sformatf("override_from_%0.1fT_step_%0.2f", start, new_step), ok, detail);
     endtask
 
+    // The line cannot pass 9/7 T, so the override times out, the loop is
+    // preset and searched again, and the second time-out parks it
     task automatic check_timeout;
-        int  cycles;
-        bit  ok;
+        int cycles;
+        int preset_cycles;
+        bit ok;
+        bit lock_seen;
         restart(0.6, 0.02, 0.05, 1'b0);
         delay_max = 1.2;
 
         while (!ovr) tick;
         cycles = 0;
-        while (!timeout && cycles < 100) begin
+        while (!vctl_preset && cycles < 100) begin
             tick;
             cycles = cycles + 1;
         end
-        ok = timeout && force_dn && ovr && cycles == 64;
-
-        repeat (10) @(posedge clk);
-        ok = ok && timeout && force_dn;
-
-        delay_max = 3.0;
-        repeat (20) @(posedge clk);
-        #1;
-        ok = ok && !timeout && !ovr;
+        ok = vctl_preset && !ovr && !force_dn && pd_rst && !cal_fail && cycles == 64;
         report("override_timeout", ok,
-               $sformatf("timeout after %0d cycles, now timeout %b ovr %b", cycles, timeout, ovr));
+               $sformatf("preset after %0d override cycles, ovr %b cal_fail %b", cycles, ovr,
+                         cal_fail));
+
+        preset_cycles = 0;
+        lock_seen     = 1'b0;
+        while (vctl_preset && preset_cycles < 200) begin
+            tick;
+            preset_cycles = preset_cycles + 1;
+        end
+        cycles = 0;
+        while (!cal_fail && cycles < 200) begin
+            tick;
+            if (lock) lock_seen = 1'b1;
+            cycles = cycles + 1;
+        end
+        repeat (20) tick;
+        ok = cal_fail && !lock_seen && !lock && !ovr && !force_up && !force_dn && pd_rst
+             && vctl_preset && preset_cycles == 32 + 36;
+        report("override_timeout_twice", ok,
+               $sformatf("re-search after %0d cycles, cal_fail %0d cycles later, lock seen %b",
+                         preset_cycles, cycles, lock_seen));
     endtask
 
     // ========================================================================
