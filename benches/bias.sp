@@ -185,5 +185,8 @@ let ib_cp_room_ua = $room
 let ib_cp_hot_ua  = current
 let ib_cp_tc_ppm  = 1e6*(ib_cp_hot_ua - ib_cp_cold_ua)/(165*ib_cp_room_ua)
 print ib_cp_cold_ua ib_cp_room_ua ib_cp_hot_ua ib_cp_tc_ppm
+
+* CPU time of this run
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -153,6 +153,9 @@ while k <= cycles - released - 3
   let k = k + 1
 end
 print settle_cycles
+
+* CPU time of this run
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 
 .end

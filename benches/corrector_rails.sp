@@ -168,6 +168,9 @@ if settle_from_high_cycles > settle_cycles
 end
 print duty_from_low_pct duty_from_high_pct start_low_v start_high_v
 print settle_from_low_cycles settle_from_high_cycles settle_cycles
+
+* CPU time of this run
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 
 .end

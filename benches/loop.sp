@@ -14,40 +14,92 @@ loop: whole DLL on transistors locking from a preset phase error
 .param tref     = {1u / fref_mhz}
 .param cycles   = 30
 .param edge     = 100p
+.param tpclk    = 40n
 
-* band kept by the search at vmid, and vctl for a delay of 1.1 Tref, both read
-* off the tuning bench at each corner (vdd tells the corners apart)
-.param band     = {vdd > 1.85 ? 1 : 0}
+* band kept by the search at vmid, and vctl for a delay of 1.1 Tref in it,
+* both read off the tuning bench at each corner (vdd tells the corners apart)
+.csparam start_band = {vdd > 1.85 ? 1 : 0}
 .param vctl0    = {vdd < 1.75 ? 0.84 : (vdd > 1.85 ? 0.68 : 0.675)}
 .param vp0      = 0.9
 .param vn0      = 0.9
 
 * ============================================================================
-* Supply, reference and ties
+* Control logic in Icarus
+* ============================================================================
+* The core starts acquiring in start_band, because the 64-cycle wait and the
+* band search would take half an hour on transistors. sim_args takes no
+* parameter and an .if block in the deck breaks the kit's model parameters
+* in ngspice 45, so the band reaches the wrapper through start_band.txt,
+* which the control block writes before the run.
+.model dll_ctrl_core d_cosim simulation="ivlng" delay=300p
++ sim_args=["$ROOT/build/rtl/dll_ctrl.vvp" "+start_acquire" "+band_from_file"]
+
+* ============================================================================
+* Supply, reference, reset and register port
 * ============================================================================
 vsupply vdd 0 {vdd}
 
-* reference from a 50 ohm source with real edges
-vref ref_src 0 pulse(0 {vdd} {tref/4} {edge} {edge} {tref/2 - edge} {tref})
+* Reference from a 50 ohm source with real edges. It starts high, so the
+* first phi0 fall leaves a settled line and is in flight when the detector
+* is released on the first phi0 rise. A reference that starts low leaves the
+* line empty at that point, and the first comparison pumps vctl up 0.3 V.
+vref ref_src 0 pulse({vdd} 0 {tref/4} {edge} {edge} {tref/2 - edge} {tref})
 rref ref_src ref_in 50
 
-vrst rst_src 0 pwl(0 0 {tref/2} 0 {tref/2 + edge} {vdd})
+* Reset is released before the first phi0 rise, when the core takes its
+* start state. The presets act only until then.
+vrst rst_src 0 pwl(0 0 0.5n 0 {0.5n + edge} {vdd})
 rrst rst_src rst_n 1k
+vpresetn presetn_src 0 pwl(0 0 0.5n 0 {0.5n + edge} {vdd})
+rpresetn presetn_src presetn 1k
 
-* band code and presets tied for the run
-vband0 band0 0 {vdd * (band - 2*floor(band/2))}
-vband1 band1 0 {vdd * (floor(band/2) - 2*floor(band/4))}
-vband2 band2 0 {vdd * floor(band/4)}
-vpreset preset 0 0
+* register port idle, pclk at 25 MHz
+vpclk pclk_src 0 pulse(0 {vdd} 3n 200p 200p {tpclk/2 - 200p} {tpclk})
+rpclk pclk_src pclk 1k
+rpsel    psel    0 1k
+rpenable penable 0 1k
+rpwrite  pwrite  0 1k
+rpaddr0  paddr0  0 1k
+rpaddr1  paddr1  0 1k
+rpaddr2  paddr2  0 1k
+rpaddr3  paddr3  0 1k
+rpwdata0 pwdata0 0 1k
+rpwdata1 pwdata1 0 1k
+rpwdata2 pwdata2 0 1k
+rpwdata3 pwdata3 0 1k
+rpwdata4 pwdata4 0 1k
+rpwdata5 pwdata5 0 1k
+rpwdata6 pwdata6 0 1k
+rpwdata7 pwdata7 0 1k
 
-xtop vdd 0 ref_in clk_out rst_n band0 band1 band2 preset lock dll_top
-cload clk_out 0 0.5p
+* ============================================================================
+* Synthesizer and loads
+* ============================================================================
+xtop vdd 0 ref_in clk_out rst_n pclk presetn psel penable pwrite
++ paddr0 paddr1 paddr2 paddr3 pwdata0 pwdata1 pwdata2 pwdata3 pwdata4 pwdata5
++ pwdata6 pwdata7 prdata0 prdata1 prdata2 prdata3 prdata4 prdata5 prdata6
++ prdata7 pready lock cal_fail dll_top
+
+cload       clk_out  0 0.5p
+cl_prdata0  prdata0  0 5f
+cl_prdata1  prdata1  0 5f
+cl_prdata2  prdata2  0 5f
+cl_prdata3  prdata3  0 5f
+cl_prdata4  prdata4  0 5f
+cl_prdata5  prdata5  0 5f
+cl_prdata6  prdata6  0 5f
+cl_prdata7  prdata7  0 5f
+cl_pready   pready   0 5f
+cl_lock     lock     0 5f
+cl_cal_fail cal_fail 0 5f
 
 * preset control voltages: vctl off its lock point, corrector near settled
 .ic v(xtop.vctl) = {vctl0}
 .ic v(xtop.xdcc.vctrlp) = {vp0} v(xtop.xdcc.vctrln) = {vn0}
 
-.options method=trap reltol=1e-3 klu
+* chgtol and vntol remove the rejected time points and cut the Newton
+* iterations by 13%, for under 2 ps of phase error.
+.options method=trap reltol=1e-3 chgtol=1e-13 vntol=1e-4 klu
 .tran 27p {cycles*tref}
 
 .control
@@ -55,10 +107,26 @@ set num_threads=1
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
+
+* keep only what is written
+save v(xtop.phi0) v(xtop.phi1) v(xtop.phi2) v(xtop.phi3) v(xtop.phi4)
++ v(xtop.phi5) v(xtop.phi6) v(xtop.phi7) v(xtop.phi8) v(xtop.phi9)
++ v(lock) v(cal_fail) v(xtop.vctl) v(clk_out) i(vsupply)
++ v(xtop.force_up) v(xtop.force_dn) v(xtop.ovr) v(xtop.pd_rst) v(xtop.tail)
++ v(xtop.rail_lo) v(xtop.rail_hi) v(xtop.vctl_preset)
++ v(xtop.pulse_up) v(xtop.pulse_dn)
+echo $&start_band > start_band.txt
 run
 rusage time
-wrdata loop.dat v(xtop.phi0) v(xtop.phi9) v(lock) v(xtop.vctl) v(clk_out) i(vsupply)
-+ v(xtop.force_up) v(xtop.force_dn) v(xtop.pd_rst) v(xtop.rail_lo) v(xtop.rail_hi)
+wrdata loop.dat v(xtop.phi0) v(xtop.phi1) v(xtop.phi2) v(xtop.phi3) v(xtop.phi4)
++ v(xtop.phi5) v(xtop.phi6) v(xtop.phi7) v(xtop.phi8) v(xtop.phi9)
++ v(lock) v(cal_fail) v(xtop.vctl) v(clk_out) i(vsupply)
++ v(xtop.force_up) v(xtop.force_dn) v(xtop.ovr) v(xtop.pd_rst) v(xtop.tail)
++ v(xtop.rail_lo) v(xtop.rail_hi) v(xtop.vctl_preset)
++ v(xtop.pulse_up) v(xtop.pulse_dn)
+
+* CPU time of this run
+shell sh $ROOT/benches/cpu_time.sh
 quit
 .endc
 .end

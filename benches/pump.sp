@@ -1,11 +1,11 @@
-pfd, cp and loop_cap: charge per cycle against phase offset
+pfd, cp and loop_cap: charge per cycle against phase offset, pulse guard
 * ----------------------------------------------------------------------------
-* pump.sp                detector and pump gain, offset and override step
+* pump.sp                detector and pump gain, offset and pulse guard
 * ----------------------------------------------------------------------------
 
 * Phase offset is the delay of the fb falling edge after the ref falling edge,
 * so a positive offset asserts up. Charge is integrated into loop_cap over
-* cycles 2 and 3, which keeps the result exact whatever the MIM corner.
+* whole cycles, which keeps the result exact whatever the MIM corner.
 .options method=trap reltol=1e-4 vntol=1e-7 abstol=1e-13
 
 * ============================================================================
@@ -17,12 +17,18 @@ pfd, cp and loop_cap: charge per cycle against phase offset
 .param vstart = 0.85
 
 vsup_pfd vdd_pfd 0 {vdd}
+vsup_ovp vdd_ovp 0 {vdd}
 vsup_cp  vdd_cp  0 {vdd}
 vsup_drv vdd_drv 0 {vdd}
 
 * ref falls at tedge and every tref after; the control block moves fb
-vref_src ref_src 0 pulse({vdd} 0 {tedge} {trf} {trf} {tref/2-trf} {tref})
-vfb_src  fb_src  0 pulse({vdd} 0 {tedge} {trf} {trf} {tref/2-trf} {tref})
+vref_src ref_wave 0 pulse({vdd} 0 {tedge} {trf} {trf} {tref/2-trf} {tref})
+vfb_src  fb_wave  0 pulse({vdd} 0 {tedge} {trf} {trf} {tref/2-trf} {tref})
+
+* Missing pulses: vgap_ref and vgap_fb add ramps that cancel the wave's
+* edges exactly, so ref holds its level through a gap with no new edge.
+vgap_ref ref_src ref_wave pwl(0 0 1n 0)
+vgap_fb  fb_src  fb_wave  pwl(0 0 1n 0)
 
 * level-shifter-like CMOS drivers for phi0 and phi9
 .subckt tap_drv in out vdd
@@ -34,10 +40,11 @@ xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2    nf=1 mult=1 m=1
 xdrv_ref ref_src ref vdd_drv tap_drv
 xdrv_fb  fb_src  fb  vdd_drv tap_drv
 
-* control inputs, static during each run, through buffer-like resistance
+* control inputs through buffer-like resistance; pd_rst ramps so that a
+* release can be placed on a rising edge of ref
 vfu_src  fu_src  0 0
 vfd_src  fd_src  0 0
-vrst_src rst_src 0 0
+vrst_src rst_src 0 pwl(0 0 1n 0 2n 0)
 vovr_src ovr_src 0 0
 vpre_src pre_src 0 0
 rfu  fu_src  force_up 1k
@@ -58,27 +65,41 @@ rmid     mid_src vmid 75k
 * ============================================================================
 * Devices under test
 * ============================================================================
-xpfd vdd_pfd 0 ref fb force_up force_dn pd_rst up upb dn dnb pfd
-xcp  vdd_cp  0 up upb dn dnb ovr vctl ibp preset vmid cp
+xclk vdd_drv 0 ref smp_clk clk_buf
+xovp vdd_ovp 0 smp_clk force_up force_dn vbn ibp pulse_up pulse_dn ovr_pulse
+xpfd vdd_pfd 0 ref fb pulse_up pulse_dn pd_rst up upb dn dnb vbn ibp pfd
+xcp  vdd_cp  0 up upb dn dnb ovr vctl ibp preset vmid vbn cp
 vq   vctl vcap 0
 xlc  vcap 0 loop_cap
 
 * ============================================================================
 * Loads
 * ============================================================================
-* monitor comparator and replica gates on vctl, and the route
-cload_vctl vctl 0 20f
-cw_vctl    vctl 0 30f $ estimated wire, pump to capacitor, monitor and replica
-cw_up      up   0 5f  $ estimated wire
-cw_upb     upb  0 5f  $ estimated wire
-cw_dn      dn   0 5f  $ estimated wire
-cw_dnb     dnb  0 5f  $ estimated wire
+* fb carries the dummy of the clock buffer that ref drives
+xdfb vdd_drv 0 fb dummy_clk
+
+* nine samplers on smp_clk, monitor comparator and replica gates on vctl
+csmp_clk   smp_clk  0 30f
+cload_vctl vctl     0 20f
+cw_smp_clk smp_clk  0 20f $ estimated wire
+cw_vctl    vctl     0 30f $ estimated wire, pump to capacitor, monitor and replica
+cw_up      up       0 5f  $ estimated wire
+cw_upb     upb      0 5f  $ estimated wire
+cw_dn      dn       0 5f  $ estimated wire
+cw_dnb     dnb      0 5f  $ estimated wire
+cw_vbn     vbn      0 20f $ estimated wire, pump to pulse cell and detector
+cw_pu      pulse_up 0 10f $ estimated wire
+cw_pd      pulse_dn 0 10f $ estimated wire
 
 .ic v(vctl)={vstart} v(vcap)={vstart} v(xcp.x)={vstart}
 
 .control
 set num_threads=1
 set failed = 0
+
+* shortest and longest guard, largest gap excursion
+let acc = vector(4)*0
+let acc[1] = 1e30
 
 * ============================================================================
 * Charge per cycle against offset, at three control voltages
@@ -157,50 +178,133 @@ foreach lvl 1 2 3
 end
 
 * ============================================================================
-* Override step, one unit of ibp held by force_up, then force_dn
+* Override step at 80 MHz, force_up and then force_dn
 * ============================================================================
+* The logic holds pd_rst and ovr through an override, and the pulse cell
+* gates one fixed-width pulse a cycle.
 alterparam vstart = 0.85
 reset
 alter @vfb_src[pulse] = [ $vhi 0 2n 60p 60p 6.19n 12.5n ]
 alter vovr_src dc = $vhi
-alter vfu_src dc = $vhi
-tran 5p $tstop 0 20p
-let va = 1e30
-let vb = 1e30
-let qm = 1e30
-meas tran va find v(vctl) at=$t1
-meas tran vb find v(vctl) at=$t2
-meas tran qm integ i(vq) from=$t1 to=$t2
-if vb > 1e29
-  set failed = 1
+alter @vrst_src[pwl] = [ 0 $vhi 1n $vhi 2n $vhi ]
+foreach dir up dn
+  if $dir = up
+    alter vfu_src dc = $vhi
+    alter vfd_src dc = 0
+  else
+    alter vfu_src dc = 0
+    alter vfd_src dc = $vhi
+  end
+  tran 5p $tstop 0 20p
+  let va = 1e30
+  let vb = 1e30
+  let qm = 1e30
+  meas tran va find v(vctl) at=$t1
+  meas tran vb find v(vctl) at=$t2
+  meas tran qm integ i(vq) from=$t1 to=$t2
+  if vb > 1e29
+    set failed = 1
+  end
+  if qm > 1e29
+    set failed = 1
+  end
+  let dv = (vb - va)/2*1e3
+  let qc = qm/2*1e15
+  set dv_{$dir} = "$&dv"
+  set qo_{$dir} = "$&qc"
 end
-if qm > 1e29
-  set failed = 1
-end
-let dvu = (vb - va)/2*1e3
-let iou = qm/2/12.5e-9*1e6
-set dvu = "$&dvu"
-set iou = "$&iou"
+alter vfd_src dc = 0
+alter vovr_src dc = 0
+destroy all
+let tstart = 14n
 
-alter vfu_src dc = 0
-alter vfd_src dc = $vhi
-tran 5p $tstop 0 20p
-let va = 1e30
-let vb = 1e30
-let qm = 1e30
-meas tran va find v(vctl) at=$t1
-meas tran vb find v(vctl) at=$t2
-meas tran qm integ i(vq) from=$t1 to=$t2
-if vb > 1e29
-  set failed = 1
+* ============================================================================
+* Four missing pulses, held high and held low, 80 and 40 MHz
+* ============================================================================
+* Held high, ref loses its falls 3 to 6; held low, its rises 3.5 to 6.5. fb
+* loses the same edges one period later, as phi9 does at lock. The guard
+* time is the width of the first unpaired dn pulse. The vctl change is the
+* largest excursion from the value before the gap, through the gap and two
+* cycles after it.
+foreach freq 80 40
+  let per = 1e-6/$freq
+  alterparam tref = $&per
+  alterparam tedge = $&tstart
+  reset
+  let high = per/2 - 60p
+  alter @vfb_src[pulse] = [ $vhi 0 $&tstart 60p 60p $&high $&per ]
+  let trel = tstart + 0.5*per + 0.4n
+  let tr2 = trel + 50p
+  alter @vrst_src[pwl] = [ 0 $vhi $&trel $vhi $&tr2 0 ]
+  foreach level 1 0
+    let sgn = 2*$level - 1
+    let shift = 0.5*per*(1 - $level)
+    let corr = vector(34)*0
+    let corf = vector(34)*0
+    let k = 0
+    while k < 4
+      let ta = tstart + (3 + k)*per + shift
+      let i = 2 + 8*k
+      let corr[i] = ta
+      let corr[i + 2] = ta + 60p
+      let corr[i + 3] = sgn*vhi
+      let corr[i + 4] = ta + 0.5*per
+      let corr[i + 5] = sgn*vhi
+      let corr[i + 6] = ta + 0.5*per + 60p
+      let corf[i] = ta + per
+      let corf[i + 2] = ta + per + 60p
+      let corf[i + 3] = sgn*vhi
+      let corf[i + 4] = ta + 1.5*per
+      let corf[i + 5] = sgn*vhi
+      let corf[i + 6] = ta + 1.5*per + 60p
+      let k = k + 1
+    end
+    alter @vgap_ref[pwl] = corr
+    alter @vgap_fb[pwl] = corf
+    let tfirst = tstart + (4 - $level)*per
+    let wa = tfirst - 0.5*per
+    let wb = tstart + 10*per
+    let ws = wb + 0.1n
+    tran 10p $&ws 0 40p
+
+    * first unpaired pulse: dn from the lone fb fall
+    let tg1 = tfirst - 0.3n
+    let wg = 1e30
+    meas tran wg trig v(dn) val=0.9 rise=1 td=$&tg1 targ v(dn) val=0.9 fall=1 td=$&tg1
+    if wg > 1e29
+      set failed = 1
+    end
+    let wgn = wg*1e9
+    echo "guard_{$freq}_{$level}_ns = $&wgn"
+    if wgn < acc[1]
+      let acc[1] = wgn
+    end
+    if wgn > acc[2]
+      let acc[2] = wgn
+    end
+
+    * vctl excursion and net change
+    let v0 = 1e30
+    let vlo = 1e30
+    let vhx = 1e30
+    let vend = 1e30
+    meas tran v0 find v(vctl) at=$&wa
+    meas tran vlo min v(vctl) from=$&wa to=$&wb
+    meas tran vhx max v(vctl) from=$&wa to=$&wb
+    meas tran vend find v(vctl) at=$&wb
+    if vend > 1e29
+      set failed = 1
+    end
+    let dvx = max(abs(vlo - v0), abs(vhx - v0))
+    let dvn = vend - v0
+    echo "gap_{$freq}_{$level}_peak_v = $&dvx"
+    echo "gap_{$freq}_{$level}_net_v = $&dvn"
+    if dvx > acc[3]
+      let acc[3] = dvx
+    end
+    destroy all
+  end
 end
-if qm > 1e29
-  set failed = 1
-end
-let dvd = (vb - va)/2*1e3
-let iod = qm/2/12.5e-9*1e6
-set dvd = "$&dvd"
-set iod = "$&iod"
 
 * ============================================================================
 * Figures
@@ -216,8 +320,6 @@ let off_hi   = -$q_3_3  / icp_hi  * 1e3
 let off_max  = max(abs(off_lo), abs(off_mid))
 let off_max  = max(off_max, abs(off_hi))
 
-let iovr = (abs($iou) + abs($iod)) / 2
-
 echo "icp_ua = $&icp_mid"
 echo "icp_lo_ua = $&icp_lo"
 echo "icp_hi_ua = $&icp_hi"
@@ -226,12 +328,22 @@ echo "offset_ps = $&off_mid"
 echo "offset_lo_ps = $&off_lo"
 echo "offset_hi_ps = $&off_hi"
 echo "offset_max_ps = $&off_max"
-echo "override_up_mv = $dvu"
-echo "override_dn_mv = $dvd"
-echo "override_ua = $&iovr"
+echo "override_up_mv = $dv_up"
+echo "override_dn_mv = $dv_dn"
+echo "override_up_fc = $qo_up"
+echo "override_dn_fc = $qo_dn"
 echo "ibp_ua = $ibu_2_3"
 echo "cp_power_mw = $pcp_2_3"
 echo "pfd_power_mw = $ppfd_2_3"
+let gmin = acc[1]
+let gmax = acc[2]
+let dvmax = acc[3]
+echo "guard_min_ns = $&gmin"
+echo "guard_max_ns = $&gmax"
+echo "gap_peak_max_v = $&dvmax"
 echo "measure_failures = $failed"
+
+* CPU time of this run
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

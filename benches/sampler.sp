@@ -405,5 +405,8 @@ if failed eq 0
 else
   echo sampler bench: the coarse sweep did not bracket the metastable point
 end
+
+* CPU time of this run
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -335,5 +335,8 @@ if window = 0
 end
 echo "reach_fast_window_min = $wfasttext"
 echo "reach_slow_window_min = $wslowtext"
+
+* CPU time of this run
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

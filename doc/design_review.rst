@@ -10,10 +10,14 @@ tenon-clock: design review
 ===========
 
 The plan was reviewed before design work by working concrete cases through it,
-and then fixed. A second reading of the fixed plan added cases C1 to C5. The
-table below gives each case, its severity, the fix, and the test or run that
-covers it. A test marked *pending* does not exist yet and stands in
-``signoff/pending``.
+and then fixed. A second reading of the fixed plan added cases C1 to C5, and a
+review of the first loop on transistors added findings L1 to L10. The table
+below gives each case, its severity, the fix, and the test or run that covers
+it. Every test named here runs in CI, either as a row of ``signoff run
+signoff/dll.toml`` or as a case of ``make test`` (``tests/rtl/run.sh`` and the
+pytest tests), unless it is marked *pending*, which means that it does not
+exist yet and stands in ``signoff/pending``, or *miss*, which means that it
+runs and is not met yet and stands there with its figure.
 
 .. list-table::
    :header-rows: 1
@@ -31,35 +35,39 @@ covers it. A test marked *pending* does not exist yet and stands in
      - Band search against 9/8 Tref, each band reaching x1.13 faster and x1.45
        slower from vmid, a vctl window monitor, and lock only with vctl inside
        the window.
-     - tuning bench (exists); vctl_monitor in the loop (exists); band search
-       and sweep cases (pending)
+     - rows range_low, range_high and band_overlap (tuning bench); logic
+       cases power_up_from_rail_lo, power_up_from_rail_hi,
+       kept_band_short_of_period and cal_fail_* at 1.05 and 1.40 beyond each
+       end band; model and sweep cases (pending)
    * - R2
      - An override at full pump current jumps the release window, and a
        detector reset released just after phi0 falls pairs the wrong edges.
      - blocks lock
-     - Bounded override current (``ovr`` selects about 1/15 of Icp in the
-       pump); ``pd_rst`` is released on a rising edge of phi0.
-     - pump bench override step (exists); RTL bench override cases (exists);
-       transistor loop runs from 0.72 and about 1.8 Tref (exist); transistor
-       loop from two periods (pending)
+     - Bounded override current (``ovr`` selects 3 of the pump's 15 units,
+       for a fixed time each cycle); ``pd_rst`` is released on a rising edge
+       of phi0.
+     - rows override_step_low and override_step_high; logic cases
+       override_from_* and release_from_*; rows override_from_under and
+       override_from_over; transistor loop from two periods (pending)
    * - R3
      - PMOS loads gated directly by vctl are off over most of the pump range.
      - blocks lock
      - vctl drives the line through ``vcdl_replica``; every band toggles from
        0 V to vdd.
-     - tuning bench at 0 V and vdd, every band (exists)
+     - rows range_low and range_high (tuning bench at 0 V and vdd in every
+       band)
    * - R4
      - Unequal tap loads move phi0 against phi9 and shorten one output period.
      - misses period_dj
      - S0 of the stage design, dummy S10, equal real or dummy loads on every
        level shifter, samplers clocked through ``clk_buf``.
-     - edges bench, nine periods at 40 and 80 MHz (exists)
+     - edges bench (pending: not in sign-off, see L3)
    * - R5
      - Duty error added after the corrector is outside its loop and is nine
        times larger at the output.
      - misses output_duty
      - The corrector senses duty at phi0, after S0 and LS0.
-     - corrector bench with S0 and LS0 (exists); loop output duty (exists)
+     - rows corrector_duty, corrector_duty_mismatch and output_duty
    * - R6
      - The bandwidth approximation and band-scaled current miss the bandwidth
        rows.
@@ -71,42 +79,41 @@ covers it. A test marked *pending* does not exist yet and stands in
      - Jitter and phase-error budgets held only at 80 MHz.
      - misses period_dj_mismatch
      - Stage matching sized for 2.78 ns, rows at 40 and 80 MHz.
-     - edges bench at 40 and 80 MHz (exists); mismatch samples (exists)
+     - edges rows at 40 and 80 MHz with mismatch samples (pending)
    * - R8
      - CI time over the 30-minute aim.
      - degrades margin
      - Short benches, a loop run measured for CPU time.
-     - ``.ci/run`` prints the loop run's CPU time and the wall time (exists)
+     - .ci/run prints the CPU time of every run and the wall time
    * - R9
      - Loss-of-reference detection aliases, and the corrector can deadlock at
        power-up.
      - blocks lock
      - Detection on a divided ref_in in its own domain; corrector controls
        preset to mid-range.
-     - corrector bench from each control rail (exists); loss-of-reference
-       logic (pending)
+     - row corrector_from_rails (miss at ss); logic cases loss_pclk_*
+       (reference stopped and restarted against pclk at 10 to 100 MHz)
    * - R10
      - Four missing pulses held high force a needless recalibration.
      - degrades margin
      - A flag acts after three identical decodes; lock clears the failure
        count.
-     - RTL bench filter case (exists); model missing-pulse case (pending)
+     - logic cases filter_*; model missing-pulse case (pending)
    * - C1
      - The pump cannot tell an override from normal pumping, so an override
        runs at the full 150 uA and jumps the 9/7 to 1.5 Tref window.
      - blocks lock
      - The pump has an ``ovr`` input, driven by the logic during every
        override, that replaces Icp by the bounded override current.
-     - pump bench override step (exists)
+     - rows override_step_low and override_step_high
    * - C2
      - The signs of vctl, up, force_up and the rail flags were undefined, so
        the override could ship inverted with every model row passing.
      - blocks lock
      - Signs fixed in the datasheet: a higher vctl shortens the delay, up and
        force_up raise vctl, rail_hi means the line is at its fast end.
-     - RTL bench with the same signs (exists); transistor loop runs from 0.72
-       and about 1.8 Tref at tt, rows override_from_under and
-       override_from_over (exist; the run from 1.8 Tref misses and is listed)
+     - logic decode and override cases with the same signs; rows
+       override_from_under and override_from_over
    * - C3
      - A band kept at start-up with its vmid delay near 1.10 Tref has 1 to 2%
        of fast reach left, so temperature drift forces a band change in
@@ -114,18 +121,101 @@ covers it. A test marked *pending* does not exist yet and stands in
      - degrades margin
      - The fast reach inside the monitor window must exceed 1.125 times the
        line's delay drift over temperature and supply.
-     - tuning case holding one band across the drift (pending)
+     - rows reach_fast_window and reach_slow_window (miss); band-drift case
+       (pending)
    * - C4
      - ref_in divided by 16 is a 5 MHz square wave that a 10 MHz pclk 20 ppm
        away can read as stuck for 2.5 us, so a good lock is dropped.
      - degrades margin
      - Divide ref_in by 32 so every level spans two pclk periods, with a
        time-out of at least 1 us for every allowed pclk.
-     - loss-of-reference logic and its bench (pending)
+     - logic cases loss_pclk_10MHz to loss_pclk_100MHz at 40 and 80 MHz with
+       a 20 ppm offset
    * - C5
      - Escape from a two-period lock steps one band per 64-cycle time-out
        and takes over 300 cycles.
      - misses lock_two_period
      - After the first override time-out, preset vctl and rerun the band
        search; set cal_fail if the searched band also times out.
-     - model lock figures with band stepping (pending)
+     - logic cases override_timeout_research and override_timeout_twice;
+       model lock_two_period row (pending)
+   * - L1
+     - A line that stops passing the clock reads as under, and the override
+       runs the wrong way from about 1.8 Tref.
+     - blocks lock
+     - A toggle flop clocked by phi9 feeds the logic, which reads a line
+       whose tail has not toggled over four comparisons as over in the
+       decode, the override and the band search.
+     - row dead_line_flop (tail bench); logic cases
+       dead_line_1.8T_overridden_up and reference_step_40_to_80; rows
+       override_from_over and step_window
+   * - L2
+     - The lock figure pairs each phi0 fall with the nearest phi9 fall, so a
+       two-period lock reads a small error.
+     - hides a two-period lock
+     - The loop figure follows each edge from phi0 through phi1 to phi9 and
+       requires a delay of one period.
+     - pytest cases test_one_period_line,
+       test_two_period_line_reads_two_periods, test_missing_phase and
+       test_garbled_record; rows lock_typical and lock_corners
+   * - L3
+     - The wrap period is about 98 ps long, so period_dj reads 101 ps against
+       80.
+     - misses period_dj
+     - Equal loads with the corrector sense matched or buffered, and the
+       edges bench back in sign-off, started near lock.
+     - period_dj and period_dj_mismatch (pending)
+   * - L4
+     - A whole-cycle override releases late at 80 MHz and can pass 1.5 Tref
+       at 40 MHz.
+     - misses a row
+     - The release acts on the first decode past the passing point with no
+       filter, and the override current runs for a fixed time each cycle, set
+       by the ovr_pulse cell.
+     - rows override_step_low and override_step_high; logic cases
+       release_from_0.60T and release_from_1.60T at 40 and 80 MHz; row
+       override_from_under; model release cases (pending)
+   * - L5
+     - The transistor loop undershoots and creeps back, a second pole that a
+       first-order model will not follow.
+     - misses model_agreement
+     - Find the pole, and model it or remove it.
+     - model_agreement, bandwidth_low and bandwidth_high (pending)
+   * - L6
+     - The sign-off and the loop run took too much CPU time for CI.
+     - degrades margin
+     - Simulator settings that keep the answer (charge tolerance, voltage
+       tolerance, saved vectors only), acquisition sequences on the model,
+       and transistor windows of about 12 cycles.
+     - .ci/run prints the CPU time of every run; design runs tabled in
+       doc/cpu_time.md
+   * - L7
+     - Cases C3 to C5 were in no circuit or logic.
+     - blocks lock
+     - Built with the acquisition logic.
+     - as under C3 to C5
+   * - L8
+     - The pump, corrector_rails, bias and sampler benches had no row, so
+       sign-off never ran them.
+     - degrades margin
+     - Each bench that a finding names has a row of the project's own.
+     - rows pfd_guard_low, pfd_guard_high, gap_vctl_change, pfd_charge_sign,
+       override_step_low, override_step_high, corrector_from_rails,
+       window_low_trip, window_high_headroom, bias_ptat and
+       sampler_resolution
+   * - L9
+     - A rail time-out that repeats the band search keeps the same band and
+       ends in cal_fail.
+     - blocks lock
+     - A rail time-out steps one band toward the rail that was hit and never
+       searches again, and the reach is budgeted inside the window.
+     - logic case kept_band_short_of_period; rows reach_fast_window and
+       reach_slow_window (miss); band-drift case (pending)
+   * - L10
+     - With the reference stopped, the detector holds dn for the whole gap
+       and throws vctl to a rail.
+     - degrades margin
+     - The detector ends any up or dn pulse after about 8 ns and holds its
+       flops in reset until the next rising edge of phi0.
+     - rows pfd_guard_low, pfd_guard_high, gap_vctl_change and
+       pfd_charge_sign; model lock_missing_pulses row (pending)

@@ -51,12 +51,27 @@ module dll_ctrl_cosim
 
     // With +start_acquire the core leaves reset on the first rising clk edge
     // already acquiring in band +band=N, presets and detector reset released.
-    // The state is written 1 ps after that edge.
+    // The state is written 1 ps after that edge. A deck whose band follows
+    // the corner gives +band_from_file instead and writes the band code into
+    // start_band.txt in its run folder before the analysis starts. ngspice
+    // reads an = inside a sim_args string as a parameter expression, so the
+    // file's name cannot be passed.
     int start_band;
+    int band_fd;
 
     initial begin
         if ($test$plusargs("start_acquire")) begin
-            if (!$value$plusargs("band=%d", start_band)) start_band = 0;
+            if ($test$plusargs("band_from_file")) begin
+                band_fd = $fopen("start_band.txt", "r");
+                if (band_fd == 0) $fatal(1, "dll_ctrl_cosim: cannot open start_band.txt");
+                if ($fscanf(band_fd, "%d", start_band) != 1)
+                    $fatal(1, "dll_ctrl_cosim: no band code in start_band.txt");
+                $fclose(band_fd);
+            end else if (!$value$plusargs("band=%d", start_band)) begin
+                start_band = 0;
+            end
+            if (start_band < 0 || start_band > 7)
+                $fatal(1, "dll_ctrl_cosim: band %0d outside 0 to 7", start_band);
             $display("dll_ctrl_cosim: start in acquisition, band %0d", start_band);
 
             @(posedge rst_n);

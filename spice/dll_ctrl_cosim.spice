@@ -10,7 +10,10 @@
 * A transistor run that starts in acquisition adds "+start_acquire" and
 * "+band=N" to sim_args after the .vvp file. The core then leaves reset on
 * the first rising clk edge acquiring in band N, with vctl_preset and pd_rst
-* released. This start state is bench-side only.
+* released. A deck whose band follows the corner gives "+band_from_file" in
+* place of "+band=N" and writes the code into start_band.txt in its run
+* folder before the analysis (echo $&start_band > start_band.txt). This start
+* state is bench-side only.
 *
 * sky130_fd_sc_hd__buf_2 is the kit's transistor netlist, which signoff
 * supplies and a plain ngspice deck must include. $ROOT must be replaced with

@@ -6,19 +6,85 @@ import numpy as np
 from tenon.measure import check_values, check_waveform, crossings, duty
 
 
-def phase_errors(t, phi0, phi9, vdd):
-    """Time of the nearest phi9 fall minus each phi0 fall, first cycle skipped.
+def edge_paths(t, phases, vdd):
+    """Fall time of each phi0 edge at every tap, one row a cycle, and each row's period.
 
-    Positive when phi9 falls late, that is when the line is longer than one
-    reference period.
+    Column k is the first fall of phases[k] after the fall in column k - 1, so
+    a row follows one edge down the line whatever the line's length. The
+    period of a row is the time to the next phi0 fall. The first phi0 fall is
+    skipped. A stage delay is always under half a period, so a step from one
+    tap to the next that takes longer means the edge was lost (the tap has
+    stopped toggling), and the row is NaN from that tap on. Rows whose edge
+    is still in the line when the run ends are dropped.
     """
-    reference = crossings(t, phi0, vdd / 2, "fall")[1:]
-    feedback = crossings(t, phi9, vdd / 2, "fall")
-    if reference.size == 0:
-        raise ValueError("phi0 has no fall after its first cycle")
+    if len(phases) < 2:
+        raise ValueError(f"an edge path needs at least two taps, not {len(phases)}")
+    t = np.asarray(t, dtype=float)
+    falls = [crossings(t, phase, vdd / 2, "fall") for phase in phases]
 
-    nearest = np.abs(feedback[None, :] - reference[:, None]).argmin(axis=1)
-    return feedback[nearest] - reference
+    launch = falls[0][1:]
+    if launch.size < 2:
+        raise ValueError("phi0 has fewer than two falls after its first cycle")
+    period = np.diff(launch)
+    launch = launch[:-1]
+
+    paths = np.full((launch.size, len(phases)), np.nan)
+    in_flight = np.zeros(launch.size, dtype=bool)
+    for row, start in enumerate(launch):
+        edge = start
+        paths[row, 0] = edge
+        for tap in range(1, len(phases)):
+            following = np.searchsorted(falls[tap], edge, side="right")
+            if following == falls[tap].size:
+                in_flight[row] = edge + period[row] / 2 > t[-1]
+                break
+            step = falls[tap][following] - edge
+            if step >= period[row] / 2:
+                break
+            edge += step
+            paths[row, tap] = edge
+
+    keep = ~in_flight
+    if not np.any(keep):
+        raise ValueError("no edge reached the last tap before the run ended")
+    return paths[keep], period[keep]
+
+
+def line_delays(t, phases, vdd):
+    """Delay from phi0 to the last tap of every cycle in periods, NaN where the edge was lost."""
+    paths, period = edge_paths(t, phases, vdd)
+    return (paths[:, -1] - paths[:, 0]) / period
+
+
+def phase_errors(t, phases, vdd):
+    """Line delay less the measured reference period of every cycle, NaN where the edge was lost.
+
+    Positive when the line is longer than one reference period. A line locked
+    to two periods reads one period of error, never a small one.
+    """
+    paths, period = edge_paths(t, phases, vdd)
+    return paths[:, -1] - paths[:, 0] - period
+
+
+def live_tap_delays(t, phases, vdd):
+    """Line delay of every cycle, estimated from the deepest tap that never lost an edge.
+
+    Returns the tap, the phi0 fall that launched each cycle's edge, and the
+    delay from phi0 to that tap scaled to the whole line (times 9 / tap for
+    ten phases), in seconds. The scaling assumes equal stage delays, so this
+    is an estimate for a line whose late taps have stopped toggling.
+    """
+    last = len(phases) - 1
+    for tap in range(last, 0, -1):
+        try:
+            paths, _ = edge_paths(t, phases[:tap + 1], vdd)
+        except ValueError as error:
+            if "no fall crossing" in str(error):
+                continue
+            raise
+        if np.all(np.isfinite(paths[:, -1])):
+            return tap, paths[:, 0], (paths[:, -1] - paths[:, 0]) * last / tap
+    raise ValueError("no tap after phi0 followed every edge")
 
 
 def static_phase_error(errors, last):
@@ -38,12 +104,66 @@ def settled(errors, window, tolerance):
     return bool(np.all(np.abs(recent - recent.mean()) <= tolerance))
 
 
-def locked(lock_signal, t, t_settle, vdd):
-    """True when lock stays above vdd/2 from t_settle to the end of the run."""
-    t, lock_signal = check_waveform(t, lock_signal)
-    if t_settle > t[-1]:
-        raise ValueError(f"the run ends at {t[-1]:g} s, before t_settle {t_settle:g} s")
-    return bool(np.all(lock_signal[t >= t_settle] > vdd / 2))
+def quiet(t, signals, vdd, t_from):
+    """True when no signal is above vdd/2 from t_from to the end of the run."""
+    if not signals:
+        raise ValueError("no signals to check")
+    for signal in signals:
+        t_checked, signal = check_waveform(t, signal)
+        if t_from > t_checked[-1]:
+            raise ValueError(f"the run ends at {t_checked[-1]:g} s, before {t_from:g} s")
+        if np.any(signal[t_checked >= t_from] > vdd / 2):
+            return False
+    return True
+
+
+def locked(errors, window, spread, limit, is_quiet):
+    """True when the line holds one period over the last window cycles.
+
+    Every error must lie within limit of one period and within spread of the
+    window's mean, and is_quiet must hold (no flag, vctl inside the monitor's
+    window). A lost edge among the last window cycles is never locked.
+    """
+    errors = np.asarray(errors, dtype=float).ravel()
+    if not 1 <= window <= errors.size:
+        raise ValueError(f"a window of {window} needs more than {errors.size} errors")
+    if np.any(np.isinf(errors)):
+        raise ValueError("errors hold infinite entries")
+    recent = errors[-window:]
+    if np.any(np.isnan(recent)):
+        return False
+    return bool(is_quiet and np.all(np.abs(recent) <= limit)
+                and settled(recent, window, spread))
+
+
+def toggle_delays(t, clock, q, vdd, window):
+    """Delay from each clock fall to the toggle of q that it caused, and the misses.
+
+    Every interval from one clock fall to the next (the last one runs to the
+    end of the record) must hold exactly one edge of q, within window of the
+    fall. An interval that holds none, more than one, or a late edge counts
+    as a miss, and so does an edge of q before the first fall.
+    """
+    falls = crossings(t, clock, vdd / 2, "fall")
+    t, q = check_waveform(t, q)
+
+    # every crossing of q, either way
+    level = vdd / 2
+    high = q >= level
+    index = np.flatnonzero(high[:-1] != high[1:])
+    slope = (q[index + 1] - q[index]) / (t[index + 1] - t[index])
+    edges = t[index] + (level - q[index]) / slope
+
+    bounds = np.append(falls, np.inf)
+    delays = []
+    misses = int(np.count_nonzero(edges < falls[0]))
+    for start, end in zip(bounds[:-1], bounds[1:]):
+        inside = edges[(edges >= start) & (edges < end)]
+        if inside.size == 1 and inside[0] - start <= window:
+            delays.append(inside[0] - start)
+        else:
+            misses += 1
+    return np.array(delays), misses
 
 
 def output_duty(t, clk, vdd, t_from):

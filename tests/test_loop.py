@@ -4,8 +4,9 @@
 import numpy as np
 import pytest
 
-from tenon.loop import (locked, output_duty, phase_errors, power_mw, settled,
-                        static_phase_error)
+from tenon.loop import (edge_paths, line_delays, live_tap_delays, locked, output_duty,
+                        phase_errors, power_mw, quiet, settled, static_phase_error,
+                        toggle_delays)
 
 VDD    = 1.8
 TREF   = 12.5e-9
@@ -14,6 +15,7 @@ START  = 1e-9
 EDGE   = 80e-12
 STEP   = 23e-12
 CYCLES = 12
+TAPS   = 10
 PS     = 1e-12
 
 
@@ -30,51 +32,141 @@ def t():
     return np.arange(0, START + CYCLES * TREF, STEP)
 
 
-def phases(t, errors):
-    """phi0 and a phi9 whose fall k lands errors[k] after phi0's fall k."""
+def line(t, delays):
+    """phi0 to phi9 of a line whose edge k reaches phi9 delays[k] after phi0's fall k."""
     rises = START + TREF * np.arange(CYCLES)
-    falls = rises + TREF / 2
-    return clock(t, rises, falls), clock(t, rises + errors, falls + errors)
+    return [clock(t, rises + tap * delays / 9, rises + TREF / 2 + tap * delays / 9)
+            for tap in range(TAPS)]
+
+
+def lines_with_error(t, errors):
+    return line(t, TREF + np.asarray(errors, dtype=float))
 
 
 # ============================================================================
-# Phase error
+# Edge paths, line delay and phase error
 # ============================================================================
 
 @pytest.mark.parametrize("error", [40 * PS, -40 * PS])
-def test_constant_phase_error(t, error):
-    phi0, phi9 = phases(t, np.full(CYCLES, error))
-    errors = phase_errors(t, phi0, phi9, VDD)
+def test_one_period_line(t, error):
+    phases = lines_with_error(t, np.full(CYCLES, error))
 
-    assert errors.size == CYCLES - 1
-    assert errors == pytest.approx(np.full(CYCLES - 1, error), abs=0.01 * PS)
+    errors = phase_errors(t, phases, VDD)
+    assert errors.size == CYCLES - 2
+    assert errors == pytest.approx(np.full(CYCLES - 2, error), abs=0.01 * PS)
+    assert line_delays(t, phases, VDD) == pytest.approx(1 + error / TREF, abs=1e-6)
+
+
+def test_two_period_line_reads_two_periods(t):
+    phases = line(t, np.full(CYCLES, 2 * TREF + 30 * PS))
+
+    # phi9's nearest fall lies 30 ps after phi0's, but the edge took two periods
+    assert line_delays(t, phases, VDD) == pytest.approx(2 + 30 * PS / TREF, abs=1e-6)
+    errors = phase_errors(t, phases, VDD)
+    assert errors == pytest.approx(TREF + 30 * PS, abs=0.01 * PS)
+    assert locked(errors, 3, 20 * PS, 60 * PS, True) is False
 
 
 def test_decaying_phase_error_skips_first_cycle(t):
     expected = np.concatenate([[3000 * PS], 400 * PS * 0.5 ** np.arange(CYCLES - 1)])
-    phi0, phi9 = phases(t, expected)
+    phases = lines_with_error(t, expected)
 
-    assert phase_errors(t, phi0, phi9, VDD) == pytest.approx(expected[1:], abs=0.01 * PS)
+    assert phase_errors(t, phases, VDD) == pytest.approx(expected[1:-1], abs=0.01 * PS)
 
 
-def test_phase_error_without_phi9(t):
-    phi0, _ = phases(t, np.zeros(CYCLES))
+def test_edge_paths_follow_every_tap(t):
+    phases = lines_with_error(t, np.full(CYCLES, 90 * PS))
+    paths, period = edge_paths(t, phases, VDD)
+
+    stages = np.diff(paths, axis=1)
+    assert stages == pytest.approx(np.full(stages.shape, (TREF + 90 * PS) / 9), abs=0.01 * PS)
+    assert period == pytest.approx(np.full(CYCLES - 2, TREF), abs=0.01 * PS)
+
+
+def test_edge_lost_at_a_dead_tap(t):
+    phases = lines_with_error(t, np.zeros(CYCLES))
+    stop = START + 6 * TREF
+    phases[9] = np.where(t < stop, phases[9], 0.0)
+
+    delays = line_delays(t, phases, VDD)
+    assert delays[:4] == pytest.approx(np.ones(4), abs=1e-6)
+    assert np.all(np.isnan(delays[5:]))
+    assert locked(phase_errors(t, phases, VDD), 3, 20 * PS, 60 * PS, True) is False
+
+
+def test_swapped_taps_lose_every_edge(t):
+    phases = lines_with_error(t, np.zeros(CYCLES))
+
+    assert np.all(np.isnan(line_delays(t, phases[::-1], VDD)))
+
+
+def test_missing_phase(t):
+    phases = lines_with_error(t, np.zeros(CYCLES))
+    phases[5] = np.zeros(t.size)
     with pytest.raises(ValueError, match="no fall crossing"):
-        phase_errors(t, phi0, np.zeros(t.size), VDD)
+        phase_errors(t, phases, VDD)
+    with pytest.raises(ValueError, match="at least two taps"):
+        phase_errors(t, phases[:1], VDD)
+
+
+def test_garbled_record(t):
+    phases = lines_with_error(t, np.zeros(CYCLES))
+
+    with pytest.raises(ValueError, match="differ in shape"):
+        phase_errors(t, phases[:8] + [phases[8][:-3], phases[9]], VDD)
+
+    shuffled = t.copy()
+    shuffled[200], shuffled[201] = t[201], t[200]
+    with pytest.raises(ValueError, match="time does not increase"):
+        phase_errors(shuffled, phases, VDD)
+
+    phases[3] = phases[3].copy()
+    phases[3][300] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        phase_errors(t, phases, VDD)
+
+
+@pytest.mark.parametrize("dead_from", [5, 9])
+def test_live_tap_on_a_dead_line(t, dead_from):
+    delays = 2 * TREF - 300 * PS * np.arange(CYCLES)
+    phases = line(t, delays)
+    for tap in range(dead_from, TAPS):
+        phases[tap] = np.full(t.size, VDD if tap % 2 else 0.0)
+
+    tap, launch, estimate = live_tap_delays(t, phases, VDD)
+    assert tap == dead_from - 1
+    assert launch == pytest.approx(START + TREF * (np.arange(estimate.size) + 1.5))
+    assert estimate == pytest.approx(delays[1:1 + estimate.size], abs=0.01 * PS)
+    assert np.all(np.diff(estimate) < 0)
+
+
+def test_live_tap_skips_a_tap_that_loses_edges(t):
+    phases = line(t, np.full(CYCLES, 2 * TREF))
+    phases[9] = np.zeros(t.size)
+    phases[8] = np.where(t < START + 4 * TREF, phases[8], 0.0)
+
+    tap, _, estimate = live_tap_delays(t, phases, VDD)
+    assert tap == 7
+    assert estimate == pytest.approx(np.full(estimate.size, 2 * TREF), abs=0.01 * PS)
+
+
+def test_live_tap_needs_a_live_tap(t):
+    phases = line(t, np.full(CYCLES, TREF))
+    for tap in range(1, TAPS):
+        phases[tap] = np.zeros(t.size)
+    with pytest.raises(ValueError, match="no tap"):
+        live_tap_delays(t, phases, VDD)
+    phases[0][50] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        live_tap_delays(t, phases, VDD)
 
 
 def test_phase_error_after_one_cycle():
     t = np.arange(0, START + TREF, STEP)
     rises = np.array([START])
     phi0 = clock(t, rises, rises + TREF / 2)
-    with pytest.raises(ValueError, match="after its first cycle"):
-        phase_errors(t, phi0, phi0, VDD)
-
-
-def test_phase_error_mismatched_lengths(t):
-    phi0, phi9 = phases(t, np.zeros(CYCLES))
-    with pytest.raises(ValueError, match="differ in shape"):
-        phase_errors(t, phi0, phi9[:-3], VDD)
+    with pytest.raises(ValueError, match="fewer than two falls"):
+        phase_errors(t, [phi0] * TAPS, VDD)
 
 
 # ============================================================================
@@ -113,32 +205,144 @@ def test_settled_needs_enough_errors():
         settled([40 * PS, np.nan, 41 * PS], 3, 2 * PS)
 
 
-def lock_wave(t, rise, fall=None):
-    rises = np.array([rise])
-    falls = np.array([fall if fall is not None else 2 * t[-1]])
-    return clock(t, rises, falls)
+@pytest.mark.parametrize("errors, is_quiet, answer", [
+    ([900, 55, 50, 58],       True,  True),
+    ([900, -55, -50, -58],    True,  True),
+    ([900, 58, 62, 55],       True,  False),
+    ([900, -58, -62, -55],    True,  False),
+    ([900, 10, 50, 10],       True,  False),
+    ([900, 10, -30, 10],      True,  False),
+    ([900, 5, 2, 4],          False, False),
+    ([np.nan, 5, 2, 4],       True,  True),
+    ([900, 5, np.nan, 4],     True,  False),
+    ([12500, 12505, 12502, 12504], True, False),
+])
+def test_locked(errors, is_quiet, answer):
+    assert locked(np.array(errors) * PS, 3, 20 * PS, 60 * PS, is_quiet) is answer
 
 
-def test_locked(t):
-    lock = lock_wave(t, 40e-9)
+def test_locked_needs_enough_errors():
+    with pytest.raises(ValueError, match="window"):
+        locked(np.array([5, 2]) * PS, 3, 20 * PS, 60 * PS, True)
+    with pytest.raises(ValueError, match="infinite"):
+        locked(np.array([5, np.inf, 2, 4]) * PS, 3, 20 * PS, 60 * PS, True)
 
-    assert locked(lock, t, 50e-9, VDD) is True
-    assert locked(lock, t, 30e-9, VDD) is False
-    assert locked(lock_wave(t, 40e-9, 120e-9), t, 50e-9, VDD) is False
+
+def flag_wave(t, rise, fall):
+    return clock(t, np.array([rise]), np.array([fall]))
 
 
-def test_locked_threshold(t):
+def test_quiet(t):
+    late = flag_wave(t, 40e-9, 2 * t[-1])
+    early = flag_wave(t, 10e-9, 30e-9)
+
+    assert quiet(t, [early], VDD, 50e-9) is True
+    assert quiet(t, [early, late], VDD, 50e-9) is False
+    assert quiet(t, [late, early], VDD, 50e-9) is False
+    assert quiet(t, [early], VDD, 20e-9) is False
+
+
+def test_quiet_threshold(t):
     high = np.ones(t.size)
 
-    assert locked(0.55 * VDD * high, t, 50e-9, VDD) is True
-    assert locked(0.45 * VDD * high, t, 50e-9, VDD) is False
+    assert quiet(t, [0.45 * VDD * high], VDD, 50e-9) is True
+    assert quiet(t, [0.55 * VDD * high], VDD, 50e-9) is False
 
 
-def test_locked_missing_input(t):
-    with pytest.raises(ValueError, match="before t_settle"):
-        locked(lock_wave(t, 40e-9), t, 2 * t[-1], VDD)
+def test_quiet_missing_input(t):
+    early = flag_wave(t, 10e-9, 30e-9)
+    with pytest.raises(ValueError, match="no signals"):
+        quiet(t, [], VDD, 50e-9)
+    with pytest.raises(ValueError, match="before"):
+        quiet(t, [early], VDD, 2 * t[-1])
     with pytest.raises(ValueError, match="differ in shape"):
-        locked(lock_wave(t, 40e-9)[:-1], t, 50e-9, VDD)
+        quiet(t, [early[:-1]], VDD, 50e-9)
+
+
+# ============================================================================
+# Dead-line flop
+# ============================================================================
+
+CLOCK_TO_Q = 200 * PS
+WINDOW     = 2e-9
+
+
+def stopping_clock(t):
+    """Six falls, a stop of three periods, then five more; the stop and the end are held."""
+    rises = START + TREF * np.concatenate([np.arange(6), np.arange(9, 14)])
+    return rises, rises + TREF / 2
+
+
+def toggled(t, falls, delay=CLOCK_TO_Q):
+    """A q that changes state delay after each given fall, from low."""
+    changes = falls + delay
+    rises, q_falls = changes[0::2], changes[1::2]
+    if q_falls.size < rises.size:
+        q_falls = np.append(q_falls, 2 * t[-1])
+    return clock(t, rises, q_falls)
+
+
+@pytest.fixture
+def long_t():
+    return np.arange(0, START + 16 * TREF, STEP)
+
+
+def test_toggle_every_fall(long_t):
+    rises, falls = stopping_clock(long_t)
+    delays, misses = toggle_delays(long_t, clock(long_t, rises, falls),
+                                   toggled(long_t, falls), VDD, WINDOW)
+
+    assert misses == 0
+    assert delays == pytest.approx(np.full(11, CLOCK_TO_Q), abs=0.1 * PS)
+
+
+@pytest.mark.parametrize("held", ["low", "high"])
+def test_toggle_while_stopped(long_t, held):
+    rises, falls = stopping_clock(long_t)
+    if held == "high":
+        rises = np.append(rises, START + 15 * TREF)
+        falls = np.append(falls, 3 * long_t[-1])
+    extra = np.sort(np.append(falls, START + 7.3 * TREF))
+
+    _, misses = toggle_delays(long_t, clock(long_t, rises, falls),
+                              toggled(long_t, extra), VDD, WINDOW)
+    assert misses == 1
+
+
+def test_toggle_missed(long_t):
+    rises, falls = stopping_clock(long_t)
+    _, misses = toggle_delays(long_t, clock(long_t, rises, falls),
+                              toggled(long_t, np.delete(falls, 3)), VDD, WINDOW)
+
+    assert misses == 1
+
+
+def test_toggle_on_rising_edge(long_t):
+    rises, falls = stopping_clock(long_t)
+    _, misses = toggle_delays(long_t, clock(long_t, rises, falls),
+                              toggled(long_t, rises), VDD, WINDOW)
+
+    # every fall is followed by a toggle half a period late, and one comes first
+    assert misses == 12
+
+
+def test_toggle_stuck(long_t):
+    rises, falls = stopping_clock(long_t)
+    delays, misses = toggle_delays(long_t, clock(long_t, rises, falls),
+                                   np.full(long_t.size, VDD), VDD, WINDOW)
+
+    assert misses == 11
+    assert delays.size == 0
+
+
+def test_toggle_garbled(long_t):
+    rises, falls = stopping_clock(long_t)
+    q = toggled(long_t, falls)
+    with pytest.raises(ValueError, match="no fall crossing"):
+        toggle_delays(long_t, np.zeros(long_t.size), q, VDD, WINDOW)
+    q[100] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        toggle_delays(long_t, clock(long_t, rises, falls), q, VDD, WINDOW)
 
 
 # ============================================================================

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {cp: cascoded current-steering charge pump, 15 x ibp, override at 1 x ibp} -520 -1250 0 0 0.35 0.35 {}
+T {cp: cascoded current-steering charge pump, 15 x ibp, override at 3 x ibp} -520 -1250 0 0 0.35 0.35 {}
 T {ports} -520 -1060 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -500 -1000 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -500 -960 0 0 {name=p2 lab=vss}
@@ -17,9 +17,11 @@ C {devices/iopin.sym} -500 -720 0 0 {name=p8 lab=vctl}
 C {devices/iopin.sym} -500 -680 0 0 {name=p9 lab=ibp}
 C {devices/ipin.sym} -500 -640 0 0 {name=p10 lab=preset}
 C {devices/iopin.sym} -500 -600 0 0 {name=p11 lab=vmid}
+C {devices/iopin.sym} -500 -560 0 0 {name=p12 lab=vbn}
 
 T {bias: ibp enters the nmos leg at the cascode gate, the resistor drop sets the source margin} -40 -1080 0 0 0.25 0.25 {}
 T {The reference legs copy the output stacks exactly, so every mirror unit sees the drain voltage of its output unit.} -40 -1050 0 0 0.2 0.2 {}
+T {vbn leaves the cell for the override pulse timer, whose current is then a fixed ratio of the override current.} -40 -1030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 -900 0 0 {name=R1 L=3.5 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -930 0 0 {name=l101a lab=ibp}
 C {devices/lab_pin.sym} 0 -870 0 0 {name=l101b lab=vbn}
@@ -67,19 +69,19 @@ C {devices/lab_pin.sym} 2120 -870 0 0 {name=l6c lab=rp}
 C {devices/lab_pin.sym} 2120 -900 0 0 {name=l6d lab=vdd}
 T {W=12 L=0.5: 10 uA pmos unit} 2140 -860 0 0 0.2 0.2 {}
 
-T {sink and source: 1 + 14 units each, cascode, steering pair to vctl or the dummy node x} -40 -700 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -550 0 0 {name=M7 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {sink and source: 3 + 12 units each, cascode, steering pair to vctl or the dummy node x} -40 -700 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -550 0 0 {name=M7 W=4 L=0.5 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -580 0 0 {name=l7a lab=ns}
 C {devices/lab_pin.sym} -20 -550 0 0 {name=l7b lab=vbn}
 C {devices/lab_pin.sym} 20 -520 0 0 {name=l7c lab=vss}
 C {devices/lab_pin.sym} 20 -550 0 0 {name=l7d lab=vss}
-T {override unit, always on} 40 -510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -550 0 0 {name=M8 W=4 L=0.5 nf=1 mult=14 model=nfet_01v8 spiceprefix=X}
+T {3 override units, always on} 40 -510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -550 0 0 {name=M8 W=4 L=0.5 nf=1 mult=12 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -580 0 0 {name=l8a lab=ns}
-C {devices/lab_pin.sym} 280 -550 0 0 {name=l8b lab=gn14}
+C {devices/lab_pin.sym} 280 -550 0 0 {name=l8b lab=gn12}
 C {devices/lab_pin.sym} 320 -520 0 0 {name=l8c lab=vss}
 C {devices/lab_pin.sym} 320 -550 0 0 {name=l8d lab=vss}
-T {14 units, off in override} 340 -510 0 0 0.2 0.2 {}
+T {12 units, off in override} 340 -510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -550 0 0 {name=M9 W=3 L=0.25 nf=1 mult=15 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -580 0 0 {name=l9a lab=sn}
 C {devices/lab_pin.sym} 580 -550 0 0 {name=l9b lab=ibp}
@@ -98,18 +100,18 @@ C {devices/lab_pin.sym} 1180 -550 0 0 {name=l11b lab=dnb}
 C {devices/lab_pin.sym} 1220 -520 0 0 {name=l11c lab=sn}
 C {devices/lab_pin.sym} 1220 -550 0 0 {name=l11d lab=vss}
 T {dummy side, equal to M10} 1240 -510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -550 0 0 {name=M12 W=12 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -550 0 0 {name=M12 W=12 L=0.5 nf=1 mult=3 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -580 0 0 {name=l12a lab=vdd}
 C {devices/lab_pin.sym} 1480 -550 0 0 {name=l12b lab=vbp}
 C {devices/lab_pin.sym} 1520 -520 0 0 {name=l12c lab=ps}
 C {devices/lab_pin.sym} 1520 -550 0 0 {name=l12d lab=vdd}
-T {override unit, always on} 1540 -510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -550 0 0 {name=M13 W=12 L=0.5 nf=1 mult=14 model=pfet_01v8 spiceprefix=X}
+T {3 override units, always on} 1540 -510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -550 0 0 {name=M13 W=12 L=0.5 nf=1 mult=12 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -580 0 0 {name=l13a lab=vdd}
-C {devices/lab_pin.sym} 1780 -550 0 0 {name=l13b lab=gp14}
+C {devices/lab_pin.sym} 1780 -550 0 0 {name=l13b lab=gp12}
 C {devices/lab_pin.sym} 1820 -520 0 0 {name=l13c lab=ps}
 C {devices/lab_pin.sym} 1820 -550 0 0 {name=l13d lab=vdd}
-T {14 units, off in override} 1840 -510 0 0 0.2 0.2 {}
+T {12 units, off in override} 1840 -510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -550 0 0 {name=M14 W=6 L=0.2 nf=1 mult=15 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 -580 0 0 {name=l14a lab=ps}
 C {devices/lab_pin.sym} 2080 -550 0 0 {name=l14b lab=vcp}
@@ -129,7 +131,7 @@ C {devices/lab_pin.sym} 2720 -520 0 0 {name=l16c lab=x}
 C {devices/lab_pin.sym} 2720 -550 0 0 {name=l16d lab=vdd}
 T {dummy side, equal to M15} 2740 -510 0 0 0.2 0.2 {}
 
-T {override: the 14-unit gates go to the off rail, one unit of ibp remains} -40 -350 0 0 0.25 0.25 {}
+T {override: the 12-unit gates go to the off rail, three units of ibp remain} -40 -350 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M17 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 0 {name=l17a lab=ovrb}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l17b lab=ovr}
@@ -143,41 +145,41 @@ C {devices/lab_pin.sym} 320 -170 0 0 {name=l18c lab=ovrb}
 C {devices/lab_pin.sym} 320 -200 0 0 {name=l18d lab=vdd}
 T {minimum: static control} 340 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=M19 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 -230 0 0 {name=l19a lab=gn14}
+C {devices/lab_pin.sym} 620 -230 0 0 {name=l19a lab=gn12}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l19b lab=ovrb}
 C {devices/lab_pin.sym} 620 -170 0 0 {name=l19c lab=vbn}
 C {devices/lab_pin.sym} 620 -200 0 0 {name=l19d lab=vss}
-T {pass gate vbn to gn14, no dc current} 640 -160 0 0 0.2 0.2 {}
+T {pass gate vbn to gn12, no dc current} 640 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -200 0 0 {name=M20 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -230 0 0 {name=l20a lab=vbn}
 C {devices/lab_pin.sym} 880 -200 0 0 {name=l20b lab=ovr}
-C {devices/lab_pin.sym} 920 -170 0 0 {name=l20c lab=gn14}
+C {devices/lab_pin.sym} 920 -170 0 0 {name=l20c lab=gn12}
 C {devices/lab_pin.sym} 920 -200 0 0 {name=l20d lab=vdd}
 T {pass gate} 940 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -200 0 0 {name=M21 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -230 0 0 {name=l21a lab=gn14}
+C {devices/lab_pin.sym} 1220 -230 0 0 {name=l21a lab=gn12}
 C {devices/lab_pin.sym} 1180 -200 0 0 {name=l21b lab=ovr}
 C {devices/lab_pin.sym} 1220 -170 0 0 {name=l21c lab=vss}
 C {devices/lab_pin.sym} 1220 -200 0 0 {name=l21d lab=vss}
-T {gn14 off in override} 1240 -160 0 0 0.2 0.2 {}
+T {gn12 off in override} 1240 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -200 0 0 {name=M22 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 -230 0 0 {name=l22a lab=gp14}
+C {devices/lab_pin.sym} 1520 -230 0 0 {name=l22a lab=gp12}
 C {devices/lab_pin.sym} 1480 -200 0 0 {name=l22b lab=ovrb}
 C {devices/lab_pin.sym} 1520 -170 0 0 {name=l22c lab=vbp}
 C {devices/lab_pin.sym} 1520 -200 0 0 {name=l22d lab=vss}
-T {pass gate vbp to gp14} 1540 -160 0 0 0.2 0.2 {}
+T {pass gate vbp to gp12} 1540 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -200 0 0 {name=M23 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -230 0 0 {name=l23a lab=vbp}
 C {devices/lab_pin.sym} 1780 -200 0 0 {name=l23b lab=ovr}
-C {devices/lab_pin.sym} 1820 -170 0 0 {name=l23c lab=gp14}
+C {devices/lab_pin.sym} 1820 -170 0 0 {name=l23c lab=gp12}
 C {devices/lab_pin.sym} 1820 -200 0 0 {name=l23d lab=vdd}
 T {pass gate} 1840 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -200 0 0 {name=M24 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 -230 0 0 {name=l24a lab=vdd}
 C {devices/lab_pin.sym} 2080 -200 0 0 {name=l24b lab=ovrb}
-C {devices/lab_pin.sym} 2120 -170 0 0 {name=l24c lab=gp14}
+C {devices/lab_pin.sym} 2120 -170 0 0 {name=l24c lab=gp12}
 C {devices/lab_pin.sym} 2120 -200 0 0 {name=l24d lab=vdd}
-T {gp14 off in override} 2140 -160 0 0 0.2 0.2 {}
+T {gp12 off in override} 2140 -160 0 0 0.2 0.2 {}
 
 T {dummy-node follower: nmos-input and pmos-input halves in parallel hold x at vctl from 0.4 to 1.3 V} -40 0 0 0 0.25 0.25 {}
 T {x absorbs the source and sink currents that are steered away from vctl, so its error to vctl sets the charge shared at each switching.} -40 30 0 0 0.2 0.2 {}

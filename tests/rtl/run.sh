@@ -64,7 +64,8 @@ run_bench() {
     shift 2
     local log="$out/$bench$tag.log"
 
-    if ! iverilog -g2012 -s "$bench" -o "$out/$bench.vvp" $rtl rtl/dll_ctrl_cosim.sv "tests/rtl/$bench.sv" \
+    if ! iverilog -g2012 -s "$bench" -o "$out/$bench.vvp" $(printf "$root/%s " $rtl) \
+            "$root/rtl/dll_ctrl_cosim.sv" "$root/tests/rtl/$bench.sv" \
             >"$log" 2>&1; then
         cat "$log"
         fail "$bench: does not compile"
@@ -104,6 +105,12 @@ run_bench tb_dll_seq        ""
 run_bench tb_dll_cosim      ""
 run_bench tb_dll_cosim      _band0 +start_acquire +band=0
 run_bench tb_dll_cosim      _band6 +start_acquire +band=6
+
+# start band from start_band.txt in the run folder, as the loop deck gives it
+echo 5 > "$out/start_band.txt"
+cd "$out"
+run_bench tb_dll_cosim      _file +start_acquire +band_from_file +expect_band=5
+cd "$root"
 
 # figure of the reset test for the logic bench
 if ! grep -h '^reset_unknown_outputs = [0-9]*$' "$out/tb_dll_ctrl_reset.log"; then

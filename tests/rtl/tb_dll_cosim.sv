@@ -60,10 +60,17 @@ module tb_dll_cosim;
         string name;
         int    lock_cycles;
 
+        // with +band_from_file the wrapper reads the band from start_band.txt,
+        // and +expect_band tells this bench what the file holds
         start_acquire = $test$plusargs("start_acquire");
-        if (!$value$plusargs("band=%d", start_band)) start_band = 0;
-        if (start_acquire) name = $sformatf("cosim_start_acquire_band_%0d", start_band);
-        else               name = "cosim_start_reset";
+        if ($test$plusargs("band_from_file")) begin
+            if (!$value$plusargs("expect_band=%d", start_band)) start_band = -1;
+            name = $sformatf("cosim_start_acquire_band_%0d_from_file", start_band);
+        end else begin
+            if (!$value$plusargs("band=%d", start_band)) start_band = 0;
+            if (start_acquire) name = $sformatf("cosim_start_acquire_band_%0d", start_band);
+            else               name = "cosim_start_reset";
+        end
 
         repeat (3) @(posedge clk);
         #(PERIOD / 4);

@@ -20,8 +20,10 @@ the input stage S0 and nine delay stages S1 to S9 (S10 is a dummy load). Ten
 level shifters make the CMOS phases phi0 to phi9. The detector compares the
 falling edges of phi0 and phi9, and the pump integrates its output on the MIM
 filter capacitor. Nine samplers latch phi1 to phi9 on the falling edge of phi0,
-and the logic decodes the word, overriding the detector when the delay is over
-1.5 or under 0.75 reference periods.
+and a toggle flop clocked by phi9 (tail) tells the logic whether the line still
+passes the clock. The logic decodes the word, overrides the detector when the
+delay is over 1.5 or under 0.75 reference periods or the line is dead, and
+runs the start-up sequence, the band search and loss-of-reference detection.
 
 ```
 ref_in -> DCC -> driver -> S0 -> S1 -> ... -> S9 -> S10 (dummy)     band[2:0], vctl -> replica bias
@@ -29,11 +31,13 @@ ref_in -> DCC -> driver -> S0 -> S1 -> ... -> S9 -> S10 (dummy)     band[2:0], v
                            LS0    LS1   ...    LS9                    (equal loads)
                             |      |            |
                           phi0   phi1   ...   phi9 --> combiner -> out_buf -> clk_out
-         phi0 fall --> PFD <-- phi9 fall          phi1..phi9 --> combiner
-                        | up/dn (force_up, force_dn, pd_rst from the logic)
-                        CP (PTAT, ovr: bounded override current) -> vctl on 5 pF MIM
+         phi0 fall --> PFD <-- phi9 fall   (pulse guard about 8 ns)
+                        | up/dn <- ovr_pulse <- force_up, force_dn (fixed width a cycle)
+                        CP (PTAT, ovr: 3 of 15 units) -> vctl on 5 pF MIM
                         vctl -> window monitor -> rail_lo, rail_hi
-         phi0 fall --> 9 samplers <- phi1..phi9 -> smp[9:1] -> dll_ctrl (d_cosim in the loop run)
+         phi0 fall --> 9 samplers <- phi1..phi9 -> smp[9:1] --+
+         phi9 fall --> toggle flop -> tail ---------------------+--> dll_ctrl -> band, presets,
+         ref_in, pclk, APB ------------------------------------+     force, lock, cal_fail, prdata
          phi0 duty --> DCC sense
 ```
 
@@ -45,13 +49,58 @@ The signs below hold in every block, the logic and the benches.
 |---|---|
 | vctl | a higher vctl gives a shorter line delay |
 | up | the pump sources current into vctl; asserted when phi0 falls before phi9 |
-| force_up | forces up; the logic asserts it when the delay is over 1.5 periods |
+| force_up | forces up; the logic asserts it when the delay is over 1.5 periods or the line is dead |
 | force_dn | forces dn; the logic asserts it when the delay is under 0.75 periods |
-| ovr | the pump uses its bounded override current (about Icp / 15) |
+| ovr | the pump uses its bounded override current (3 of its 15 units), gated by ovr_pulse to a fixed time each cycle |
 | rail_hi, rail_lo | vctl above vref_hi (fast end) or below vref_lo (slow end) |
 | band[2:0] | a higher code adds capacitance, so the line is slower |
 
-## 3. Results
+## 3. Control sequence and registers
+
+From reset the logic presets vctl to vmid and the corrector's controls to
+mid-range, holds the detector in reset and waits 64 reference cycles. It then
+searches the band code MSB first, 12 cycles a step, and keeps a band whose
+decode reads under 9/8 Tref at vmid (a dead line reads too slow). The preset is
+released, the detector is released on a rising edge of phi0, and lock is
+asserted after 64 cycles with no flag, the decode inside 9/10 to 9/8 Tref and
+vctl inside the monitor's window. A rail held for 32 cycles steps the band one
+code toward the period, an override that runs 64 cycles starts a new search,
+and a second override time-out, or a rail step beyond an end band, sets
+cal_fail and parks the loop. A search step lasts 12 cycles rather than the
+plan's 4 because a band that has just died reaches the dead-line check only
+after about ten cycles. The design of the logic is described in
+doc/logic.md.
+
+The registers sit on an APB port on pclk (10 to 100 MHz), with 8-bit data,
+paddr[3:0] and no wait states. A part that is never written runs the whole
+automatic sequence. The fields are listed in the following table.
+
+| Address | Name | Bits | Access | Reset | Meaning |
+|---|---|---|---|---|---|
+| 0x0 | CONTROL | 0 | RW | 1 | enable; when 0 the loop is held in step 1 with vctl preset and the detector in reset |
+| 0x0 | CONTROL | 1 | RW | 0 | manual band; when 1 the band search is skipped and the manual code is used |
+| 0x0 | CONTROL | 4:2 | RW | 000 | manual band code, taken when the wait of step 1 ends |
+| 0x0 | CONTROL | 7 | W, self-clear | 0 | restart; writing 1 restarts the sequence from step 1 and clears cal_fail (reads 0) |
+| 0x1 | BAND | 2:0 | RO | 000 | band code in use |
+| 0x1 | BAND | 6:4 | RO | 000 | sequencer step (0 wait, 1 band search, 2 preset, 3 acquire, 4 parked) |
+| 0x2 | STATUS | 0 | RO | 0 | lock |
+| 0x2 | STATUS | 1 | RO | 0 | cal_fail |
+| 0x2 | STATUS | 2 | RO | 0 | ref_lost: ref_in divided by 32 has held one level for 128 pclk cycles |
+| 0x2 | STATUS | 3 | RO | 0 | rail_lo |
+| 0x2 | STATUS | 4 | RO | 0 | rail_hi |
+| 0x2 | STATUS | 5 | RO | 0 | over: the decode reads over 1.5 Tref or the line is dead |
+| 0x2 | STATUS | 6 | RO | 0 | under: the decode reads under 0.75 Tref |
+| 0x2 | STATUS | 7 | RO | 0 | override active (ovr) |
+| 0x3 | WORD_LOW | 7:0 | RO | 0x00 | smp[8:1] of the last sampled word |
+| 0x4 | WORD_HIGH | 0 | RO | 0 | smp[9] of the last sampled word |
+
+Bits and addresses not listed read 0 and ignore writes. Status crosses from the
+phi0 domain to pclk through a handshake, so a read returns a coherent snapshot
+a few pclk cycles old. ref_lost is made in the pclk domain and clears lock at
+once. With manual band set, a rail time-out sets cal_fail instead of stepping
+the band.
+
+## 4. Results
 
 The table below gives the sign-off figures of the specification's rows. Each
 comes from the schematic netlists (leaf cells from xschem with junction areas,
@@ -87,7 +136,7 @@ machine and 850 to 940 s when eight runs share it, over the plan's 12 minutes
 in the second case; this stands in `signoff/pending`.
 
 
-## 4. Running it
+## 5. Running it
 
 Two commands set up a fresh machine and run it. The first runs the main job,
 the whole loop on transistors at the typical corner, and prints lock and static
@@ -115,7 +164,7 @@ which `make test` prints.
 The targets `make model`, `make logic`, `make sweep` and `make datasheet` are
 not built yet and stop with an error. They stand in `signoff/pending`.
 
-## 5. Layout of the repository
+## 6. Layout of the repository
 
 | Folder | Contents |
 |---|---|

@@ -52,7 +52,7 @@ ref_in divided by 32 holds each level for 16 reference periods (200 ns at 80 MHz
 
 ## 5. Bench start state
 
-The wrapper takes `+start_acquire +band=N` through the d_cosim model's sim_args after the .vvp file. It then writes the core's state registers on the first rising clk edge after reset, so the core acquires in band N with vctl_preset and pd_rst released. The rail synchronisers leave reset reading vctl outside the window, so a locked word gives lock 66 cycles after that edge. Without the plusargs the core starts from reset as the product does.
+The wrapper takes `+start_acquire +band=N` through the d_cosim model's sim_args after the .vvp file, or `+start_acquire +band_from_file`, which reads the band code from start_band.txt in the run folder, for a deck whose band follows the corner (ngspice reads an = inside a sim_args string as a parameter expression, so no file name can be passed). It then writes the core's state registers on the first rising clk edge after reset, so the core acquires in band N with vctl_preset and pd_rst released. The rail synchronisers leave reset reading vctl outside the window, so a locked word gives lock 66 cycles after that edge. Without the plusargs the core starts from reset as the product does.
 
 ## 6. Verification
 

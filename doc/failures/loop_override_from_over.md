@@ -10,4 +10,6 @@ The stage delay at that start is about 2.5 ns, where the line no longer passes a
 
 ## 3. Fix
 
-Not fixed yet. The line must pass a full-swing clock over the whole pump range in every band, or the logic must not act on a word taken in a setting where the line does not toggle (for example by gating the decode on the monitor's rail_lo and stepping the band first). The row stays in as a listed miss.
+A toggle flop clocked by phi9 through its own clock buffer now tells the logic whether the last tap still toggles, and the logic reads a line that stops toggling as over in the decode, the override and the band search. The detector also ends any up or dn pulse after about 8 ns.
+
+With these changes the row is met at tt (loop bench, vctl = 0.25 V in band 0, 80 MHz, 64 cycles, schematic netlists). The override never ran in that run. The first edge of the run reached phi9 at about 1.56 Tref, the detector saw phi0 fall first and pumped up, and its guarded pulses lifted vctl from about 0.36 V to 0.54 V within one cycle, so the line was back at 1.02 Tref before three identical decodes could start force_up. The row therefore shows recovery from the slow end by the detector, not by the override.

@@ -1,0 +1,105 @@
+# Simulation CPU time
+
+## 1. Measurement
+
+The figures below come from design runs of `signoff sim` at tt (1.8 V, 27 C) on the schematic netlists, one bench at a time, on the shared 8-core machine with a load average of 2 to 9. They are not the sign-off run. CPU time is the user plus system time of the run, read with `/usr/bin/time` around ngspice alone and around the whole `signoff sim` call.
+
+Under that load the same deck can take up to 40% more CPU from one run to the next. Settings were therefore compared on runs started together, and the timepoint and Newton iteration counts, which do not depend on load, are given beside the CPU time.
+
+Note that ngspice's "Total analysis time" and the "Total elapsed time" printed by `rusage totalcputime` are wall-clock times. On a loaded machine they exceed the CPU time of the process (165 s against 140 s in one loop run), so the loop bench's `loop_cpu_s` figure is the wall time of the analysis.
+
+## 2. Bench CPU time
+
+The following table gives the CPU time of one run of each bench at tt, with the decks of the last commit. Each block bench was run twice, at different times and loads, and both figures of the whole call are given. ngspice's own time was read in the second run.
+
+| Bench | Condition | ngspice (s) | Whole `signoff sim` call (s) |
+|-------|-----------|-------------|------------------------------|
+| bias | deck as written | 6.3 | 6.1, 7.5 |
+| sampler | deck as written | 18.1 | 15.3, 19.2 |
+| pump | deck as written | 39.8 | 34.3, 40.7 |
+| tuning | 40 MHz, every band and control point | 92.6 | 142.7, 93.7 |
+| corrector | 80 MHz, 50% input duty | 20.5 | 29.2, 21.4 |
+| corrector_rails | 80 MHz, 40% input, start from both rails | 58.9 | 75.3, 60.0 |
+| edges | 80 MHz, lock search of 3 runs and the measurement run | 100.8 | 102.5 (one run) |
+| loop | 80 MHz, 30 cycles, deck as committed | | 377, 318 |
+| loop | 80 MHz, 30 cycles, settings of section 4 | | 315, 236 |
+
+The loop rows are two pairs of runs, each pair started together, and were timed for the whole call only. In the block benches, signoff's setup and the post script add about 1 s to ngspice's own time. A loop run at 30 cycles on a lightly loaded machine took 211 s of analysis time, so the load alone accounts for most of the difference to the figures above. Every corrector row of the specification is a separate run of its own deck, so the corrector's rows cost about six times the figure above at each corner.
+
+## 3. Loop run by block
+
+The loop deck was run for 12 reference cycles with one group of blocks taken out at a time, next to an unchanged run started at the same moment. Each group except the corrector was measured on two occasions. The outputs that a removed block drove were tied through 1 MOhm or to a DC source, and each block's share is the CPU time that its removal saved. The line alone keeps the bias, the delay line, the level shifters and the equal tap loads, and its share is its own CPU time against the whole loop.
+
+The following table gives the split. The counts are those of the run without the blocks, or of the line alone in its own row, against 6135 timepoints and 25139 iterations for the whole loop.
+
+| Blocks | Transistors | Share of transistors | Share of CPU time | Iterations | Timepoints |
+|--------|-------------|----------------------|-------------------|------------|------------|
+| samplers, clock buffer, logic and its kit buffers | 238 | 27% | 44%, 36% | 24962 | 6126 |
+| combiner and output buffer | 98 | 11% | 20%, 26% | 21412 | 5732 |
+| detector and pump | 128 | 14% | 18%, 19% | 24001 | 5967 |
+| corrector | 34 | 4% | about 0 | 25445 | 6192 |
+| line alone (kept) | 363 | 41% | 27%, 26% | 19179 | 5726 |
+
+On a quiet machine, device evaluation takes about 73% of a loop run, the KLU factor and solve 10%, the operating point 3%, truncation 1.5%, and the rest goes to event handling and output. Taking out the logic alone (Icarus with its bridges and its six kit buffers, 36 transistors) saved 8% in one more pair, about twice its share of transistors, although Icarus itself took only 0.1% of the samples in a profile of a loop run. The samplers and their clock buffer account for the rest of the first row. The combiner is the one block that adds work to every other block: without it the run needs 15% fewer iterations and has no rejected timepoint. chgtol = 1e-13 removes the same rejections (section 4), which points to the small charges on the combiner's stack nodes.
+
+## 4. Loop settings
+
+The baseline deck uses trap integration, reltol = 1e-3, KLU, a 27 ps step limit, one thread and xtrtol = 7. The step is at its limit almost everywhere (6135 timepoints in 12 cycles against 5556 at 27 ps), so the gain can come only from fewer iterations per point, fewer rejected points or a cheaper point. A setting was accepted when every per-cycle phase error stayed within 2 ps of the baseline and the output duty within 0.1 percentage points.
+
+The following table gives each setting tried alone on a 12-cycle run, with its counts against the baseline.
+
+| Setting | Timepoints | Iterations | Phase error change (ps) | Duty change (points) | Result |
+|---------|------------|------------|-------------------------|----------------------|--------|
+| `save` of the written vectors only | 6135 | 25139 | 0 | 0 | kept, about 2% less CPU and 150 MB less memory |
+| `chgtol=1e-13` | 5732 | 23838 | 1.26 | -0.045 | kept, no rejected timepoints (254 before) |
+| `chgtol=1e-12` | 5732 | 23845 | 1.26 | -0.043 | no further gain |
+| `vntol=1e-5` | 6121 | 24394 | 0.27 | -0.008 | superseded |
+| `vntol=1e-4` | 6114 | 23576 | 0.37 | -0.012 | kept |
+| `abstol=1e-10`, `abstol=1e-9` | 6108, 6133 | 25012, 25106 | 0.45, 0.43 | -0.009, -0.013 | no gain |
+| `reltol=2e-3` | 5835 | 23712 | 1.54 | -0.068 | not kept, as it spends most of the accuracy margin for less gain |
+| `bypass=1` | 6128 | 25061 | 344 | -0.41 | rejected, 85 to 122 ps from the reltol = 1e-4 run in comparisons 7 to 9, where the baseline is within 20 ps |
+| `sparse` instead of `klu` | 6136 | 25133 | 0.04 | -0.002 | rejected, factor and solve take 2.4 times as long |
+| step limit as tmax (`.tran 100p ... 0 27p`) | 6133 | 25135 | 0 | 0 | no gain |
+| `noopiter` | 6135 | 25139 | 0 | 0 | saves 100 of 781 operating point iterations only |
+
+The chosen settings are `chgtol=1e-13 vntol=1e-4` on the `.options` line and a `save` line, placed before `run`, that lists exactly the vectors of the `wrdata` line. On a 12-cycle run they give 5732 timepoints and 22392 iterations (11% fewer), with phase errors within 1.26 ps and the duty 0.058 points lower. On the 30-cycle pairs of section 2 they give 14300 timepoints against 15759, 58830 iterations against 67354 and no rejected point against 927, for 16% and 26% less CPU. The phase errors stay within 1.26 ps of the baseline over all 28 comparisons, the duty moves from 51.005% to 50.932%, vctl ends within 0.02 mV and the static phase error moves from 3.37 to 4.02 ps.
+
+The nominal run was also repeated with reltol = 1e-4 (37390 timepoints, 665 s of CPU). Its first phase errors are about 20% larger than the baseline's (1452 ps against 1192 ps in the first comparison), the two agree within 20 ps from the sixth comparison and within 1.5 ps over the last 15, and its duty is 50.920%. The baseline is 0.085 points from that duty and the chosen settings 0.013 points. So the early comparisons of the loop run carry a numerical error of about 20% at reltol = 1e-3, which the chosen settings do not change, while the locked state agrees to about 1.5 ps.
+
+The override starts were checked as the sign-off rows run them. From vctl0 = 1.3 V over 62 cycles, force_dn is held over the same span (cycles 5.8 to 35.9) with either deck and vctl ends within 0.01 mV, but single phase errors move by up to 8.2 ps around the hand-back from force_dn and the duty by 0.100 points. From vctl0 = 0.25 V over 46 cycles, the errors stay within 1.5 ps for 36 comparisons and move by up to 8.5 ps in the last ones, where the line is near its slow end and the errors are 4 to 5 ns. To size the baseline's own error, the first case was run again with reltol = 1e-4, which took 1111 s of CPU. The following table compares each run of that case with the baseline and with this reference.
+
+| Deck | Against the baseline | Against reltol = 1e-4 |
+|------|----------------------|-----------------------|
+| baseline | | 13.0 ps, 36 over 2 ps, duty +0.122 |
+| chosen settings | 8.2 ps, 11 over 2 ps, duty -0.100 | 5.7 ps, 35 over 2 ps, duty +0.022 |
+| `chgtol=1e-13` alone | 8.9 ps, 11 over 2 ps, duty -0.096 | 4.9 ps, 30 over 2 ps, duty +0.026 |
+| `vntol=1e-4` alone | 4.6 ps, 4 over 2 ps, duty -0.015 | 13.8 ps, 37 over 2 ps, duty +0.106 |
+| `chgtol=3e-14 vntol=1e-4` | 7.7 ps, 12 over 2 ps, duty -0.085 | 12.3 ps, 42 over 2 ps, duty +0.037 |
+| step limit 26.9 ps | 2.7 ps, 3 over 2 ps, duty +0.005 | 11.7 ps, 36 over 2 ps, duty +0.127 |
+
+The baseline is up to 13 ps from the reference on this run, and a step limit of 26.9 ps instead of 27 ps alone moves it by 2.7 ps, so a 2 ps rule against the baseline cannot hold on the override runs for any change of the time grid. The chosen settings bring the run closer to the reference, mainly through chgtol.
+
+Raising vntol further to 1e-3 with the same chgtol and save line was also run for 30 cycles. It takes 55432 iterations (6% fewer than the chosen settings) with phase errors within 1.51 ps and the duty 0.083 points lower. It meets the acceptance rule, but it was not chosen because it leaves little of the duty margin for a small gain.
+
+The following were not tried, for the reasons given.
+
+| Setting | Reason |
+|---------|--------|
+| `uic` with a complete `.ic` set | the operating point is about 780 of 68000 iterations of a 30-cycle run |
+| `set ngbehavior` | signoff's own init file sets it before the deck is read |
+| `savecurrents` off | already off, as neither the deck nor signoff's init sets it |
+| `interp` | it changes the output only, which the `save` line already reduces to a few vectors |
+| `maxord` | trap is already limited to order 2 |
+| kit model binning, `sa`, `sb`, `sd` | resolved once at setup, where parsing and expansion take about 3.6 s a run, and the netlists already pass the kit's default of 0 |
+
+## 5. CPU time in CI
+
+A `signoff run` folder holds, for each run, the deck (run.sp), the cells (cells.spice), ngspice's output (run.log), the command line (run.log.cmd) and, with a post script, post.log. None of these holds the CPU time, and ngspice prints only wall times. The CPU time of each run can be written into its own folder by a small wrapper named `ngspice` that `.ci/run` places first on PATH for the sign-off run.
+
+```sh
+#!/bin/sh
+exec /usr/bin/time -a -o ngspice.cpu -f "ngspice_cpu_s = %U %S" \
+    setpriv --pdeathsig KILL /usr/local/bin/ngspice "$@"
+```
+
+signoff starts every deck in its run folder, so each folder then holds ngspice.cpu with one line (user and system seconds) for each ngspice process of that run, and `.ci/run` can sum them for each bench from build/signoff/dll/spec/BENCH/*/ngspice.cpu. The wrapper passes the exit status through. The parent-death signal is needed because a time-out of signoff ends the wrapper and would otherwise leave ngspice running. A deck can instead call a shell script from its `.control` block that reads the CPU time of its ngspice parent from /proc, but the output of ngspice's `shell` command does not reach run.log, so that script must write a file, and a deck that stops early never calls it.
