@@ -204,8 +204,10 @@ foreach band 0 1 2 3 4 5 6 7
     let v = vwin[$k]
     alter vlctl dc = $&v
     let guess = 2.6n - 1.2n*$k
-    if b > 0 and dscan[2*b - 2 + $k] > 0
-      let guess = 1.35*dscan[2*b - 2 + $k]/9
+    if b > 0
+      if dscan[2*b - 2 + $k] > 0
+        let guess = 1.35*dscan[2*b - 2 + $k]/9
+      end
     end
     let low = 0.8*9*guess*4
     alter @vclk[pulse] = [ $vhi 0 1n 60p 60p $&low 100n ]

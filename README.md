@@ -102,39 +102,75 @@ the band.
 
 ## 4. Results
 
-The table below gives the sign-off figures of the specification's rows. Each
-comes from the schematic netlists (leaf cells from xschem with junction areas,
-estimated wire loads in the SPICE levels), simulated by `signoff run
-signoff/dll.toml`; nothing is extracted from a layout yet. Rows that are not
-met or not built stand in `signoff/pending` with their reasons.
+Every figure below is from the schematic netlists (leaf cells from xschem with
+junction areas, estimated wire loads in the SPICE levels); nothing is
+extracted from a layout yet. The figures come from design runs of `signoff
+sim signoff/dll.toml BENCH --corner C --samples 0`, one bench and one corner a
+run, on the netlists of this revision, except where the run column says
+otherwise. `signoff run signoff/dll.toml` in CI runs the same benches and
+holds them to the limits. Rows that are not met or not built stand in
+`signoff/pending` with their reasons.
+
+The specification's rows that have a bench are given in the following table.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| lock_typical, lock_corners | 1 | 1 | 1 | 1 | loop bench, whole loop on transistors from +0.1 Tref |
-| static_phase_error (ps) | at most 60 | 3.4 | 9.5 | 5.8 | loop bench, mean of the last 10 comparisons |
-| output_duty (%) | 45.5 to 54.5 | 51.0 | 51.3 | 51.5 | loop bench, last 10 cycles |
-| power (mW) | at most 12 | 5.28 | | | loop bench, tt only |
-| range_low (MHz) | at most 360 | 165 | 157 | 175 | tuning bench |
-| range_high (MHz) | at least 720 | 996 | 831 | 1192 | tuning bench |
-| band_overlap (%) | at least 10 | 79 | 61 | 103 | tuning bench |
-| corrector_duty (%) | 49.5 to 50.5 | 49.96 to 50.08 | 49.93 to 50.13 | 49.88 to 50.07 | corrector bench, 40 to 60% in, 40 and 80 MHz |
-| override_from_under (own row) | 1 | 0 (pending) | | | loop bench from 0.72 Tref: force_dn for 30 cycles, then lock to 8 ps, one comparison 24 ps off the mean in the last ten |
-| override_from_over (own row) | 1 | 0 (pending) | | | loop bench from about 1.8 Tref: the decode reads under at that stage delay |
-| period_dj (ps) | at most 80 | 101 (80 MHz) | | | edges bench, design run only (pending) |
+| lock_typical, lock_corners | 1 | 1 | 1 | 1 | loop bench, whole loop on transistors from about +0.1 Tref, 30 cycles |
+| static_phase_error (ps) | at most 60 | 9.5 | 12.4 | 4.3 | loop bench, mean of the last 10 comparisons |
+| output_duty (%) | 45.5 to 54.5 | 51.0 | 52.6 | 49.0 | loop bench, last 10 cycles |
+| power (mW) | at most 12 | 5.37 | | | loop bench, tt only |
+| range_low (MHz) | at most 360 | 165 | 165 | 176 | tuning bench |
+| range_high (MHz) | at least 720 | 996 | 832 | 1194 | tuning bench |
+| band_overlap (%) | at least 10 | 79 | 57 | 103 | tuning bench |
+| corrector_duty (%) | 49.5 to 50.5 | 49.96 to 50.08 | 49.93 to 50.13 | 49.88 to 50.07 | corrector bench, 40 to 60% in, 40 and 80 MHz, from the previous revision's sign-off run (the corrector is unchanged) |
+| logic_reset | 0 | 0 | | | Icarus reset test, every output including prdata and cal_fail |
+| period_dj (ps) | at most 80 | 101 (80 MHz) | | | edges bench, previous revision, design run only (pending) |
 
-All 58 corrector runs of the sign-off run (18 nominal, and ten fixed-seed
-mismatch samples at tt for each of four conditions) lie between 49.77 and
-50.13%. The model rows are not in this table because the model is not built
-yet. The loop run starts from a preset vctl with the line about 0.1 Tref long (0.07
-to 0.1 Tref at the three corners), with the corrector's controls preset near
-mid-range, and runs 30 reference cycles. The loop holds lock when its last ten
-detector comparisons lie within 20 ps of their mean with no override and vctl
-inside the monitor's window. The logic's own lock output needs 64 such cycles,
-which is longer than the run, so the bench reports it and does not judge it.
-The loop run at tt takes about 680 s of ngspice analysis time on a quiet
-machine and 850 to 940 s when eight runs share it, over the plan's 12 minutes
-in the second case; this stands in `signoff/pending`.
+The project's own rows are given in the following table.
 
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| override_from_over | 1 | 1 | | | loop bench from vctl = 0.25 V in band 0 (about 1.8 Tref, dead line), 64 cycles; no override ran, the detector settled the delay in about 16 cycles |
+| override_from_under | 1 | 1 | | | loop bench from vctl = 1.3 V in band 0 (0.72 Tref), 64 cycles; no override ran, the detector brought the delay from 0.733 Tref to one period in 14 cycles |
+| step_window | 1 | 0 (pending) | | | step bench, line at its 40 MHz lock point clocked at 80 MHz: the delay fell from 2.27 to 1.15 Tref in 12 cycles, but force_up never asserted |
+| dead_line_flop (misses) | 0 | 0 | 0 | 0 | tail bench, phi9 running, stopped low and stopped high |
+| pfd_guard_low, pfd_guard_high (ns) | 7.1 to 10 | 8.51 to 8.55 | 7.91 to 7.96 | 8.35 to 8.38 | pump bench, first unpaired pulse of a four-period gap |
+| gap_vctl_change (V) | at most 0.3 | 0.244 | 0.265 | 0.211 | pump bench, four periods missing, held high and low, 40 and 80 MHz |
+| pfd_charge_sign (misses) | 0 | 0 | 0 | 0 | pfd_sign bench, errors inside the detector's range at 40 and 80 MHz |
+| override_step_low, override_step_high (Tref) | 0.015 to 0.035 | 0.0188 to 0.0222 | 0.0161 to 0.0229 | 0.0201 to 0.0323 | override_step bench at 1.25 Tref, fastest and slowest locking bands, 40 and 80 MHz |
+| reach_fast_window | at least 1.396 | 1.308 | 1.268 | 1.345 | tuning bench (pending) |
+| reach_slow_window | at least 1.41 | 1.482 | 1.368 | 1.613 | tuning bench (pending at ss) |
+| window_low_trip (V) | at least 0.4 | 0.442 | 0.419 | 0.465 | bias bench |
+| window_high_headroom (V) | at least 0.41 | 0.548 | 0.519 | 0.576 | bias bench |
+| bias_ptat (ppm/K) | at least 2460 | 2866 | 2932 | 2798 | bias bench |
+| sampler_resolution (ns) | at most 6.0 | 0.648 | 0.882 | 0.519 | sampler bench |
+| corrector_from_rails (cycles) | at most 64 | 58.8 | 78.9 (pending) | 58.7 | corrector_rails bench, worst of 40 and 60% in at 40 and 80 MHz from either rail |
+
+The loop run starts in sequencer step 3 with the band that the search keeps
+at each corner (band 0 at tt and ss, band 1 at ff), vctl preset for about 1.1
+Tref and the corrector's controls near mid-range, and runs 30 reference
+cycles. The loop holds lock when the line delay, followed edge by edge from
+phi0 through phi1 to phi9, lies within 60 ps of one period over the last ten
+comparisons, those comparisons lie within 20 ps of their mean, and no flag is
+raised and vctl stays inside the monitor's window. The logic's own lock output
+needs 64 such cycles, longer than the run, so the bench reports it and does
+not judge it. The model rows are not in these tables because the model is not
+built yet.
+
+The detector is released on a rising edge of phi0, so from any delay between
+0.5 and 1.5 Tref, and from a dead line, whose phi9 no longer falls, it pulls
+the right way by itself. Its guarded pulses then bring the delay inside 0.75
+to 1.5 Tref before three identical decodes can start an override, which is
+why neither override run above, nor the step window, saw force_up or force_dn.
+The override itself was seen on transistors in a run from vctl = 1.8 V (0.59
+Tref): force_dn was held 50 cycles at 0.008 to 0.015 Tref a cycle, released at
+about 1.34 Tref, and the delay peaked at 1.38 Tref before the detector locked.
+That run ended two or three cycles short of the settling test and is not a
+row.
+
+A loop run of 30 cycles at tt took 359 s of CPU with the simulator settings of
+`doc/cpu_time.md` and 426 s without them, measured as a pair on a shared
+machine. `.ci/run` prints the CPU time of every run of the sign-off.
 
 ## 5. Running it
 
@@ -148,7 +184,9 @@ make lock CORNER=tt
 make test
 ```
 
-`make lock` takes `CORNER=tt`, `ss` or `ff`. Both commands create a Python
+`make lock` takes `CORNER=tt`, `ss` or `ff`. It runs every condition of the
+loop bench at that corner in parallel, so the two override starts (64 cycles
+each) run beside the lock run (30 cycles). Both commands create a Python
 virtual environment in `.venv` from PyPI (`requirements.txt`) on first use.
 `.ci/run` checks the tools of the image, installs the environment and calls
 `make test`.
@@ -168,11 +206,11 @@ not built yet and stop with an error. They stand in `signoff/pending`.
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells (bias, corrector stage and pump, detector, pump, loop capacitor, window monitor, replica, delay stage and driver, level shifter, sampler and clock buffer, combiner, output buffer, dummy loads) |
-| spice/ | hand-written levels: dcc, vcdl, dll_top and the logic's co-simulation bridge |
-| rtl/ | control logic (SystemVerilog) and its d_cosim wrapper |
+| xschem/ | leaf cells (bias, corrector stage and pump, detector with pulse guard, pump, override pulse, loop capacitor, window monitor, replica, delay stage and driver, level shifter, sampler and clock buffer, combiner, output buffer, dummy loads) |
+| spice/ | hand-written levels: dcc, vcdl, dll_top (with the dead-line toggle flop) and the logic's co-simulation bridge |
+| rtl/ | control logic (SystemVerilog: decode, override, sequencer, band search, loss of reference, registers) and its d_cosim wrapper |
 | benches/ | ngspice decks that `signoff` runs, and their measurement scripts |
 | tenon/ | measurement code (waveform reader, edges, duty, phase error, loop figures) |
 | tests/ | pytest tests of the measurement code, Icarus benches of the logic, test cases |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table and notes on design failures |
+| doc/ | design review table, the logic's design, CPU time of the benches, and notes on design failures |
