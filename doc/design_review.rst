@@ -91,7 +91,7 @@ runs and is not met yet and stands there with its figure.
      - blocks lock
      - Detection on a divided ref_in in its own domain; corrector controls
        preset to mid-range.
-     - row corrector_from_rails (miss at ss); logic cases loss_pclk_*
+     - row corrector_from_rails; logic cases loss_pclk_*
        (reference stopped and restarted against pclk at 10 to 100 MHz)
    * - R10
      - Four missing pulses held high force a needless recalibration.

@@ -116,13 +116,14 @@ The specification's rows that have a bench are given in the following table.
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | lock_typical, lock_corners | 1 | 1 | 1 | 1 | loop bench, whole loop on transistors from about +0.1 Tref, 30 cycles |
-| static_phase_error (ps) | at most 60 | 9.5 | 12.4 | 4.3 | loop bench, mean of the last 10 comparisons |
-| output_duty (%) | 45.5 to 54.5 | 51.0 | 52.6 | 49.0 | loop bench, last 10 cycles |
-| power (mW) | at most 12 | 5.37 | | | loop bench, tt only |
+| static_phase_error (ps) | at most 60 | 9.2 | 10.5 | 0.04 | loop bench, mean of the last 10 comparisons |
+| output_duty (%) | 45.5 to 54.5 | 51.6 | 53.4 | 49.3 | loop bench, last 10 cycles |
+| power (mW) | at most 12 | 5.37 | | | loop bench, tt only (5.53 at ss and 5.86 at ff) |
 | range_low (MHz) | at most 360 | 165 | 165 | 176 | tuning bench |
 | range_high (MHz) | at least 720 | 996 | 832 | 1194 | tuning bench |
 | band_overlap (%) | at least 10 | 79 | 57 | 103 | tuning bench |
-| corrector_duty (%) | 49.5 to 50.5 | 49.96 to 50.08 | 49.93 to 50.13 | 49.88 to 50.07 | corrector bench, 40 to 60% in, 40 and 80 MHz, from the previous revision's sign-off run (the corrector is unchanged) |
+| corrector_duty (%) | 49.5 to 50.5 | 49.97 to 50.06 | 49.95 to 50.12 | 49.94 to 50.04 | corrector bench, 40 to 60% in, 40 and 80 MHz |
+| corrector_duty_mismatch (%) | 49.5 to 50.5 | 49.78 to 50.09 | | | corrector bench, ten fixed-seed samples at tt, 40 and 60% in, 40 and 80 MHz |
 | logic_reset | 0 | 0 | | | Icarus reset test, every output including prdata and cal_fail |
 | period_dj (ps) | at most 80 | 101 (80 MHz) | | | edges bench, previous revision, design run only (pending) |
 
@@ -144,7 +145,7 @@ The project's own rows are given in the following table.
 | window_high_headroom (V) | at least 0.41 | 0.548 | 0.519 | 0.576 | bias bench |
 | bias_ptat (ppm/K) | at least 2460 | 2866 | 2932 | 2798 | bias bench |
 | sampler_resolution (ns) | at most 6.0 | 0.648 | 0.882 | 0.519 | sampler bench |
-| corrector_from_rails (cycles) | at most 64 | 58.8 | 78.9 (pending) | 58.7 | corrector_rails bench, worst of 40 and 60% in at 40 and 80 MHz from either rail |
+| corrector_from_rails (cycles) | at most 64 | 40.8 | 48.9 | 38.7 | corrector_rails bench, worst of 40 and 60% in at 40 and 80 MHz from either rail |
 
 The loop run starts in sequencer step 3 with the band that the search keeps
 at each corner (band 0 at tt and ss, band 1 at ff), vctl preset for about 1.1
@@ -168,6 +169,8 @@ about 1.34 Tref, and the delay peaked at 1.38 Tref before the detector locked.
 That run ended two or three cycles short of the settling test and is not a
 row.
 
+The override rows' figures come from runs made before the corrector's control
+capacitors were halved; the loop rows above were run again after that change.
 A loop run of 30 cycles at tt took 359 s of CPU with the simulator settings of
 `doc/cpu_time.md` and 426 s without them, measured as a pair on a shared
 machine. `.ci/run` prints the CPU time of every run of the sign-off.

@@ -6,7 +6,7 @@ The figures below come from design runs of `signoff sim` at tt (1.8 V, 27 C) on 
 
 Under that load the same deck can take up to 40% more CPU from one run to the next. Settings were therefore compared on runs started together, and the timepoint and Newton iteration counts, which do not depend on load, are given beside the CPU time.
 
-Note that ngspice's "Total analysis time" and the "Total elapsed time" printed by `rusage totalcputime` are wall-clock times. On a loaded machine they exceed the CPU time of the process (165 s against 140 s in one loop run), so the loop bench's `loop_cpu_s` figure is the wall time of the analysis.
+Note that ngspice's "Total analysis time" and the "Total elapsed time" printed by `rusage totalcputime` are wall-clock times. On a loaded machine they exceed the CPU time of the process (165 s against 140 s in one loop run). The loop and step benches therefore print that figure as `loop_analysis_s` and `step_analysis_s`, and every deck ends by running benches/cpu_time.sh, which prints the user and system time of its ngspice process from /proc as `cpu_s`. `.ci/run` lists `cpu_s` for every run of the sign-off.
 
 ## 2. Bench CPU time
 
@@ -94,12 +94,4 @@ The following were not tried, for the reasons given.
 
 ## 5. CPU time in CI
 
-A `signoff run` folder holds, for each run, the deck (run.sp), the cells (cells.spice), ngspice's output (run.log), the command line (run.log.cmd) and, with a post script, post.log. None of these holds the CPU time, and ngspice prints only wall times. The CPU time of each run can be written into its own folder by a small wrapper named `ngspice` that `.ci/run` places first on PATH for the sign-off run.
-
-```sh
-#!/bin/sh
-exec /usr/bin/time -a -o ngspice.cpu -f "ngspice_cpu_s = %U %S" \
-    setpriv --pdeathsig KILL /usr/local/bin/ngspice "$@"
-```
-
-signoff starts every deck in its run folder, so each folder then holds ngspice.cpu with one line (user and system seconds) for each ngspice process of that run, and `.ci/run` can sum them for each bench from build/signoff/dll/spec/BENCH/*/ngspice.cpu. The wrapper passes the exit status through. The parent-death signal is needed because a time-out of signoff ends the wrapper and would otherwise leave ngspice running. A deck can instead call a shell script from its `.control` block that reads the CPU time of its ngspice parent from /proc, but the output of ngspice's `shell` command does not reach run.log, so that script must write a file, and a deck that stops early never calls it.
+A `signoff run` folder holds, for each run, the deck (run.sp), the cells (cells.spice), ngspice's output (run.log), the command line (run.log.cmd) and, with a post script, post.log. ngspice prints only wall times there. Every deck therefore ends its control block with `shell sh $ROOT/benches/cpu_time.sh`, which walks up from its shell to the ngspice process and prints that process's user and system time from /proc/PID/stat as `cpu_s = N`. The line reaches run.log, so signoff also lists it among the bench's figures (no row uses it). `.ci/run` prints `cpu_s` from every run.log of the sign-off and their sum. A deck that stops before the end of its control block prints no `cpu_s`, and `.ci/run` then lists the run as `none`.

@@ -16,4 +16,12 @@ In the 60% runs at 80 MHz at tt and ss, the corrector's stages swallow the refer
 
 ## 3. Fix
 
-Not fixed. In normal operation the controls are preset to mid-range in reset, so this case arises only if the preset is lost. The corrector needs a faster recovery from its low rail at ss, or the sequencer a longer wait before it uses phi0.
+Three changes to the corrector's pump were tried on the failing case (ss, 60% in at 80 MHz, both rails), each in a copy of the design with the corrector_rails bench:
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | source mirror M8 and sink M2 doubled (20 uA each at balance), 2 pF kept | phi0 never gave a full cycle to measure, no figure |
+| 2 | control capacitors C1 and C2 from 2 pF to 1 pF (W=22.6, L=22) | settled in 48.9 cycles, 50.13% from either rail |
+| 3 | attempts 1 and 2 together | phi0 never gave a full cycle to measure, no figure |
+
+Attempt 2 is in the design. Halving the capacitors doubles the share of the duty error corrected a cycle (about 0.4) and doubles the control ripple, so the corrector's duty rows were run again at every corner with the mismatch samples. The doubled pump current of attempts 1 and 3 gives the same loop gain, so the failure there comes from the stronger currents themselves (likely the larger steering charge and the feedback's range), which was not looked into further.
