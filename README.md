@@ -169,11 +169,12 @@ about 1.34 Tref, and the delay peaked at 1.38 Tref before the detector locked.
 That run ended two or three cycles short of the settling test and is not a
 row.
 
-The override rows' figures come from runs made before the corrector's control
-capacitors were halved; the loop rows above were run again after that change.
 A loop run of 30 cycles at tt took 359 s of CPU with the simulator settings of
 `doc/cpu_time.md` and 426 s without them, measured as a pair on a shared
-machine. `.ci/run` prints the CPU time of every run of the sign-off.
+machine. `.ci/run` prints the CPU time of every run of the sign-off. One
+`.ci/run` in a clean clone took 1546 s of wall time on 8 cores, and the lock
+runs of 30 cycles in it took 372, 320 and 485 s of CPU at tt, ss and ff
+(doc/cpu_time.md, section 6).
 
 ## 5. Running it
 

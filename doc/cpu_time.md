@@ -95,3 +95,23 @@ The following were not tried, for the reasons given.
 ## 5. CPU time in CI
 
 A `signoff run` folder holds, for each run, the deck (run.sp), the cells (cells.spice), ngspice's output (run.log), the command line (run.log.cmd) and, with a post script, post.log. ngspice prints only wall times there. Every deck therefore ends its control block with `shell sh $ROOT/benches/cpu_time.sh`, which walks up from its shell to the ngspice process and prints that process's user and system time from /proc/PID/stat as `cpu_s = N`. The line reaches run.log, so signoff also lists it among the bench's figures (no row uses it). `.ci/run` prints `cpu_s` from every run.log of the sign-off and their sum. A deck that stops before the end of its control block prints no `cpu_s`, and `.ci/run` then lists the run as `none`.
+
+## 6. Sign-off run
+
+The following table gives the CPU time of each bench in one run of `.ci/run` in a clean clone with an empty HOME on this revision (all 8 cores, one thread a run), summed over its runs. The whole `.ci/run` took 1546 s of wall time and 7519 s of CPU in its simulations.
+
+| Bench | Runs | CPU, sum (s) | Longest run (s) |
+|-------|------|--------------|-----------------|
+| corrector | 58 | 1558 | 35 |
+| loop | 5 | 2704 | 791 (64-cycle override start at tt) |
+| corrector_rails | 12 | 961 | 107 |
+| override_step | 3 | 591 | 274 |
+| tuning | 3 | 508 | 214 |
+| pump | 3 | 444 | 165 |
+| pfd_sign | 3 | 338 | 120 |
+| step | 1 | 321 | 321 |
+| sampler | 3 | 49 | 17 |
+| tail | 3 | 28 | 10 |
+| bias | 3 | 18 | 6 |
+
+The three lock runs of 30 cycles took 372, 320 and 485 s at tt, ss and ff, under the plan's 10 minutes a loop run with eight runs sharing the machine.
