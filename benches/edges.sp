@@ -21,7 +21,6 @@ vctl   vctl   0  0.85
 vband0 band0  0  0
 vband1 band1  0  0
 vband2 band2  0  0
-vlow   low    0  0
 
 * ib and vbn_ls come from PMOS mirror outputs and a 10 uA diode, as the bias
 * block delivers them.
@@ -160,8 +159,10 @@ let pw = 0.5*tref - 60p - trim
 * ============================================================================
 * Lock point
 * ============================================================================
-* D runs from the second falling edge of phi0 to the falling edge of phi9
-* that the same reference edge makes, and a higher vctl gives a shorter D.
+* D runs from the second falling edge of phi0 to the next falling edge of
+* phi9 after half a period, which the same reference edge makes; the first
+* pulse can die before phi9 in slow settings, so edges are not counted there.
+* A higher vctl gives a shorter D.
 * Steps are secant steps in log D, about 0.8 of D a volt until a bracket
 * exists; a run in which phi9 stops toggling counts as too slow and is
 * bisected. The search ends when D is within 25 ps of a period and the high
@@ -194,8 +195,11 @@ while done = 0
   let f9 = -1
   meas tran r0 when v(phi0)=$&half rise=2
   meas tran f0 when v(phi0)=$&half fall=2
-  meas tran f9 when v(phi9)=$&half fall=2
   let valid = 0
+  if f0 > 0
+    let late = f0 + 0.5*tref
+    meas tran f9 when v(phi9)=$&half fall=1 td=$&late
+  end
   let lnd = 0
   if f0 > r0 and r0 > 0
     let valid = 1
