@@ -147,8 +147,9 @@ runs and is not met yet and stands there with its figure.
        whose tail has not toggled over four comparisons as over in the
        decode, the override and the band search.
      - row dead_line_flop (tail bench); logic cases
-       dead_line_1.8T_overridden_up and reference_step_40_to_80; rows
-       override_from_over and step_window
+       dead_line_1.8T_overridden_up and reference_step_40_to_80; row
+       override_from_over (locks on the detector alone); row step_window
+       (miss: the detector revives the line before force_up asserts)
    * - L2
      - The lock figure pairs each phi0 fall with the nearest phi9 fall, so a
        two-period lock reads a small error.
@@ -174,7 +175,8 @@ runs and is not met yet and stands there with its figure.
        by the ovr_pulse cell.
      - rows override_step_low and override_step_high; logic cases
        release_from_0.60T and release_from_1.60T at 40 and 80 MHz; row
-       override_from_under; model release cases (pending)
+       override_from_under (locks on the detector alone, so it does not
+       show the release); model release cases (pending)
    * - L5
      - The transistor loop undershoots and creeps back, a second pole that a
        first-order model will not follow.
