@@ -64,7 +64,7 @@ run_bench() {
     shift 2
     local log="$out/$bench$tag.log"
 
-    if ! iverilog -g2012 -s "$bench" -o "$out/$bench.vvp" $(printf "$root/%s " $rtl) \
+    if ! iverilog -g2012 -I "$root/tests/rtl" -s "$bench" -o "$out/$bench.vvp" $(printf "$root/%s " $rtl) \
             "$root/rtl/dll_ctrl_cosim.sv" "$root/tests/rtl/$bench.sv" \
             >"$log" 2>&1; then
         cat "$log"

@@ -143,18 +143,7 @@ module tb_dll_ctrl;
     // Helpers
     // ========================================================================
 
-    int passed = 0;
-    int failed = 0;
-
-    task automatic report(input string name, input bit ok, input string detail);
-        if (ok) begin
-            passed = passed + 1;
-            $display("PASS %s: %s", name, detail);
-        end else begin
-            failed = failed + 1;
-            $display("FAIL %s: %s", name, detail);
-        end
-    endtask
+    `include "tb_report.svh"
 
     task automatic restart(input real start, input real new_step, input real new_gain,
                            input bit freeze);

@@ -124,18 +124,7 @@ module tb_dll_ctrl_reset;
     // Sequence
     // ========================================================================
 
-    int passed = 0;
-    int failed = 0;
-
-    task automatic report(input string name, input bit ok, input string detail);
-        if (ok) begin
-            passed = passed + 1;
-            $display("PASS %s: %s", name, detail);
-        end else begin
-            failed = failed + 1;
-            $display("FAIL %s: %s", name, detail);
-        end
-    endtask
+    `include "tb_report.svh"
 
     initial begin
         int unknown_outputs;

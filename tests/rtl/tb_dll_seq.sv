@@ -290,18 +290,7 @@ module tb_dll_seq;
     // Helpers
     // ========================================================================
 
-    int passed = 0;
-    int failed = 0;
-
-    task automatic report(input string name, input bit ok, input string detail);
-        if (ok) begin
-            passed = passed + 1;
-            $display("PASS %s: %s", name, detail);
-        end else begin
-            failed = failed + 1;
-            $display("FAIL %s: %s", name, detail);
-        end
-    endtask
+    `include "tb_report.svh"
 
     task automatic setup_line(input real new_period, input real base_periods,
                               input real new_fast, input real new_slow, input real v);
