@@ -10,4 +10,4 @@ Any `.if` block in a deck that also reads the kit's model files breaks ngspice 4
 
 ## 3. Fix
 
-The deck starts in band 0 at every corner. At ff the search keeps band 1 and the deck's vctl0 is still the band-1 value, so the ff loop run starts from a different delay than intended. The ff start stays open until the start band can follow the corner.
+The deck writes its start band into start_band.txt in the run folder from a `.csparam` before the analysis (`echo $&start_band > start_band.txt`), and the co-simulation wrapper reads it when sim_args carries `+band_from_file`. ngspice's own `echo` with redirection is used, because the output of a `shell` command does not reach the file, and the file's name is fixed because ngspice reads an = inside a sim_args string as a parameter expression. The ff loop run now starts in band 1 and locked (0.04 ps), and a testbench case reads the band from such a file.
