@@ -77,9 +77,27 @@ test: build pytest rtl-test
 	@cat signoff/pending
 
 # ============================================================================
+# Loop model: fit, lock rows, and the phase step against the transistors
+# ============================================================================
+model: build
+	@case "$(CORNER)" in tt|ss|ff) ;; \
+	  *) echo "unknown corner '$(CORNER)': use one of $(CORNERS)" >&2; exit 2 ;; esac
+	set -o pipefail; signoff sim signoff/dll.toml model loop --corner $(CORNER) --out build/model/$(CORNER) \
+	  | tee build/model.$(CORNER).log
+	cp build/model/$(CORNER)/spec/loop/$(CORNER)/step_response.png build/model/step_response.$(CORNER).png
+	@echo "phase-step plot: build/model/step_response.$(CORNER).png"
+
+# ============================================================================
+# Control logic: Icarus testbenches, then cocotb around the fitted model
+# ============================================================================
+logic: build
+	set -o pipefail; signoff sim signoff/dll.toml logic --corner tt --out build/logic | tee build/logic.log
+	@echo "make logic: the OpenROAD flow script of the control logic is not built yet and runs later"
+
+# ============================================================================
 # Not built yet (each stands in signoff/pending)
 # ============================================================================
-model logic sweep datasheet:
+sweep datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
 
 clean:

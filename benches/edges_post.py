@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# edges_post.py          output periods, duty and block power at lock
+# edges_post.py          output periods of the line near lock
 # ----------------------------------------------------------------------------
 import os
 import re
@@ -8,115 +8,68 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from tenon.measure import crossings, duty, peak_to_peak  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from tenon import edges  # noqa: E402
+from tenon.measure import crossings, duty  # noqa: E402
 from tenon.waves import read_wrdata  # noqa: E402
 
 run = Path(os.environ.get("SIGNOFF_DIR", "."))
 vdd = float(os.environ["SIGNOFF_VDD"])
 
-fref = os.environ.get("SIGNOFF_FREF_MHZ")
-if fref is None:
-    match = re.search(r"\.param\s+fref_mhz\s*=\s*([0-9.eE+-]+)", (run / "run.sp").read_text())
-    if not match:
-        sys.exit("edges_post: no fref_mhz")
-    fref = match.group(1)
-tref = 1e-6 / float(fref)
+deck = (run / "run.sp").read_text()
+match = re.findall(r"^\.param\s+fref_mhz\s*=\s*([0-9.eE+-]+)", deck, re.MULTILINE)
+if not match:
+    sys.exit("edges_post: no fref_mhz in the deck")
+tref = 1e-6 / float(match[-1])
 
-phases = [f"v(phi{k})" for k in range(10)]
-tap_names = [f"v({side}{k})" for k in range(10) for side in "pn"]
-supplies = ["i(vline)", "i(vls)", "i(vcomb)", "i(vbuf)"]
-waves = read_wrdata(run / "edges.dat", phases + ["v(clk_out)"] + supplies + tap_names)
+phases = [f"v(phi{tap})" for tap in range(10)]
+waves = read_wrdata(run / "edges.dat",
+                    phases + ["v(clk_out)", "v(xdcc.vctrlp)", "v(xdcc.vctrln)"])
 t = waves["time"]
-level = vdd / 2
-
-# ============================================================================
-# Residual of the lock
-# ============================================================================
-# The detector compares falling edges of phi0 and phi9, so the line's residual
-# D - Tref is read there. In the steady state the phi9 edge of one reference
-# edge falls next to the phi0 edge of the following one, one period later, so
-# their difference is the residual.
-t0 = crossings(t, waves["v(phi0)"], level, "fall")[0]
-falls9 = crossings(t, waves["v(phi9)"], level, "fall")
-t9 = falls9[np.argmin(abs(falls9 - t0))]
-residual = t9 - t0
-if abs(residual) > 0.1 * tref:
-    sys.exit(f"edges_post: phi9 falls {residual * 1e12:.0f} ps from lock")
 
 # ============================================================================
 # Output periods
 # ============================================================================
-# Pulse k starts on the rise of phi_k, so each output rise is labelled with
-# the phase whose rise came last before it. Ten successive rises give the
-# nine periods; period k runs from pulse k to the next pulse, and period 9
-# wraps to pulse 1 of the next cycle and carries the residual.
-out_rises = crossings(t, waves["v(clk_out)"], level, "rise")
-phase_rises = [crossings(t, waves[f"v(phi{k})"], level, "rise") for k in range(1, 10)]
-first = min(rises[0] for rises in phase_rises)
-labels = []
-edges = []
-for edge in out_rises[out_rises > first]:
-    source = [(edge - rises[rises < edge].max(), k + 1)
-              for k, rises in enumerate(phase_rises) if np.any(rises < edge)]
-    gap, k = min(source)
-    if gap > tref / 9:
-        sys.exit(f"edges_post: output rise at {edge * 1e9:.3f} ns follows no phase")
-    labels.append(k)
-    edges.append(edge)
-if len(edges) < 10:
-    sys.exit(f"edges_post: {len(edges)} output rises in the window, 10 needed")
-labels = labels[:10]
-edges = np.array(edges[:10])
-if any(b != a % 9 + 1 for a, b in zip(labels, labels[1:])):
-    sys.exit(f"edges_post: pulses out of order ({labels})")
-
-period = np.empty(9)
-for a, step in zip(labels[:9], np.diff(edges)):
-    period[a - 1] = step
-start = edges[0]
-
-corrected = period.copy()
-corrected[8] += residual
-for k in range(9):
-    print(f"period{k + 1}_ps = {period[k] * 1e12:.2f}")
-print(f"residual_ps = {residual * 1e12:.2f}")
-print(f"period_dj_pp_ps = {peak_to_peak(corrected) * 1e12:.2f}")
+corrected, raw, offset = edges.output_periods(
+    t, waves["v(clk_out)"], [waves[name] for name in phases], vdd)
 
 # ============================================================================
-# Taps
+# Settling and duty drift
 # ============================================================================
-# The same figure on the differential taps, where the level shifters and the
-# combiner play no part, tells the delay line's share from theirs.
-taps = [waves[f"v(p{k})"] - waves[f"v(n{k})"] for k in range(10)]
-tap0 = crossings(t, taps[0], 0, "fall")[0]
-falls = crossings(t, taps[9], 0, "fall")
-tap_residual = falls[np.argmin(abs(falls - tap0))] - tap0
-tap_rises = sorted((time, k) for k in range(1, 10)
-                   for time in crossings(t, taps[k], 0, "rise"))[:10]
-tap_labels = [k for _, k in tap_rises]
-if len(tap_rises) < 10 or any(b != a % 9 + 1 for a, b in zip(tap_labels, tap_labels[1:])):
-    sys.exit(f"edges_post: tap rises out of order ({tap_labels})")
-tap_period = np.empty(9)
-for (time, k), (later, _) in zip(tap_rises, tap_rises[1:]):
-    tap_period[k - 1] = later - time
-tap_period[8] += tap_residual
-print(f"line_dj_pp_ps = {peak_to_peak(tap_period) * 1e12:.2f}")
+# The corrector must have settled before the measured cycle: phi0's duty may
+# move by no more than SETTLED between the last two whole cycles, or the
+# periods belong to the corrector's transient and the run fails. The line's
+# duty drifts from tap to tap, which moves the rises that start the pulses
+# against the falls that the detector locks, so the drift from phi0 to phi9
+# is printed beside the periods.
+SETTLED = 0.03
+
+
+phi0_duty = edges.cycle_duties(t, waves["v(phi0)"], vdd, tref)
+phi9_duty = edges.cycle_duties(t, waves["v(phi9)"], vdd, tref)
+if phi0_duty.size < 2:
+    sys.exit("edges_post: fewer than two whole cycles of phi0 in the record")
+change = phi0_duty[-1] - phi0_duty[-2]
+if abs(change) > SETTLED:
+    sys.exit(f"edges_post: phi0's duty moved {change:+.3f}% in the last cycle, "
+             f"so the corrector has not settled")
+
+last_rise = crossings(t, waves["v(phi0)"], vdd / 2, "rise")[-1]
+controls = {name: float(np.interp(last_rise, t, waves[f"v(xdcc.{name})"]))
+            for name in ("vctrlp", "vctrln")}
 
 # ============================================================================
-# Duty and power
+# Report
 # ============================================================================
-print(f"duty_pct = {duty(t, waves['v(clk_out)'], level, t_from=start):.2f}")
-rise0 = crossings(t, waves["v(phi0)"], level, "rise")[0]
-fall0 = crossings(t, waves["v(phi0)"], level, "fall")
-fall0 = fall0[fall0 > rise0]
-if fall0.size == 0:
-    sys.exit("edges_post: phi0 has no whole high phase in the window")
-print(f"phi0_duty_pct = {100 * (fall0[0] - rise0) / tref:.2f}")
-
-window = (t >= start) & (t <= start + tref)
-if t[window][-1] - t[window][0] < 0.99 * tref:
-    sys.exit("edges_post: less than one period for power")
-for name, label in zip(supplies, ["line", "ls", "comb", "buf"]):
-    current = np.trapezoid(waves[name][window], t[window]) / (t[window][-1] - t[window][0])
-    print(f"{label}_power_mw = {-current * vdd * 1e3:.3f}")
+for pulse, period in enumerate(corrected, start=1):
+    print(f"period{pulse}_ps = {1e12 * period:.2f}")
+print(f"wrap_raw_ps = {1e12 * raw[-1]:.2f}")
+print(f"offset_ps = {1e12 * offset:.2f}")
+print(f"phi0_duty_pct = {phi0_duty[-1]:.3f}")
+print(f"phi0_duty_change_pct = {change:.4f}")
+print(f"duty_drift_pct = {phi9_duty[-1] - phi0_duty[-1]:.3f}")
+print(f"output_duty_pct = {duty(t, waves['v(clk_out)'], vdd / 2, t_from=t[-1] - tref):.2f}")
+for name, value in controls.items():
+    print(f"{name}_v = {value:.4f}")
+print(f"period_dj_pp_ps = {1e12 * edges.period_jitter(corrected):.2f}")

@@ -16,12 +16,18 @@ loop: whole DLL on transistors locking from a preset phase error
 .param edge     = 100p
 .param tpclk    = 40n
 
-* band kept by the search at vmid, and vctl for a delay of 1.1 Tref in it,
-* both read off the tuning bench at each corner (vdd tells the corners apart)
+* band kept by the search at vmid, and vctl about 0.1 V below its lock
+* point in it, so the run is a phase step (vdd tells the corners apart)
 .csparam start_band = {vdd > 1.85 ? 1 : 0}
 .param vctl0    = {vdd < 1.75 ? 0.84 : (vdd > 1.85 ? 0.68 : 0.675)}
-.param vp0      = 0.9
-.param vn0      = 0.9
+
+* Start as the tracking bench does: reset is released just after the first
+* phi0 rise, where the corrector's settled controls are about equal, so the
+* first comparison is of the second edge and the corrector does not move
+* phi0 while the loop settles. Controls are from 30-cycle tracking runs.
+.param trst     = {vdd < 1.75 ? 1.35 : (vdd > 1.85 ? 1.06 : 1.2)}
+.param vp0      = {vdd < 1.75 ? 0.839 : (vdd > 1.85 ? 0.894 : 0.872)}
+.param vn0      = {vp0}
 
 * ============================================================================
 * Control logic in Icarus
@@ -39,16 +45,12 @@ loop: whole DLL on transistors locking from a preset phase error
 * ============================================================================
 vsupply vdd 0 {vdd}
 
-* Reference from a 50 ohm source with real edges. It starts high, so the
-* first phi0 fall leaves a settled line and is in flight when the detector
-* is released on the first phi0 rise. A reference that starts low leaves the
-* line empty at that point, and the first comparison pumps vctl up 0.3 V.
-vref ref_src 0 pulse({vdd} 0 {tref/4} {edge} {edge} {tref/2 - edge} {tref})
+* Reference from a 50 ohm source with real edges. It starts high and falls
+* at once, and trst is placed against its first phi0 rise.
+vref ref_src 0 pulse({vdd} 0 0 {edge} {edge} {tref/2 - edge} {tref})
 rref ref_src ref_in 50
 
-* Reset is released before the first phi0 rise, when the core takes its
-* start state. The presets act only until then.
-vrst rst_src 0 pwl(0 0 0.5n 0 {0.5n + edge} {vdd})
+vrst rst_src 0 pwl(0 0 {trst*tref} 0 {trst*tref + edge} {vdd})
 rrst rst_src rst_n 1k
 vpresetn presetn_src 0 pwl(0 0 0.5n 0 {0.5n + edge} {vdd})
 rpresetn presetn_src presetn 1k
@@ -93,7 +95,19 @@ cl_pready   pready   0 5f
 cl_lock     lock     0 5f
 cl_cal_fail cal_fail 0 5f
 
-* preset control voltages: vctl off its lock point, corrector near settled
+* Level shifters' second stage set at its operating point, as in the
+* tracking bench, where a false operating point can hold one shifter still.
+.ic v(xtop.xls0.a2)={0.41*vdd} v(xtop.xls1.a2)={0.41*vdd}
++ v(xtop.xls2.a2)={0.41*vdd} v(xtop.xls3.a2)={0.41*vdd}
++ v(xtop.xls4.a2)={0.41*vdd} v(xtop.xls5.a2)={0.41*vdd}
++ v(xtop.xls6.a2)={0.41*vdd} v(xtop.xls7.a2)={0.41*vdd}
++ v(xtop.xls8.a2)={0.41*vdd} v(xtop.xls9.a2)={0.41*vdd}
+.ic v(xtop.xls0.b2)={vdd} v(xtop.xls1.b2)={vdd} v(xtop.xls2.b2)={vdd}
++ v(xtop.xls3.b2)={vdd} v(xtop.xls4.b2)={vdd} v(xtop.xls5.b2)={vdd}
++ v(xtop.xls6.b2)={vdd} v(xtop.xls7.b2)={vdd} v(xtop.xls8.b2)={vdd}
++ v(xtop.xls9.b2)={vdd}
+
+* preset control voltages: vctl off its lock point, corrector settled
 .ic v(xtop.vctl) = {vctl0}
 .ic v(xtop.xdcc.vctrlp) = {vp0} v(xtop.xdcc.vctrln) = {vn0}
 

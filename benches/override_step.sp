@@ -211,7 +211,7 @@ foreach band 0 1 2 3 4 5 6 7
     end
     let low = 0.8*9*guess*4
     alter @vclk[pulse] = [ $vhi 0 1n 60p 60p $&low 100n ]
-    let sv[8] = 1.5n + 10.6*guess
+    let sv[8] = 1.5n + 12.6*guess
     let sv[9] = 0
     let sv[10] = 0
     let dscan[2*b + $k] = -1
@@ -319,7 +319,9 @@ foreach freq 80 40
         alter vlctl dc = $&v
         let low = 0.8*4*target
         alter @vclk[pulse] = [ $vhi 0 1n 60p 60p $&low 100n ]
-        let stop = 1.5n + 1.35*target
+        * S0's edge trails the source by the driver and the conditioning
+        * stage, so the run covers about 1.6 line delays
+        let stop = 1.5n + 1.6*target
         tran 20p $&stop 0 200p
         let d0 = v(p0) - v(n0)
         let d9 = v(p9) - v(n9)

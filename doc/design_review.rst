@@ -38,17 +38,19 @@ runs and is not met yet and stands there with its figure.
      - rows range_low, range_high and band_overlap (tuning bench); logic
        cases power_up_from_rail_lo, power_up_from_rail_hi,
        kept_band_short_of_period and cal_fail_* at 1.05 and 1.40 beyond each
-       end band; model and sweep cases (pending)
+       end band; rows lock_rail_low and lock_rail_high (model bench); row
+       logic_unreachable_reference (cocotb logic bench); sweep (pending)
    * - R2
      - An override at full pump current jumps the release window, and a
        detector reset released just after phi0 falls pairs the wrong edges.
      - blocks lock
-     - Bounded override current (``ovr`` selects 3 of the pump's 15 units,
+     - Bounded override current (``ovr`` selects 3 of the pump's 11 units,
        for a fixed time each cycle); ``pd_rst`` is released on a rising edge
        of phi0.
      - rows override_step_low and override_step_high; logic cases
        override_from_* and release_from_*; rows override_from_under and
-       override_from_over; transistor loop from two periods (pending)
+       override_from_over; transistor loop from two periods (pending, a
+       sweep case)
    * - R3
      - PMOS loads gated directly by vctl are off over most of the pump range.
      - blocks lock
@@ -61,7 +63,7 @@ runs and is not met yet and stands there with its figure.
      - misses period_dj
      - S0 of the stage design, dummy S10, equal real or dummy loads on every
        level shifter, samplers clocked through ``clk_buf``.
-     - edges bench (pending: not in sign-off, see L3)
+     - rows period_dj (miss at ss and 40 MHz) and period_dj_mismatch (miss)
    * - R5
      - Duty error added after the corrector is outside its loop and is nine
        times larger at the output.
@@ -72,14 +74,16 @@ runs and is not met yet and stands there with its figure.
      - The bandwidth approximation and band-scaled current miss the bandwidth
        rows.
      - misses bandwidth rows
-     - g = 0.13 to 0.40 from the sampled loop, Cf = 5 pF, Icp about 150 uA,
+     - g = 0.13 to 0.40 from the sampled loop, Cf = 5 pF, Icp about 110 uA,
        no band scaling, PTAT pump current.
-     - model bandwidth figures (pending)
+     - rows bandwidth_low and bandwidth_high (model bench at every band
+       locking at 80 MHz, lock point at vref_lo, at lock and at vref_hi)
    * - R7
      - Jitter and phase-error budgets held only at 80 MHz.
      - misses period_dj_mismatch
      - Stage matching sized for 2.78 ns, rows at 40 and 80 MHz.
-     - edges rows at 40 and 80 MHz with mismatch samples (pending)
+     - row period_dj_mismatch (miss: the level shifters' offset and the
+       line's duty drift dominate, not the stages)
    * - R8
      - CI time over the 30-minute aim.
      - degrades margin
@@ -98,7 +102,8 @@ runs and is not met yet and stands there with its figure.
      - degrades margin
      - A flag acts after three identical decodes; lock clears the failure
        count.
-     - logic cases filter_*; model missing-pulse case (pending)
+     - logic cases filter_*; row lock_missing_pulses (model bench); cocotb
+       cases missing_pulses_* (logic bench)
    * - C1
      - The pump cannot tell an override from normal pumping, so an override
        runs at the full 150 uA and jumps the 9/7 to 1.5 Tref window.
@@ -121,8 +126,8 @@ runs and is not met yet and stands there with its figure.
      - degrades margin
      - The fast reach inside the monitor window must exceed 1.125 times the
        line's delay drift over temperature and supply.
-     - rows reach_fast_window and reach_slow_window (miss); band-drift case
-       (pending)
+     - rows reach_fast_window and reach_slow_window (miss); row
+       band_drift_reach (miss)
    * - C4
      - ref_in divided by 16 is a 5 MHz square wave that a 10 MHz pclk 20 ppm
        away can read as stuck for 2.5 us, so a good lock is dropped.
@@ -136,9 +141,12 @@ runs and is not met yet and stands there with its figure.
        and takes over 300 cycles.
      - misses lock_two_period
      - After the first override time-out, preset vctl and rerun the band
-       search; set cal_fail if the searched band also times out.
+       search; set cal_fail if the searched band also times out. The
+       detector revives a dead line before an override starts, so after a
+       fast-rail time-out a band reading over 9/8 Tref at vmid also searches
+       again.
      - logic cases override_timeout_research and override_timeout_twice;
-       model lock_two_period row (pending)
+       row lock_two_period (model bench); cocotb cases two_period_*
    * - L1
      - A line that stops passing the clock reads as under, and the override
        runs the wrong way from about 1.8 Tref.
@@ -163,9 +171,12 @@ runs and is not met yet and stands there with its figure.
      - The wrap period is about 98 ps long, so period_dj reads 101 ps against
        80.
      - misses period_dj
-     - Equal loads with the corrector sense matched or buffered, and the
-       edges bench back in sign-off, started near lock.
-     - period_dj and period_dj_mismatch (pending)
+     - A dummy of the corrector's sense input and its route on every tap
+       other than phi0, a dummy S11 that loads S10, a conditioning stage
+       ahead of S0, and filters on the driver's bias pins. The edges bench
+       starts near lock with the corrector in its loop and takes the phi0 to
+       phi9 offset out of the wrap period.
+     - rows period_dj (miss at ss and 40 MHz) and period_dj_mismatch (miss)
    * - L4
      - A whole-cycle override releases late at 80 MHz and can pass 1.5 Tref
        at 40 MHz.
@@ -176,13 +187,20 @@ runs and is not met yet and stands there with its figure.
      - rows override_step_low and override_step_high; logic cases
        release_from_0.60T and release_from_1.60T at 40 and 80 MHz; row
        override_from_under (locks on the detector alone, so it does not
-       show the release); model release cases (pending)
+       show the release); model bench release figures
+       (release_under_min_tref, release_under_max_tref, printed by
+       frequency)
    * - L5
      - The transistor loop undershoots and creeps back, a second pole that a
        first-order model will not follow.
      - misses model_agreement
-     - Find the pole, and model it or remove it.
-     - model_agreement, bandwidth_low and bandwidth_high (pending)
+     - The undershoot came from the loop bench's start, where the corrector
+       moved phi0 for several cycles. The bench now starts as the tracking
+       bench does, and the model stays first order. The pump's normal
+       current is 3 + 8 units (about 110 uA), which places g inside the
+       bandwidth limits at both ends of the window at every corner.
+     - rows model_agreement (loop bench), bandwidth_low and bandwidth_high
+       (model bench)
    * - L6
      - The sign-off and the loop run took too much CPU time for CI.
      - degrades margin
@@ -212,7 +230,7 @@ runs and is not met yet and stands there with its figure.
      - A rail time-out steps one band toward the rail that was hit and never
        searches again, and the reach is budgeted inside the window.
      - logic case kept_band_short_of_period; rows reach_fast_window and
-       reach_slow_window (miss); band-drift case (pending)
+       reach_slow_window (miss); row band_drift_reach (miss)
    * - L10
      - With the reference stopped, the detector holds dn for the whole gap
        and throws vctl to a rail.
@@ -220,4 +238,5 @@ runs and is not met yet and stands there with its figure.
      - The detector ends any up or dn pulse after about 8 ns and holds its
        flops in reset until the next rising edge of phi0.
      - rows pfd_guard_low, pfd_guard_high, gap_vctl_change and
-       pfd_charge_sign; model lock_missing_pulses row (pending)
+       pfd_charge_sign; row lock_missing_pulses (model bench, guard in the
+       gap step)

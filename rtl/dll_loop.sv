@@ -228,6 +228,7 @@ module dll_loop
     logic [1:0]                     search_bit;
     logic                           failed_once;
     logic                           research;
+    logic                           rail_check;
 
     step_t                          step_next;
     mode_t                          mode_next;
@@ -235,6 +236,7 @@ module dll_loop
     logic [1:0]                     search_bit_next;
     logic                           failed_once_next;
     logic                           research_next;
+    logic                           rail_check_next;
 
     always_comb begin
         step_next        = step;
@@ -244,6 +246,7 @@ module dll_loop
         band_next        = band;
         failed_once_next = failed_once;
         research_next    = research;
+        rail_check_next  = 1'b0;
 
         if (restart || !enable) begin
             step_next        = STEP_WAIT;
@@ -277,10 +280,23 @@ module dll_loop
                         end
                     end
 
+                // After a fast-rail time-out the band is read at vmid. A band
+                // still over 9/8 T there (a line that came back from two
+                // periods) is far too slow, so the search runs again instead
+                // of one band a time-out.
                 STEP_PRESET:
-                    if (count == PRESET_CYCLES - 1) begin
+                    if (count != PRESET_CYCLES - 1) begin
+                        rail_check_next = rail_check;
+                    end else begin
                         count_next = '0;
-                        if (research && manual) begin
+                        if (rail_check && !below_limit) begin
+                            band_next       = 3'b100;
+                            search_bit_next = 2'd2;
+                            step_next       = STEP_SEARCH;
+                        end else if (rail_check) begin
+                            band_next = band - 3'd1;
+                            step_next = STEP_ACQUIRE;
+                        end else if (research && manual) begin
                             band_next = manual_band;
                             step_next = STEP_ACQUIRE;
                         end else if (research) begin
@@ -307,14 +323,15 @@ module dll_loop
                         else             step_next = STEP_PRESET;
                     end
 
-                    // a rail time-out steps one band toward the rail, never searches
+                    // a rail time-out steps one band toward the rail, the fast
+                    // rail's step after the check at vmid
                     if (rail_timeout) begin
                         mode_next     = MODE_TRACK;
                         research_next = 1'b0;
                         step_next     = STEP_PRESET;
                         if (rail_hi_sync) begin
-                            if (manual || band == 3'd0) step_next = STEP_PARK;
-                            else                        band_next = band - 3'd1;
+                            if (manual || band == 3'd0) step_next       = STEP_PARK;
+                            else                        rail_check_next = 1'b1;
                         end else begin
                             if (manual || band == 3'd7) step_next = STEP_PARK;
                             else                        band_next = band + 3'd1;
@@ -349,6 +366,7 @@ module dll_loop
             band        <= 3'd0;
             failed_once <= 1'b0;
             research    <= 1'b0;
+            rail_check  <= 1'b0;
             force_up    <= 1'b0;
             force_dn    <= 1'b0;
             ovr         <= 1'b0;
@@ -364,6 +382,7 @@ module dll_loop
             band        <= band_next;
             failed_once <= failed_once_next;
             research    <= research_next;
+            rail_check  <= rail_check_next;
             force_up    <= step_next == STEP_ACQUIRE && mode_next == MODE_OVER;
             force_dn    <= step_next == STEP_ACQUIRE && mode_next == MODE_UNDER;
             ovr         <= step_next == STEP_ACQUIRE && mode_next != MODE_TRACK;

@@ -88,9 +88,10 @@ xout  vdd vss comb_out clk_out out_buf
 * Equal tap loads
 * ============================================================================
 * Every tap carries one detector-class input, one sampler input, two combiner
-* inputs and one clock-buffer input, real or dummy. The detector's input
-* inverter has the clock buffer's input sizes, so dummy_clk stands for both.
-* phi0 and phi9 carry real clock buffers (samplers and dead-line flop).
+* inputs, one clock-buffer input and one corrector sense input with its
+* route, real or dummy. The detector's input inverter has the clock buffer's
+* input sizes, so dummy_clk stands for both. phi0 and phi9 carry real clock
+* buffers (samplers and dead-line flop), and phi0 the corrector's sense.
 xdsmp0  vdd vss phi0 dummy_smp
 xdcmb0a vdd vss phi0 dummy_comb
 xdcmb0b vdd vss phi0 dummy_comb
@@ -110,6 +111,15 @@ xdclk5  vdd vss phi5 dummy_clk
 xdclk6  vdd vss phi6 dummy_clk
 xdclk7  vdd vss phi7 dummy_clk
 xdclk8  vdd vss phi8 dummy_clk
+xddcc1  vdd vss phi1 dummy_dcc
+xddcc2  vdd vss phi2 dummy_dcc
+xddcc3  vdd vss phi3 dummy_dcc
+xddcc4  vdd vss phi4 dummy_dcc
+xddcc5  vdd vss phi5 dummy_dcc
+xddcc6  vdd vss phi6 dummy_dcc
+xddcc7  vdd vss phi7 dummy_dcc
+xddcc8  vdd vss phi8 dummy_dcc
+xddcc9  vdd vss phi9 dummy_dcc
 
 * ============================================================================
 * Wire loads
@@ -125,6 +135,15 @@ cw_phi6     phi6     vss 15f  $ estimated wire
 cw_phi7     phi7     vss 15f  $ estimated wire
 cw_phi8     phi8     vss 15f  $ estimated wire
 cw_phi9     phi9     vss 15f  $ estimated wire
+cw_sense1   phi1     vss 10f  $ as the corrector's sense route
+cw_sense2   phi2     vss 10f  $ as the corrector's sense route
+cw_sense3   phi3     vss 10f  $ as the corrector's sense route
+cw_sense4   phi4     vss 10f  $ as the corrector's sense route
+cw_sense5   phi5     vss 10f  $ as the corrector's sense route
+cw_sense6   phi6     vss 10f  $ as the corrector's sense route
+cw_sense7   phi7     vss 10f  $ as the corrector's sense route
+cw_sense8   phi8     vss 10f  $ as the corrector's sense route
+cw_sense9   phi9     vss 10f  $ as the corrector's sense route
 cw_smp_clk  smp_clk  vss 20f  $ estimated wire
 cw_tail_clk tail_clk vss 5f   $ estimated wire
 cw_tail_d   tail_d   vss 2f   $ estimated wire

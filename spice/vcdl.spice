@@ -12,10 +12,14 @@
 xrep  vdd vss vctl ib vbn vbcas vbp vcdl_replica
 xdrv  vdd vss in dp dn vbn vbcas vbp vcdl_driver
 
+* Sc gives S0 the edges of a stage, so S1 sees the same input as every later
+* stage. Without it S1 was 3 ps slow at 80 MHz and 10 to 13 ps at 40 MHz.
+xsc   vdd vss dp dn cp cn vbn vbcas vbp band0 band1 band2 vcdl_stage
+
 * ============================================================================
 * Stages
 * ============================================================================
-xs0   vdd vss dp dn p0 n0 vbn vbcas vbp band0 band1 band2 vcdl_stage
+xs0   vdd vss cp cn p0 n0 vbn vbcas vbp band0 band1 band2 vcdl_stage
 xs1   vdd vss p0 n0 p1 n1 vbn vbcas vbp band0 band1 band2 vcdl_stage
 xs2   vdd vss p1 n1 p2 n2 vbn vbcas vbp band0 band1 band2 vcdl_stage
 xs3   vdd vss p2 n2 p3 n3 vbn vbcas vbp band0 band1 band2 vcdl_stage
@@ -26,8 +30,11 @@ xs7   vdd vss p6 n6 p7 n7 vbn vbcas vbp band0 band1 band2 vcdl_stage
 xs8   vdd vss p7 n7 p8 n8 vbn vbcas vbp band0 band1 band2 vcdl_stage
 xs9   vdd vss p8 n8 p9 n9 vbn vbcas vbp band0 band1 band2 vcdl_stage
 
-* S10 is a dummy so that S9 drives the same load as every other stage.
+* S10 and S11 are dummies. S10 gives S9 the load of every other stage, and
+* S11 loads S10 as a stage is loaded, because the Miller charge of S10's pair
+* follows its output edge; with S10 unloaded S9 was 12 ps slow.
 xs10  vdd vss p9 n9 p10 n10 vbn vbcas vbp band0 band1 band2 vcdl_stage
+xs11  vdd vss p10 n10 p11 n11 vbn vbcas vbp band0 band1 band2 vcdl_stage
 
 * ============================================================================
 * Wires
@@ -54,14 +61,18 @@ cw_n8   n8   vss  8f
 cw_p9   p9   vss  8f
 cw_n9   n9   vss  8f
 
-* estimated wire: stage to stage inside the line
+* estimated wire: S10's outputs as a tap's, the rest stage to stage
+cw_p10  p10  vss  8f
+cw_n10  n10  vss  8f
 cw_dp   dp   vss  4f
 cw_dn   dn   vss  4f
-cw_p10  p10  vss  4f
-cw_n10  n10  vss  4f
+cw_cp   cp   vss  4f
+cw_cn   cn   vss  4f
+cw_p11  p11  vss  4f
+cw_n11  n11  vss  4f
 
-* estimated wire: bias rails along twelve stages
-cw_vbn    vbn    vss  40f
-cw_vbcas  vbcas  vss  40f
-cw_vbp    vbp    vss  40f
+* estimated wire: bias rails along fourteen stages
+cw_vbn    vbn    vss  47f
+cw_vbcas  vbcas  vss  47f
+cw_vbp    vbp    vss  47f
 .ends vcdl

@@ -69,20 +69,20 @@ C {devices/lab_pin.sym} 2120 -870 0 0 {name=l6c lab=rp}
 C {devices/lab_pin.sym} 2120 -900 0 0 {name=l6d lab=vdd}
 T {W=12 L=0.5: 10 uA pmos unit} 2140 -860 0 0 0.2 0.2 {}
 
-T {sink and source: 3 + 12 units each, cascode, steering pair to vctl or the dummy node x} -40 -700 0 0 0.25 0.25 {}
+T {sink and source: 3 + 8 units each, cascode, steering pair to vctl or the dummy node x} -40 -700 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -550 0 0 {name=M7 W=4 L=0.5 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -580 0 0 {name=l7a lab=ns}
 C {devices/lab_pin.sym} -20 -550 0 0 {name=l7b lab=vbn}
 C {devices/lab_pin.sym} 20 -520 0 0 {name=l7c lab=vss}
 C {devices/lab_pin.sym} 20 -550 0 0 {name=l7d lab=vss}
 T {3 override units, always on} 40 -510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -550 0 0 {name=M8 W=4 L=0.5 nf=1 mult=12 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -550 0 0 {name=M8 W=4 L=0.5 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -580 0 0 {name=l8a lab=ns}
 C {devices/lab_pin.sym} 280 -550 0 0 {name=l8b lab=gn12}
 C {devices/lab_pin.sym} 320 -520 0 0 {name=l8c lab=vss}
 C {devices/lab_pin.sym} 320 -550 0 0 {name=l8d lab=vss}
-T {12 units, off in override} 340 -510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -550 0 0 {name=M9 W=3 L=0.25 nf=1 mult=15 model=nfet_01v8 spiceprefix=X}
+T {8 units, off in override: 110 uA sets g for 1.5 to 8 MHz at every corner} 340 -510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -550 0 0 {name=M9 W=3 L=0.25 nf=1 mult=11 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -580 0 0 {name=l9a lab=sn}
 C {devices/lab_pin.sym} 580 -550 0 0 {name=l9b lab=ibp}
 C {devices/lab_pin.sym} 620 -520 0 0 {name=l9c lab=ns}
@@ -106,13 +106,13 @@ C {devices/lab_pin.sym} 1480 -550 0 0 {name=l12b lab=vbp}
 C {devices/lab_pin.sym} 1520 -520 0 0 {name=l12c lab=ps}
 C {devices/lab_pin.sym} 1520 -550 0 0 {name=l12d lab=vdd}
 T {3 override units, always on} 1540 -510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -550 0 0 {name=M13 W=12 L=0.5 nf=1 mult=12 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -550 0 0 {name=M13 W=12 L=0.5 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -580 0 0 {name=l13a lab=vdd}
 C {devices/lab_pin.sym} 1780 -550 0 0 {name=l13b lab=gp12}
 C {devices/lab_pin.sym} 1820 -520 0 0 {name=l13c lab=ps}
 C {devices/lab_pin.sym} 1820 -550 0 0 {name=l13d lab=vdd}
-T {12 units, off in override} 1840 -510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -550 0 0 {name=M14 W=6 L=0.2 nf=1 mult=15 model=pfet_01v8 spiceprefix=X}
+T {8 units, off in override} 1840 -510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -550 0 0 {name=M14 W=6 L=0.2 nf=1 mult=11 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 -580 0 0 {name=l14a lab=ps}
 C {devices/lab_pin.sym} 2080 -550 0 0 {name=l14b lab=vcp}
 C {devices/lab_pin.sym} 2120 -520 0 0 {name=l14c lab=sp}
@@ -131,7 +131,7 @@ C {devices/lab_pin.sym} 2720 -520 0 0 {name=l16c lab=x}
 C {devices/lab_pin.sym} 2720 -550 0 0 {name=l16d lab=vdd}
 T {dummy side, equal to M15} 2740 -510 0 0 0.2 0.2 {}
 
-T {override: the 12-unit gates go to the off rail, three units of ibp remain} -40 -350 0 0 0.25 0.25 {}
+T {override: the 8-unit gates go to the off rail, three units of ibp remain} -40 -350 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M17 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 0 {name=l17a lab=ovrb}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l17b lab=ovr}

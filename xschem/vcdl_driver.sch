@@ -43,13 +43,13 @@ T {as M8} -360 160 0 0 0.2 0.2 {}
 
 T {loads, as the delay stage} 0 -420 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=M3 W=2.8 L=3 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} -20 -300 0 0 {name=l17 lab=vbp}
+C {devices/lab_pin.sym} -20 -300 0 0 {name=l17 lab=vbp_f}
 C {devices/lab_pin.sym} 20 -330 0 0 {name=l18 lab=vdd}
 C {devices/lab_pin.sym} 20 -300 0 0 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} 20 -270 0 0 {name=l20 lab=outn}
 T {same load as a stage: same levels} 40 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -300 0 0 {name=M4 W=2.8 L=3 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 380 -300 0 0 {name=l21 lab=vbp}
+C {devices/lab_pin.sym} 380 -300 0 0 {name=l21 lab=vbp_f}
 C {devices/lab_pin.sym} 420 -330 0 0 {name=l22 lab=vdd}
 C {devices/lab_pin.sym} 420 -300 0 0 {name=l23 lab=vdd}
 C {devices/lab_pin.sym} 420 -270 0 0 {name=l24 lab=outp}
@@ -81,14 +81,44 @@ T {as the stage} 440 -110 0 0 0.2 0.2 {}
 
 T {tail} 0 60 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 140 0 0 {name=M5 W=4 L=0.5 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -20 140 0 0 {name=l39 lab=vbcas}
+C {devices/lab_pin.sym} -20 140 0 0 {name=l39 lab=vbcas_f}
 C {devices/lab_pin.sym} 20 110 0 0 {name=l40 lab=t}
 C {devices/lab_pin.sym} 20 140 0 0 {name=l41 lab=vss}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l42 lab=c}
 T {as the stage} 40 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M6 W=4 L=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l43 lab=vbn}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l43 lab=vbn_f}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l44 lab=c}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l45 lab=vss}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l46 lab=vss}
 T {as the stage} 40 260 0 0 0.2 0.2 {}
+
+T {bias filters} 800 -140 0 0 0.25 0.25 {}
+T {The inverters switch both pair gates rail to rail with a skew, so the tail node jumps at every edge. Without these filters the jump reached the shared rails and moved the stage that was switching then by 8 ps.} 800 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 800 60 0 0 {name=R3 L=17.5 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 30 0 0 {name=l47 lab=vbn}
+C {devices/lab_pin.sym} 800 90 0 0 {name=l48 lab=vbn_f}
+C {devices/lab_pin.sym} 780 60 0 0 {name=l49 lab=vss}
+T {100k: 20 ns with C1, far longer than an edge} 820 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1000 60 0 0 {name=R4 L=17.5 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1000 30 0 0 {name=l50 lab=vbcas}
+C {devices/lab_pin.sym} 1000 90 0 0 {name=l51 lab=vbcas_f}
+C {devices/lab_pin.sym} 980 60 0 0 {name=l52 lab=vss}
+T {as R3} 1020 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1200 60 0 0 {name=R5 L=17.5 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 30 0 0 {name=l53 lab=vbp}
+C {devices/lab_pin.sym} 1200 90 0 0 {name=l54 lab=vbp_f}
+C {devices/lab_pin.sym} 1180 60 0 0 {name=l55 lab=vss}
+T {as R3} 1220 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 220 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 190 0 0 {name=l56 lab=vbn_f}
+C {devices/lab_pin.sym} 800 250 0 0 {name=l57 lab=vss}
+T {10 x 10 um: 0.2 pF} 820 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 220 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 190 0 0 {name=l58 lab=vbcas_f}
+C {devices/lab_pin.sym} 1000 250 0 0 {name=l59 lab=vss}
+T {as C1} 1020 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 220 0 0 {name=C3 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 190 0 0 {name=l60 lab=vbp_f}
+C {devices/lab_pin.sym} 1200 250 0 0 {name=l61 lab=vdd}
+T {as C1, to vdd: the loads' gates move with it} 1220 260 0 0 0.2 0.2 {}

@@ -33,7 +33,7 @@ ref_in -> DCC -> driver -> S0 -> S1 -> ... -> S9 -> S10 (dummy)     band[2:0], v
                           phi0   phi1   ...   phi9 --> combiner -> out_buf -> clk_out
          phi0 fall --> PFD <-- phi9 fall   (pulse guard about 8 ns)
                         | up/dn <- ovr_pulse <- force_up, force_dn (fixed width a cycle)
-                        CP (PTAT, ovr: 3 of 15 units) -> vctl on 5 pF MIM
+                        CP (PTAT, ovr: 3 of 11 units) -> vctl on 5 pF MIM
                         vctl -> window monitor -> rail_lo, rail_hi
          phi0 fall --> 9 samplers <- phi1..phi9 -> smp[9:1] --+
          phi9 fall --> toggle flop -> tail ---------------------+--> dll_ctrl -> band, presets,
@@ -51,7 +51,7 @@ The signs below hold in every block, the logic and the benches.
 | up | the pump sources current into vctl; asserted when phi0 falls before phi9 |
 | force_up | forces up; the logic asserts it when the delay is over 1.5 periods or the line is dead |
 | force_dn | forces dn; the logic asserts it when the delay is under 0.75 periods |
-| ovr | the pump uses its bounded override current (3 of its 15 units), gated by ovr_pulse to a fixed time each cycle |
+| ovr | the pump uses its bounded override current (3 of its 11 units), gated by ovr_pulse to a fixed time each cycle |
 | rail_hi, rail_lo | vctl above vref_hi (fast end) or below vref_lo (slow end) |
 | band[2:0] | a higher code adds capacitance, so the line is slower |
 
@@ -64,7 +64,9 @@ decode reads under 9/8 Tref at vmid (a dead line reads too slow). The preset is
 released, the detector is released on a rising edge of phi0, and lock is
 asserted after 64 cycles with no flag, the decode inside 9/10 to 9/8 Tref and
 vctl inside the monitor's window. A rail held for 32 cycles steps the band one
-code toward the period, an override that runs 64 cycles starts a new search,
+code toward the period. After a fast-rail time-out the band is first read at
+vmid, and a band that reads over 9/8 Tref there (a line that came back from
+two periods) starts a new search instead. An override that runs 64 cycles starts a new search,
 and a second override time-out, or a rail step beyond an end band, sets
 cal_fail and parks the loop. A search step lasts 12 cycles rather than the
 plan's 4 because a band that has just died reaches the dead-line check only
@@ -203,8 +205,14 @@ specification's limits. Only a last line of `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every item that failed stands in `signoff/pending`,
 which `make test` prints.
 
-The targets `make model`, `make logic`, `make sweep` and `make datasheet` are
-not built yet and stop with an error. They stand in `signoff/pending`.
+`make model CORNER=ff` fits the sampled loop model at that corner, runs its
+lock and bandwidth cases with the real logic in Icarus, runs the whole loop on
+transistors and writes the phase-step comparison to
+build/model/step_response.ff.png (doc/model.md). `make logic` runs the Icarus
+testbenches and the cocotb bench around the model fitted at tt; the OpenROAD
+flow script of the logic is not built yet. The targets `make sweep` and `make
+datasheet` are not built yet and stop with an error. They stand in
+`signoff/pending`.
 
 ## 6. Layout of the repository
 
@@ -213,8 +221,8 @@ not built yet and stop with an error. They stand in `signoff/pending`.
 | xschem/ | leaf cells (bias, corrector stage and pump, detector with pulse guard, pump, override pulse, loop capacitor, window monitor, replica, delay stage and driver, level shifter, sampler and clock buffer, combiner, output buffer, dummy loads) |
 | spice/ | hand-written levels: dcc, vcdl, dll_top (with the dead-line toggle flop) and the logic's co-simulation bridge |
 | rtl/ | control logic (SystemVerilog: decode, override, sequencer, band search, loss of reference, registers) and its d_cosim wrapper |
-| benches/ | ngspice decks that `signoff` runs, and their measurement scripts |
-| tenon/ | measurement code (waveform reader, edges, duty, phase error, loop figures) |
+| benches/ | ngspice decks that `signoff` runs, their measurement scripts, the model and logic benches (benches/model.py) and the cocotb cases (benches/cocotb/) |
+| tenon/ | measurement code (waveform reader, edges, duty, phase error, loop figures), the sampled loop model and its fit, and the cocotb harness around the logic |
 | tests/ | pytest tests of the measurement code, Icarus benches of the logic, test cases |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table, the logic's design, CPU time of the benches, and notes on design failures |
+| doc/ | design review table, the logic's design, the loop model, the crossing corners, CPU time of the benches, and notes on design failures |

@@ -33,12 +33,13 @@ The time-outs are given in the following table. A preset lasts 32 cycles before 
 
 | Event | Condition | Action |
 |-------|-----------|--------|
-| rail time-out | rail_lo or rail_hi for 32 cycles with no flag | one band toward the rail (rail_hi faster, rail_lo slower), preset, acquire |
+| rail time-out, rail_lo | rail_lo for 32 cycles with no flag | one band slower, preset, acquire |
+| rail time-out, rail_hi | rail_hi for 32 cycles with no flag | preset, then at vmid: one band faster and acquire if the band reads under 9/8 Tref, else a new search |
 | override time-out | one override for 64 cycles without passing | preset, new search, acquire |
 | second override time-out | no lock since the first | cal_fail, loop parked |
 | rail time-out beyond an end band | band 0 with rail_hi, band 7 with rail_lo, or manual band | cal_fail, loop parked |
 
-Lock clears the failure count. Restart, enable low, a returning reference or reset clears cal_fail and starts again from step 1.
+A band that reads over 9/8 Tref at vmid after a fast-rail time-out is far too slow for the reference, which happens when a line that was locked at two periods comes back at one period in the band kept for half the frequency. One band a time-out would then take about 70 cycles a band. Lock clears the failure count. Restart, enable low, a returning reference or reset clears cal_fail and starts again from step 1.
 
 ## 3. Decode and override
 
@@ -65,6 +66,9 @@ tests/rtl/run.sh compiles every testbench, runs them, loads the bridge in ngspic
 | tb_dll_seq | sequences around a delay-line stand-in (section 7) |
 | tb_dll_cosim | wrapper with and without the start state |
 | cosim_check.sp | bridge in ngspice, 32-bit input vector, start state and APB access through the buffers |
+| benches/cocotb/logic_cases.py | the RTL in Icarus through cocotb around the fitted loop model (doc/model.md): power-up from each vctl rail, a band short of the period, two-period locks, missing pulses, reference steps, unreachable references, loss of reference against pclk at 10 to 100 MHz with a 20 ppm offset, and the registers over APB |
+
+The cocotb bench runs as the logic bench of the sign-off (`benches/model.py logic`), after tests/rtl/run.sh, and prints one PASS or FAIL line a case, `failures` (the Icarus failures and the cocotb failures together) and `unreachable_flagged`.
 
 ## 7. Delay-line stand-in
 

@@ -1,0 +1,67 @@
+# Sampled loop model
+
+## 1. Equations
+
+The model advances the loop once a reference cycle, at the fall of phi0 where the samplers latch and the detector compares. Its state is the control voltage v[k] and the band code b[k], which the real control logic sets. The line's phi0-to-phi9 delay is
+
+    D[k] = D_b(v[k])
+
+where D_b is a monotone cubic through ln D at nine control levels of band b (0 V, 0.4 V, vref_lo, vmid, vref_hi, 1.3 V, vdd and the two midpoints of the window), measured by the model_line deck at the corner. Above a delay of N_dead periods the line stops passing the clock: its tail flop stands still and the samplers read all ones. N_dead is the delay at the last control level at which band 1, clocked at 80 MHz, shows no phi9 swing.
+
+The detector pairs phi0 with the phi9 fall that follows the release, n = round(D / Tref) at that moment, and the phase error is
+
+    e[k] = D[k] - n Tref
+
+The pump puts one charge a comparison on the loop capacitor:
+
+    v[k+1] = v[k] + Icp(v[k]) (clip(e[k], -t_guard, t_guard) - t_offset) / Cf
+
+Icp(v) is interpolated between the pump bench's gains at 0.4 V, vmid and 1.3 V, scaled from the bench's 10 uA stand-in to the bias block's ib_cp. Cf is the pump bench's override charge over its vctl step. t_guard is the detector's pulse guard and t_offset the pump's offset at vmid. A dead line leaves phi0's falls unpaired, so each comparison is a guarded up pulse (e = t_guard). Each such pulse starts at a fall of phi0, so a line that comes back is paired one period behind (n = 1), as the transistor step window showed.
+
+The logic's outputs replace the detector's step:
+
+| Output held              | Step a cycle                                        |
+|--------------------------|-----------------------------------------------------|
+| vctl_preset              | v[k+1] = vmid + (v[k] - vmid) exp(-Tref / tau_preset) |
+| ovr with force_up        | v[k+1] = v[k] + dv_up                               |
+| ovr with force_dn        | v[k+1] = v[k] - dv_dn                               |
+| pd_rst, no override      | v[k+1] = v[k]                                       |
+
+dv_up and dv_dn are the pump bench's fixed-width override steps. tau_preset comes from the bias bench's preset from 0 V to 5 mV short of vmid. Four missing reference pulses add the pump bench's net vctl change through such a gap once, held high or held low, interpolated in Tref between 40 and 80 MHz. The monitor asserts rail_lo below vref_lo and rail_hi above vref_hi, from the bias block's ladder, without its hysteresis.
+
+Near lock the error falls by the loop gain each cycle,
+
+    g = Icp Kdl / Cf,    Kdl = Tref d(ln D_b)/dv
+
+and the closed loop is e[k+1] = (1 - g) e[k], whose -3 dB bandwidth is 1.5 MHz at g = 0.111 and 8 MHz at g = 0.456 for an 80 MHz reference.
+
+## 2. Fit and logic
+
+The model bench (`benches/model.py model`) runs the bias, pump and model_line decks at the corner through the sign-off header and netlist, fits the quantities above and writes them to fit.json in its run folder. The control logic is never modelled in Python. The lock cases run the RTL of rtl/ in Icarus through cocotb, with tenon/harness.py in the place of the line, the samplers, the tail flop, the monitor and the pump, one update at each fall of phi0.
+
+## 3. Figures
+
+| Figure                       | Cases                                                                                   |
+|------------------------------|-----------------------------------------------------------------------------------------|
+| lock_cycles_rail_low         | every band whose window spans the period, at 40, 60 and 80 MHz, started acquiring at 0 V |
+| lock_cycles_rail_high        | the same, started at vdd                                                                |
+| lock_cycles_two_period       | every band that holds two periods at each frequency, detector paired at two periods     |
+| lock_cycles_missing_pulses   | from lock, four pulses held high and held low, each locking band and frequency          |
+| relocked_after_step          | lock from reset, then 80 to 72, 80 to 64, 60 to 80, 40 to 80 and 80 to 40 MHz, 1200 cycles |
+| bandwidth_min_mhz, _max_mhz  | every band locking at 80 MHz, lock point at vref_lo, at its lock point and at vref_hi   |
+
+Lock time is counted from the disturbance to the first cycle after which every cycle has |e| within 60 ps of one period, no over or under decode, no override and vctl inside the window. The cycle at which the logic asserts lock is reported beside it.
+
+The loop bench fits the same model, runs the whole loop deck on transistors and steps the model from the transistors' second phase error with the detector released, because the first still carries the bench's start at ff (the edge out of the operating point reads about 0.85 ns short there). agreement_pct is the largest difference of the two responses over the next 20 cycles as a share of that error. The model holds no second pole. The undershoot and creep that the first loop showed came from the loop bench's start, which let the corrector move phi0 for several cycles (failure note "The loop's second pole was the start of the loop bench"). From the present start the transistor loop undershoots by 0.6% of the step.
+
+## 4. Results of the design runs
+
+The following table gives the model bench's figures from design runs of `signoff sim signoff/dll.toml model` on the schematic netlists, with the pump at 3 + 8 units. The tt run had the logic of the final design. The ss and ff rows give the fit of a run made before the fast-rail check of the logic, with the lock cases run again in cocotb on the same fit and the final logic, which changed only lock_two_period and the reference steps.
+
+| Corner | Bandwidth (MHz) | g | Rail low | Rail high | Two periods | Missing pulses | Relocked after steps | Under release (Tref) |
+|--------|-----------------|---|----------|-----------|-------------|----------------|----------------------|----------------------|
+| tt | 2.09 to 4.57 | 0.151 to 0.299 | 30 | 63 | 147 | 16 | 1 | 1.289 to 1.348 |
+| ss | 1.64 to 3.04 | 0.121 to 0.212 | 31 | 60 | 186 | 18 | 1 | 1.309 to 1.327 |
+| ff | 2.04 to 7.38 | 0.148 to 0.431 | 21 | 51 | 188 | 12 | 1 | 1.299 to 1.347 |
+
+Lock figures are in reference cycles, worst over 40, 60 and 80 MHz and every band whose window spans the period. Every release of an under override lies between 9/8 and 1.5 Tref, at both 40 and 80 MHz. Design runs of the loop bench (30 cycles, schematic) gave agreement_pct = 8.65% at tt, 6.75% at ss and 17.11% at ff, computed from the second comparison on. The transistors' loop gain is up to about 60% above the model's at ff over the first cycles (0.48 to 0.54 a cycle against 0.29), because the model's delay curve comes from single edges out of a settled line, while the running line's taps never settle within half a period. doc/model_step_tt.png shows the tt comparison. It was drawn by benches/model.py's plot_step from the design run's recorded errors and fit, as the loop bench draws it in every run folder.
