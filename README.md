@@ -127,7 +127,18 @@ The specification's rows that have a bench are given in the following table.
 | corrector_duty (%) | 49.5 to 50.5 | 49.97 to 50.06 | 49.95 to 50.12 | 49.94 to 50.04 | corrector bench, 40 to 60% in, 40 and 80 MHz |
 | corrector_duty_mismatch (%) | 49.5 to 50.5 | 49.78 to 50.09 | | | corrector bench, ten fixed-seed samples at tt, 40 and 60% in, 40 and 80 MHz |
 | logic_reset | 0 | 0 | | | Icarus reset test, every output including prdata and cal_fail |
-| period_dj (ps) | at most 80 | 101 (80 MHz) | | | edges bench, previous revision, design run only (pending) |
+| period_dj (ps) | at most 80 | 17.2 (80 MHz), 7.6 (40 MHz) | 72.1, 87.75 (miss) | 7.7, 41.0 | edges bench started near lock, corrector in its loop, last of ten cycles |
+| period_dj_mismatch (ps) | at most 80 | 70 to 172 (80 MHz), 117 to 311 (40 MHz) (miss) | | | edges bench, ten fixed-seed samples at tt |
+| static_phase_error_mismatch (ps) | at most 60 | 2.35 to 53.69 | | | tracking bench, whole loop started near lock, 30 cycles, ten samples at tt |
+| lock_rail_low (cycles) | at most 300 | 30 | 31 | 21 | model bench, worst over 40, 60 and 80 MHz and every locking band |
+| lock_rail_high (cycles) | at most 300 | 63 | 60 | 51 | model bench |
+| lock_two_period (cycles) | at most 300 | 147 | 186 | 188 | model bench, every band that holds two periods |
+| lock_missing_pulses (cycles) | at most 300 | 16 | 18 | 12 | model bench, four pulses held high and held low |
+| relock_reference_step | 1 | 1 | 1 | 1 | model bench, 80 to 72, 80 to 64, 60 to 80, 40 to 80 and 80 to 40 MHz |
+| bandwidth_low, bandwidth_high (MHz) | 1.5 to 8 | 2.09 to 4.57 | 1.64 to 3.04 | 2.04 to 7.38 | model bench, every band locking at 80 MHz, lock point at vref_lo, at lock and at vref_hi (first-order model) |
+| model_agreement (%) | at most 20 | 8.65 | 6.75 | 17.11 | loop bench, model stepped from the transistors' second comparison |
+| logic_unreachable_reference | 1 | 1 | | | cocotb logic bench around the model, references 1.05 and 1.4 times beyond each end band |
+| logic_bench (failures) | 0 | 1 to 2 (miss) | | | cocotb logic bench; the listed misses stand in signoff/pending |
 
 The project's own rows are given in the following table.
 
@@ -143,22 +154,29 @@ The project's own rows are given in the following table.
 | override_step_low, override_step_high (Tref) | 0.015 to 0.035 | 0.0188 to 0.0222 | 0.0161 to 0.0229 | 0.0201 to 0.0323 | override_step bench at 1.25 Tref, fastest and slowest locking bands, 40 and 80 MHz |
 | reach_fast_window | at least 1.396 | 1.308 | 1.268 | 1.345 | tuning bench (pending) |
 | reach_slow_window | at least 1.41 | 1.482 | 1.368 | 1.613 | tuning bench (pending at ss) |
+| band_drift_reach | at least 1 | 0.915 | 0.876 | 0.933 | drift bench, one band code over -40 and 125 C and 1.71 and 1.89 V (miss, band 7 at 125 C and 1.71 V) |
 | window_low_trip (V) | at least 0.4 | 0.442 | 0.419 | 0.465 | bias bench |
 | window_high_headroom (V) | at least 0.41 | 0.548 | 0.519 | 0.576 | bias bench |
 | bias_ptat (ppm/K) | at least 2460 | 2866 | 2932 | 2798 | bias bench |
 | sampler_resolution (ns) | at most 6.0 | 0.648 | 0.882 | 0.519 | sampler bench |
 | corrector_from_rails (cycles) | at most 64 | 40.8 | 48.9 | 38.7 | corrector_rails bench, worst of 40 and 60% in at 40 and 80 MHz from either rail |
 
-The loop run starts in sequencer step 3 with the band that the search keeps
-at each corner (band 0 at tt and ss, band 1 at ff), vctl preset for about 1.1
-Tref and the corrector's controls near mid-range, and runs 30 reference
+The model rows are from design runs of the model bench (the ss and ff fits
+were made before the logic's fast-rail check, and their lock cases were run
+again in cocotb on the same fits with the final logic), the tracking and edges
+rows from design runs of those benches, and the figures above the model rows
+from the revision before the pump and line changes of this revision unless
+the run column says otherwise. The sign-off run of CI gives every figure on
+the final netlists. The loop run starts in sequencer step 3 with the band that
+the search keeps at each corner (band 0 at tt and ss, band 1 at ff), vctl about
+0.1 V below its lock point and the corrector's controls at their settled
+values, releases reset just after the first phi0 rise, and runs 30 reference
 cycles. The loop holds lock when the line delay, followed edge by edge from
 phi0 through phi1 to phi9, lies within 60 ps of one period over the last ten
 comparisons, those comparisons lie within 20 ps of their mean, and no flag is
 raised and vctl stays inside the monitor's window. The logic's own lock output
 needs 64 such cycles, longer than the run, so the bench reports it and does
-not judge it. The model rows are not in these tables because the model is not
-built yet.
+not judge it.
 
 The detector is released on a rising edge of phi0, so from any delay between
 0.5 and 1.5 Tref, and from a dead line, whose phi9 no longer falls, it pulls
