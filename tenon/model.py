@@ -2,7 +2,6 @@
 # model.py               sampled loop model fitted to the block benches
 # ----------------------------------------------------------------------------
 import math
-import re
 from dataclasses import dataclass, field
 
 import control
@@ -10,28 +9,11 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
+from tenon.waves import read_figures  # noqa: F401, the fit reads bench logs through it
+
 BANDS = 8
 LEVELS = 9
 LOCK_ERROR_S = 60e-12
-
-# "name = value", or a measure's "name = value from= ... to= ..."
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)(?:\s+[a-z]+=\s*\S+)*\s*$")
-
-
-def read_figures(text):
-    """Figures printed as 'name = number'. A value that is no number fails."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        name, value = match.groups()
-        try:
-            figures[name] = float(value)
-        except ValueError:
-            raise ValueError(f"figure {name} is not a number: {value!r}") from None
-    return figures
-
 
 def need(figures, *names):
     missing = [name for name in names if name not in figures]
