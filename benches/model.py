@@ -5,6 +5,7 @@ import json
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -69,8 +70,9 @@ def bandwidths(loop):
         for vctl in (bias.vref_lo, loop.line.vctl_for(band, tref), bias.vref_hi):
             g = loop.loop_gain_locked(band, vctl, tref)
             found.append((band, vctl, g, model.bandwidth(g, tref)))
+            capped = " (no -3 dB point below fref / 2)" if found[-1][3] >= 0.5 / tref else ""
             print(f"bandwidth: band {band} vctl {vctl:.3f} V g {g:.3f} "
-                  f"{found[-1][3] / 1e6:.2f} MHz")
+                  f"{found[-1][3] / 1e6:.2f} MHz{capped}")
     if not found:
         raise RuntimeError("no band locks at 80 MHz")
     return found
@@ -267,5 +269,15 @@ def main():
         print(f"agreement_pct = {agreement:.2f}")
 
 
+def cpu_seconds():
+    """CPU time of this script and of every simulator and test run it waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    finally:
+        print(f"cpu_s = {cpu_seconds():.1f}")

@@ -238,13 +238,21 @@ class Loop:
 
 
 def bandwidth(g, tref):
-    """-3 dB bandwidth in Hz of the sampled loop e[k+1] = (1 - g) e[k]."""
+    """-3 dB bandwidth in Hz of the sampled loop e[k+1] = (1 - g) e[k].
+
+    |H| at the Nyquist frequency is g / (2 - g), so from g = 2 / (1 + sqrt 2),
+    about 0.83, the response never falls 3 dB below its DC value before
+    fref / 2. The bandwidth is then given as fref / 2, the most that a loop
+    sampled once a period can show.
+    """
     if not 0 < g < 2:
         raise ValueError(f"loop gain {g} outside the stable range")
     loop = control.tf([g], [1, g - 1], dt=tref)
-    dc = abs(loop(1.0))
-    return brentq(lambda w: abs(loop(np.exp(1j * w * tref))) - dc / math.sqrt(2),
-                  1e3, 0.999 * math.pi / tref) / (2 * math.pi)
+    nyquist = 0.5 / tref
+    drop = lambda w: abs(loop(np.exp(1j * w * tref))) - abs(loop(1.0)) / math.sqrt(2)
+    if drop(2 * math.pi * nyquist) >= 0:
+        return nyquist
+    return brentq(drop, 1e3, 2 * math.pi * nyquist) / (2 * math.pi)
 
 
 def locking_bands(line, bias, tref):

@@ -38,6 +38,16 @@ def test_bandwidth_known_answers():
     assert model.bandwidth(0.456, TREF) == pytest.approx(8.0e6, rel=0.01)
 
 
+def test_bandwidth_over_the_nyquist_gain_is_nyquist():
+    # |H| at Nyquist is g / (2 - g): 0.80 still falls 3 dB below Nyquist,
+    # 0.85 and 1.6 never do, and their figure is fref / 2
+    edge = 2 / (1 + math.sqrt(2))
+    assert model.bandwidth(edge - 0.03, TREF) < 0.5 / TREF
+    assert model.bandwidth(edge - 0.03, TREF) > 0.3 / TREF
+    assert model.bandwidth(edge + 0.02, TREF) == pytest.approx(0.5 / TREF)
+    assert model.bandwidth(1.6, TREF) == pytest.approx(0.5 / TREF)
+
+
 def test_bandwidth_rejects_unstable_gain():
     with pytest.raises(ValueError):
         model.bandwidth(2.5, TREF)
