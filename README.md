@@ -144,8 +144,8 @@ The project's own rows are given in the following table.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| override_from_over | 1 | 1 | | | loop bench from vctl = 0.25 V in band 0 (about 1.8 Tref, dead line), 64 cycles; no override ran, the detector settled the delay in about 16 cycles |
-| override_from_under | 1 | 1 | | | loop bench from vctl = 1.3 V in band 0 (0.72 Tref), 64 cycles; no override ran, the detector brought the delay from 0.733 Tref to one period in 14 cycles |
+| override_from_over | 1 | 1 | | | loop bench from vctl = 0.25 V in band 0 (about 1.8 Tref, dead line), 40 cycles; no override ran, the detector settled the delay in about 16 cycles |
+| override_from_under | 1 | 1 | | | loop bench from vctl = 1.3 V in band 0 (0.72 Tref), 40 cycles; no override ran, the detector brought the delay from 0.733 Tref to one period in 14 cycles |
 | step_window | 1 | 0 (pending) | | | step bench, line at its 40 MHz lock point clocked at 80 MHz: the delay fell from 2.27 to 1.15 Tref in 12 cycles, but force_up never asserted |
 | dead_line_flop (misses) | 0 | 0 | 0 | 0 | tail bench, phi9 running, stopped low and stopped high |
 | pfd_guard_low, pfd_guard_high (ns) | 7.1 to 10 | 8.51 to 8.55 | 7.91 to 7.96 | 8.35 to 8.38 | pump bench, first unpaired pulse of a four-period gap |
@@ -209,7 +209,7 @@ make test
 ```
 
 `make lock` takes `CORNER=tt`, `ss` or `ff`. It runs every condition of the
-loop bench at that corner in parallel, so the two override starts (64 cycles
+loop bench at that corner in parallel, so the two override starts (40 cycles
 each) run beside the lock run (30 cycles). Both commands create a Python
 virtual environment in `.venv` from PyPI (`requirements.txt`) on first use.
 `.ci/run` checks the tools of the image, installs the environment and calls
