@@ -191,10 +191,11 @@ row.
 
 A loop run of 30 cycles at tt took 359 s of CPU with the simulator settings of
 `doc/cpu_time.md` and 426 s without them, measured as a pair on a shared
-machine. `.ci/run` prints the CPU time of every run of the sign-off. One
-`.ci/run` in a clean clone took 1546 s of wall time on 8 cores, and the lock
-runs of 30 cycles in it took 372, 320 and 485 s of CPU at tt, ss and ff
-(doc/cpu_time.md, section 6).
+machine. `.ci/run` prints the CPU time of every run of the sign-off. The
+last `.ci/run` whose output was read whole, on a clean clone of the revision
+before the model's bandwidth fix, took 5276 s of wall time and about 30,000 s
+of CPU on 8 cores, over the plan's 60 minutes; the edges and tracking benches
+take the largest shares (doc/cpu_time.md, section 6).
 
 ## 5. Running it
 

@@ -98,20 +98,28 @@ A `signoff run` folder holds, for each run, the deck (run.sp), the cells (cells.
 
 ## 6. Sign-off run
 
-The following table gives the CPU time of each bench in one run of `.ci/run` in a clean clone with an empty HOME on this revision (all 8 cores, one thread a run), summed over its runs. The whole `.ci/run` took 1546 s of wall time and 7519 s of CPU in its simulations.
+The following table gives the CPU time of each bench in the last `.ci/run` whose whole output was read, on a clean clone with an empty HOME (all 8 cores, one thread a run), for the revision before the model's bandwidth fix (doc/failures/model_bandwidth_over_nyquist.md), summed over its runs, with the longest run where its listing was kept. That run took 5276 s of wall time and 26,728 s of CPU in the decks that print `cpu_s`; the block benches that the model and loop benches run for their fit (about 430 s at each of six corner runs) and the cocotb cases are not in that sum, since a command bench printed no `cpu_s` then. It failed on that fault, as its faulted model run at ff crashed.
 
 | Bench | Runs | CPU, sum (s) | Longest run (s) |
 |-------|------|--------------|-----------------|
-| corrector | 58 | 1558 | 35 |
-| loop | 5 | 2704 | 791 (64-cycle override start at tt) |
-| corrector_rails | 12 | 961 | 107 |
-| override_step | 3 | 591 | 274 |
-| tuning | 3 | 508 | 214 |
-| pump | 3 | 444 | 165 |
-| pfd_sign | 3 | 338 | 120 |
-| step | 1 | 321 | 321 |
-| sampler | 3 | 49 | 17 |
-| tail | 3 | 28 | 10 |
-| bias | 3 | 18 | 6 |
+| edges | 26 | 7366 | 380 |
+| tracking | 10 | 5349 | 572 |
+| loop, override starts | 2 | about 1960 | about 980 (64 cycles) |
+| loop | 3 | about 2790 | about 930 (fit and 30 cycles) |
+| corrector | 58 | 1950 | not kept |
+| model | 3 | about 1440 | about 480 (lock cases, without the fit) |
+| drift | 3 | 1389 | 463 |
+| corrector_rails | 12 | 1207 | not kept |
+| tuning | 3 | 844 | 310 |
+| override_step | 3 | 776 | not kept |
+| logic | 1 | 580 | 580 |
+| pump | 3 | 446 | 165 |
+| pfd_sign | 3 | 374 | not kept |
+| step | 1 | 370 | 370 |
+| sampler, tail, bias | 9 | 122 | 24 |
 
-The three lock runs of 30 cycles took 372, 320 and 485 s at tt, ss and ff, under the plan's 10 minutes a loop run with eight runs sharing the machine.
+About 3 minutes of the wall time went to the tools' check, the virtual environment, the netlists and the tests, about 4500 s to the specification's rows and about 600 s to the faults, which run after them. The override starts now run 40 cycles instead of 64 and are listed first among the project's own rows. Command benches now print their own and their children's CPU time as `cpu_s`, and `.ci/run` reads it from every run folder, faults included.
+
+A later `.ci/run` on a clean clone of this revision was started on a machine shared with one design run at a time, and its edges runs took about twice the CPU of the table above; it had not ended when this was written, so its figures are not given here.
+
+The whole sign-off needs about 30,000 s of CPU, which on 8 cores is more than the plan's 60 minutes of wall time. The largest shares are the edges bench (doc/failures/edges_bench_saved_start.md) and the tracking bench (doc/failures/tracking_bench_cycles.md), both listed in signoff/pending.
