@@ -110,7 +110,11 @@ extracted from a layout yet. The figures come from design runs of `signoff
 sim signoff/dll.toml BENCH --corner C --samples 0`, one bench and one corner a
 run, on the netlists of this revision, except where the run column says
 otherwise. `signoff run signoff/dll.toml` in CI runs the same benches and
-holds them to the limits. Rows that are not met or not built stand in
+holds them to the limits. A sign-off run on a clean clone of this revision
+gave the same figures as the design runs for the loop bench's lock and
+agreement, the model bench at tt and ss, the tracking samples and the edges
+bench without mismatch and at 40 MHz with it; its static phase errors are
+given in their row. Rows that are not met or not built stand in
 `signoff/pending` with their reasons.
 
 The specification's rows that have a bench are given in the following table.
@@ -118,7 +122,7 @@ The specification's rows that have a bench are given in the following table.
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | lock_typical, lock_corners | 1 | 1 | 1 | 1 | loop bench, whole loop on transistors from about +0.1 Tref, 30 cycles |
-| static_phase_error (ps) | at most 60 | 9.2 | 10.5 | 0.04 | loop bench, mean of the last 10 comparisons |
+| static_phase_error (ps) | at most 60 | 3.05 | 3.65 | 10.58 | loop bench, mean of the last 10 comparisons (sign-off run of a clean clone of this revision) |
 | output_duty (%) | 45.5 to 54.5 | 51.6 | 53.4 | 49.3 | loop bench, last 10 cycles |
 | power (mW) | at most 12 | 5.37 | | | loop bench, tt only (5.53 at ss and 5.86 at ff) |
 | range_low (MHz) | at most 360 | 165 | 165 | 176 | tuning bench |
