@@ -6,7 +6,7 @@ The plan gives the tracking bench at most 15 reference cycles a run. Run for 15 
 
 ## 2. Cause
 
-The run starts from the nominal lock point (vctl and the corrector's controls read off a nominal run at tt), and mismatch moves each sample's own lock point by up to about 40 mV of vctl. The loop removes that distance by only 0.7 to 0.8 of it a cycle (its gain g at 80 MHz in band 0, read off the model bench's fit at tt), so after 10 to 15 cycles up to about 27 ps of the start's distance is still in the comparisons that the figure averages. The start cannot be set per sample without using the sample's own result, which the bench must measure and not assume; a settled start of the whole circuit helps the nominal run only, as the distance is set by the mismatch.
+The run starts from the nominal lock point (vctl and the corrector's controls read off a nominal run at tt), and mismatch moves each sample's own lock point by up to about 40 mV of vctl. Each cycle the loop leaves 1 - g of that distance, where the model bench at tt gives g = 0.15 to 0.27 in band 0 at 80 MHz over the window (sign-off run of a clean clone, model), so 0.73 to 0.85 of it is left each cycle, and after 10 to 15 cycles up to about 27 ps of the start's distance is still in the comparisons that the figure averages (the 27 ps is the estimate written in the tracking deck). The start cannot be set per sample without using the sample's own result, which the bench must measure and not assume; a settled start of the whole circuit helps the nominal run only, as the distance is set by the mismatch.
 
 ## 3. Fix
 
