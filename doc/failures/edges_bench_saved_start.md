@@ -15,3 +15,16 @@ A sample's mismatch moves the corrector's and the line's balance away from the n
 ## 3. Fix
 
 Not taken. The saved start would shorten only the six nominal runs, about 800 s of CPU of the sign-off's 27,000, and would put a generated state file of about 600 nodes in the repository that must be written again after every change to any circuit of the bench. The bench keeps its ten-cycle start. Two things stay listed in signoff/pending: the run length against the plan's budget, and the unsettled cycle that the ten-cycle run measures. A mismatch sample would need its own settle time from any common start; running the samples ten cycles from the nominal state was not tried.
+
+## 4. Coarser time step
+
+The edges deck limits the step to 1/1800 of a reference cycle (200 points an output cycle). The same deck was run with the limit at 1/900 (`--at tstep`), on a quiet machine, next to the committed step (design runs, schematic, nominal, one ngspice thread each). The following table gives both.
+
+| Case | Step | CPU (s) | period_dj_pp (ps) | Largest change of a single period (ps) |
+|------|------|---------|-------------------|----------------------------------------|
+| tt, 40 MHz | 1/1800 | 392.7 | 7.63 | |
+| tt, 40 MHz | 1/900 | 259.0 | 10.84 | 5.1 (period 9) |
+| ss, 80 MHz | 1/1800 | 379.9 | 72.14 | |
+| ss, 80 MHz | 1/900 | 227.0 | 71.42 | 0.7 (period 9) |
+
+The coarser step saves 34 to 40% of the CPU but moves a period by up to 5.1 ps, against the 2 ps that a change of simulator settings may move a figure (cpu_time.md, section 4), so it was not taken. The committed step needs about 390 s a run when the machine is otherwise idle, which is the edges bench's figure in CI.
