@@ -64,7 +64,7 @@ runs and is not met yet and stands there with its figure.
      - S0 of the stage design, dummy S10, equal real or dummy loads on every
        level shifter, samplers clocked through ``clk_buf``.
      - rows period_dj (miss at ss and 40 MHz) and period_dj_mismatch (miss;
-       two attempts on the level shifter recorded in
+       three attempts on the level shifter recorded in
        doc/failures/edges_mismatch_level_shift.md)
    * - R5
      - Duty error added after the corrector is outside its loop and is nine
@@ -179,7 +179,7 @@ runs and is not met yet and stands there with its figure.
        starts near lock with the corrector in its loop and takes the phi0 to
        phi9 offset out of the wrap period.
      - rows period_dj (miss at ss and 40 MHz) and period_dj_mismatch (miss;
-       two attempts on the level shifter recorded in
+       three attempts on the level shifter recorded in
        doc/failures/edges_mismatch_level_shift.md)
    * - L4
      - A whole-cycle override releases late at 80 MHz and can pass 1.5 Tref
