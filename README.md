@@ -106,33 +106,28 @@ the band.
 
 Every figure below is from the schematic netlists (leaf cells from xschem with
 junction areas, estimated wire loads in the SPICE levels); nothing is
-extracted from a layout yet. The figures come from design runs of `signoff
-sim signoff/dll.toml BENCH --corner C --samples 0`, one bench and one corner a
-run, on the netlists of this revision, except where the run column says
-otherwise. `signoff run signoff/dll.toml` in CI runs the same benches and
-holds them to the limits. A sign-off run on a clean clone of this revision
-gave the same figures as the design runs for the loop bench's lock and
-agreement, the model bench at tt and ss, the tracking samples and the edges
-bench without mismatch and at 40 MHz with it; its static phase errors are
-given in their row. Rows that are not met or not built stand in
-`signoff/pending` with their reasons.
+extracted from a layout yet. The figures come from the sign-off run of
+`.ci/run` on a clean clone of this revision with an empty HOME (`signoff run
+signoff/dll.toml`, every bench at every corner where its row applies), read
+from its table and its run folders. Rows that are not met or not built stand
+in `signoff/pending` with their reasons.
 
 The specification's rows that have a bench are given in the following table.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | lock_typical, lock_corners | 1 | 1 | 1 | 1 | loop bench, whole loop on transistors from about +0.1 Tref, 30 cycles |
-| static_phase_error (ps) | at most 60 | 3.05 | 3.65 | 10.58 | loop bench, mean of the last 10 comparisons (sign-off run of a clean clone of this revision) |
-| output_duty (%) | 45.5 to 54.5 | 51.6 | 53.4 | 49.3 | loop bench, last 10 cycles |
-| power (mW) | at most 12 | 5.37 | | | loop bench, tt only (5.53 at ss and 5.86 at ff) |
+| static_phase_error (ps) | at most 60 | 3.05 | 3.65 | 10.58 | loop bench, mean of the last 10 comparisons |
+| output_duty (%) | 45.5 to 54.5 | 51.4 | 53.3 | 49.6 | loop bench, last 10 cycles |
+| power (mW) | at most 12 | 5.55 | | | loop bench, tt only (the same runs print 5.74 at ss and 6.07 at ff) |
 | range_low (MHz) | at most 360 | 165 | 165 | 176 | tuning bench |
 | range_high (MHz) | at least 720 | 996 | 832 | 1194 | tuning bench |
-| band_overlap (%) | at least 10 | 79 | 57 | 103 | tuning bench |
-| corrector_duty (%) | 49.5 to 50.5 | 49.97 to 50.06 | 49.95 to 50.12 | 49.94 to 50.04 | corrector bench, 40 to 60% in, 40 and 80 MHz |
-| corrector_duty_mismatch (%) | 49.5 to 50.5 | 49.78 to 50.09 | | | corrector bench, ten fixed-seed samples at tt, 40 and 60% in, 40 and 80 MHz |
+| band_overlap (%) | at least 10 | 79 | 57 | 102 | tuning bench |
+| corrector_duty (%) | 49.5 to 50.5 | 49.96 to 50.06 | 49.95 to 50.11 | 49.94 to 50.04 | corrector bench, 40 to 60% in, 40 and 80 MHz |
+| corrector_duty_mismatch (%) | 49.5 to 50.5 | 49.79 to 50.10 | | | corrector bench, ten fixed-seed samples at tt, 40 and 60% in, 40 and 80 MHz |
 | logic_reset | 0 | 0 | | | Icarus reset test, every output including prdata and cal_fail |
 | period_dj (ps) | at most 80 | 17.2 (80 MHz), 7.6 (40 MHz) | 72.1, 87.75 (miss) | 7.7, 41.0 | edges bench started near lock, corrector in its loop, last of ten cycles |
-| period_dj_mismatch (ps) | at most 80 | 70 to 172 (80 MHz), 117 to 311 (40 MHz) (miss) | | | edges bench, ten fixed-seed samples at tt |
+| period_dj_mismatch (ps) | at most 80 | 70 to 172 (80 MHz), 117 to 311 (40 MHz) (miss) | | | edges bench, ten fixed-seed samples at tt; at 80 MHz sample 5 had not settled and sample 6 ended in an ngspice overflow, so eight gave a figure |
 | static_phase_error_mismatch (ps) | at most 60 | 2.35 to 53.69 | | | tracking bench, whole loop started near lock, 30 cycles, ten samples at tt |
 | lock_rail_low (cycles) | at most 300 | 30 | 31 | 21 | model bench, worst over 40, 60 and 80 MHz and every locking band |
 | lock_rail_high (cycles) | at most 300 | 63 | 60 | 51 | model bench |
@@ -142,7 +137,7 @@ The specification's rows that have a bench are given in the following table.
 | bandwidth_low, bandwidth_high (MHz) | 1.5 to 8 | 2.09 to 4.57 | 1.64 to 3.04 | 2.04 to 7.38 | model bench, every band locking at 80 MHz, lock point at vref_lo, at lock and at vref_hi (first-order model) |
 | model_agreement (%) | at most 20 | 8.65 | 6.75 | 17.11 | loop bench, model stepped from the transistors' second comparison |
 | logic_unreachable_reference | 1 | 1 | | | cocotb logic bench around the model, references 1.05 and 1.4 times beyond each end band |
-| logic_bench (failures) | 0 | 1 to 2 (miss) | | | cocotb logic bench; the listed misses stand in signoff/pending |
+| logic_bench (failures) | 0 | 3 (miss) | | | cocotb logic bench; the listed misses stand in signoff/pending |
 
 The project's own rows are given in the following table.
 
@@ -152,26 +147,20 @@ The project's own rows are given in the following table.
 | override_from_under | 1 | 1 | | | loop bench from vctl = 1.3 V in band 0 (0.72 Tref), 40 cycles; no override ran, the detector brought the delay from 0.733 Tref to one period in 14 cycles |
 | step_window | 1 | 0 (pending) | | | step bench, line at its 40 MHz lock point clocked at 80 MHz: the delay fell from 2.27 to 1.15 Tref in 12 cycles, but force_up never asserted |
 | dead_line_flop (misses) | 0 | 0 | 0 | 0 | tail bench, phi9 running, stopped low and stopped high |
-| pfd_guard_low, pfd_guard_high (ns) | 7.1 to 10 | 8.51 to 8.55 | 7.91 to 7.96 | 8.35 to 8.38 | pump bench, first unpaired pulse of a four-period gap |
-| gap_vctl_change (V) | at most 0.3 | 0.244 | 0.265 | 0.211 | pump bench, four periods missing, held high and low, 40 and 80 MHz |
+| pfd_guard_low, pfd_guard_high (ns) | 7.1 to 10 | 8.51 to 8.55 | 7.90 to 7.95 | 8.34 to 8.37 | pump bench, first unpaired pulse of a four-period gap |
+| gap_vctl_change (V) | at most 0.3 | 0.180 | 0.195 | 0.156 | pump bench, four periods missing, held high and low, 40 and 80 MHz |
 | pfd_charge_sign (misses) | 0 | 0 | 0 | 0 | pfd_sign bench, errors inside the detector's range at 40 and 80 MHz |
-| override_step_low, override_step_high (Tref) | 0.015 to 0.035 | 0.0188 to 0.0222 | 0.0161 to 0.0229 | 0.0201 to 0.0323 | override_step bench at 1.25 Tref, fastest and slowest locking bands, 40 and 80 MHz |
+| override_step_low, override_step_high (Tref) | 0.015 to 0.035 | 0.0188 to 0.0222 | 0.0160 to 0.0228 | 0.0201 to 0.0321 | override_step bench at 1.25 Tref, fastest and slowest locking bands, 40 and 80 MHz |
 | reach_fast_window | at least 1.396 | 1.308 | 1.268 | 1.345 | tuning bench (pending) |
-| reach_slow_window | at least 1.41 | 1.482 | 1.368 | 1.613 | tuning bench (pending at ss) |
+| reach_slow_window | at least 1.41 | 1.482 | 1.367 | 1.612 | tuning bench (pending at ss) |
 | band_drift_reach | at least 1 | 0.915 | 0.876 | 0.933 | drift bench, one band code over -40 and 125 C and 1.71 and 1.89 V (miss, band 7 at 125 C and 1.71 V) |
 | window_low_trip (V) | at least 0.4 | 0.442 | 0.419 | 0.465 | bias bench |
 | window_high_headroom (V) | at least 0.41 | 0.548 | 0.519 | 0.576 | bias bench |
 | bias_ptat (ppm/K) | at least 2460 | 2866 | 2932 | 2798 | bias bench |
 | sampler_resolution (ns) | at most 6.0 | 0.648 | 0.882 | 0.519 | sampler bench |
-| corrector_from_rails (cycles) | at most 64 | 40.8 | 48.9 | 38.7 | corrector_rails bench, worst of 40 and 60% in at 40 and 80 MHz from either rail |
+| corrector_from_rails (cycles) | at most 64 | 39.8 | 48.9 | 38.7 | corrector_rails bench, worst of 40 and 60% in at 40 and 80 MHz from either rail |
 
-The model rows are from design runs of the model bench (the ss and ff fits
-were made before the logic's fast-rail check, and their lock cases were run
-again in cocotb on the same fits with the final logic), the tracking and edges
-rows from design runs of those benches, and the figures above the model rows
-from the revision before the pump and line changes of this revision unless
-the run column says otherwise. The sign-off run of CI gives every figure on
-the final netlists. The loop run starts in sequencer step 3 with the band that
+The loop run starts in sequencer step 3 with the band that
 the search keeps at each corner (band 0 at tt and ss, band 1 at ff), vctl about
 0.1 V below its lock point and the corrector's controls at their settled
 values, releases reset just after the first phi0 rise, and runs 30 reference
@@ -196,10 +185,11 @@ row.
 A loop run of 30 cycles at tt took 359 s of CPU with the simulator settings of
 `doc/cpu_time.md` and 426 s without them, measured as a pair on a shared
 machine. `.ci/run` prints the CPU time of every run of the sign-off. The
-last `.ci/run` whose output was read whole, on a clean clone of the revision
-before the model's bandwidth fix, took 5276 s of wall time and about 30,000 s
-of CPU on 8 cores, over the plan's 60 minutes; the edges and tracking benches
-take the largest shares (doc/cpu_time.md, section 6).
+last `.ci/run`, on a clean clone with an empty HOME, ended with SIGNOFF OPEN
+and both faults caught after 6880 s of wall time and 48,230 s of CPU on 8
+cores. That is twice the plan's 60 minutes and close to CI's hard limit of 120
+minutes. The edges, tracking, loop and model benches take 70% of the CPU
+(doc/cpu_time.md, section 6).
 
 ## 5. Running it
 

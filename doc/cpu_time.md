@@ -98,28 +98,29 @@ A `signoff run` folder holds, for each run, the deck (run.sp), the cells (cells.
 
 ## 6. Sign-off run
 
-The following table gives the CPU time of each bench in the last `.ci/run` whose whole output was read, on a clean clone with an empty HOME (all 8 cores, one thread a run), for the revision before the model's bandwidth fix (doc/failures/model_bandwidth_over_nyquist.md), summed over its runs, with the longest run where its listing was kept. That run took 5276 s of wall time and 26,728 s of CPU in the decks that print `cpu_s`; the block benches that the model and loop benches run for their fit (about 430 s at each of six corner runs) and the cocotb cases are not in that sum, since a command bench printed no `cpu_s` then. It failed on that fault, as its faulted model run at ff crashed.
+The last `.ci/run`, on a clean clone with an empty HOME of the revision "Level shifter: third recorded attempt on the period error under mismatch", ran alone on the shared 8-core machine (one thread a run). It ended green (SIGNOFF OPEN, both faults caught) after 6880 s of wall time: about 100 s for the tools' check, the virtual environment, the netlists and the tests, 5704 s for the specification's rows and 1078 s for the faults, which run after them. Its runs took 48,230 s of CPU, command benches included with their fits and children.
 
-| Bench | Runs | CPU, sum (s) | Longest run (s) |
-|-------|------|--------------|-----------------|
-| edges | 26 | 7366 | 380 |
-| tracking | 10 | 5349 | 572 |
-| loop, override starts | 2 | about 1960 | about 980 (64 cycles) |
-| loop | 3 | about 2790 | about 930 (fit and 30 cycles) |
-| corrector | 58 | 1950 | not kept |
-| model | 3 | about 1440 | about 480 (lock cases, without the fit) |
-| drift | 3 | 1389 | 463 |
-| corrector_rails | 12 | 1207 | not kept |
-| tuning | 3 | 844 | 310 |
-| override_step | 3 | 776 | not kept |
-| logic | 1 | 580 | 580 |
-| pump | 3 | 446 | 165 |
-| pfd_sign | 3 | 374 | not kept |
-| step | 1 | 370 | 370 |
-| sampler, tail, bias | 9 | 122 | 24 |
+The following table gives the CPU time of each bench in that run against the plan's budget a run. The model and loop figures include the fit at the corner (the block benches that they run first).
 
-About 3 minutes of the wall time went to the tools' check, the virtual environment, the netlists and the tests, about 4500 s to the specification's rows and about 600 s to the faults, which run after them. The override starts now run 40 cycles instead of 64 and are listed first among the project's own rows. Command benches now print their own and their children's CPU time as `cpu_s`, and `.ci/run` reads it from every run folder, faults included.
+| Bench | Runs | CPU, sum (s) | A run (s) | Plan a run (s) |
+|-------|------|--------------|-----------|----------------|
+| edges | 26 | 15,976 | 491 to 719 | 120 |
+| loop | 3 | 5784 | 1795 to 2144 | 720 |
+| loop, override starts | 2 | 1395 | 693, 702 | 900 |
+| tracking | 10 | 6994 | 678 to 736 | 300 |
+| model | 3 | 3702 | 1154 to 1355 | 180 |
+| faults (model at three corners, logic) | 4 | 3710 | 812 to 1069 | |
+| corrector | 58 | 2639 | 34 to 59 | 60 |
+| drift | 3 | 1789 | 460 to 696 | |
+| tuning | 3 | 1761 | 534 to 661 | 180 |
+| corrector_rails | 12 | 1221 | up to 115 | |
+| override_step | 3 | 951 | 263 to 402 | |
+| logic | 1 | 764 | 764 | 180 |
+| pump | 3 | 565 | up to 206 | |
+| step | 1 | 436 | 436 | 900 |
+| pfd_sign | 3 | 418 | up to 150 | |
+| sampler, tail, bias | 9 | 126 | up to 26 | |
 
-A later `.ci/run` on a clean clone of this revision was started on a machine shared with one design run at a time, and its edges runs took about twice the CPU of the table above; it had not ended when this was written, so its figures are not given here.
+A run takes more CPU when eight runs share the machine. The nominal edges run at tt and 40 MHz took 632.9 s in this run and 392.7 s as a design run with one to three runs on the machine (doc/failures/edges_bench_saved_start.md, section 4). The sign-off run on record before this one, on another machine, took 7366 s of CPU for the edges bench, less than half of this run's figure. The run listing shows that the eight cores were kept busy: the CPU time over eight is 6029 s against 6880 s of wall time, and the specification's runs and the faults each end with a few long runs alone.
 
-The whole sign-off needs about 30,000 s of CPU, which on 8 cores is more than the plan's 60 minutes of wall time. The largest shares are the edges bench (doc/failures/edges_bench_saved_start.md) and the tracking bench (doc/failures/tracking_bench_cycles.md), both listed in signoff/pending.
+The wall time is therefore set by CPU, and it is close to CI's hard limit of 120 minutes and twice the plan's 60 minutes. Reaching 60 minutes on this machine needs about half the CPU. The edges, tracking, loop and model benches take 70% of it and each runs two to eight times its budget. The edges bench (doc/failures/edges_bench_saved_start.md) and the tracking bench (doc/failures/tracking_bench_cycles.md) are listed in signoff/pending with what was tried. Any bench added to the sign-off (noise, supply, flow, the drawn line) must first be paid for by cuts in these four.

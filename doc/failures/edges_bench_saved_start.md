@@ -18,7 +18,7 @@ Not taken. The saved start would shorten only the six nominal runs, about 800 s 
 
 ## 4. Coarser time step
 
-The edges deck limits the step to 1/1800 of a reference cycle (200 points an output cycle). The same deck was run with the limit at 1/900 (`--at tstep`), on a quiet machine, next to the committed step (design runs, schematic, nominal, one ngspice thread each). The following table gives both.
+The edges deck limits the step to 1/1800 of a reference cycle (200 points an output cycle). The same deck was run with the limit at 1/900 (`--at tstep`) and with the committed step, with one to three runs on the machine (design runs, schematic, nominal, one ngspice thread each). The two coarse runs ran together and the two committed ones after them, so the CPU figures also carry a small difference of load. The following table gives both.
 
 | Case | Step | CPU (s) | period_dj_pp (ps) | Largest change of a single period (ps) |
 |------|------|---------|-------------------|----------------------------------------|
@@ -27,4 +27,4 @@ The edges deck limits the step to 1/1800 of a reference cycle (200 points an out
 | ss, 80 MHz | 1/1800 | 379.9 | 72.14 | |
 | ss, 80 MHz | 1/900 | 227.0 | 71.42 | 0.7 (period 9) |
 
-The coarser step saves 34 to 40% of the CPU but moves a period by up to 5.1 ps, against the 2 ps that a change of simulator settings may move a figure (cpu_time.md, section 4), so it was not taken. The committed step needs about 390 s a run when the machine is otherwise idle, which is the edges bench's figure in CI.
+The coarser step saves 34 to 40% of the CPU but moves a period by up to 5.1 ps, against the 2 ps that a change of simulator settings may move a figure (cpu_time.md, section 4), so it was not taken. The committed step needs about 390 s a run on a lightly loaded machine and 491 to 719 s with eight runs sharing it in CI (cpu_time.md, section 6).
