@@ -90,7 +90,8 @@ runs and is not met yet and stands there with its figure.
      - CI time over the 30-minute aim.
      - degrades margin
      - Short benches, a loop run measured for CPU time.
-     - .ci/run prints the CPU time of every run and the wall time
+     - .ci/run prints the CPU time of every run and the wall time (open:
+       6880 s of wall time in the last run, doc/cpu_time.md, section 6)
    * - R9
      - Loss-of-reference detection aliases, and the corrector can deadlock at
        power-up.
