@@ -124,3 +124,16 @@ The following table gives the CPU time of each bench in that run against the pla
 A run takes more CPU when eight runs share the machine. The nominal edges run at tt and 40 MHz took 632.9 s in this run and 392.7 s as a design run with one to three runs on the machine (doc/failures/edges_bench_saved_start.md, section 4). The sign-off run on record before this one, on another machine, took 7366 s of CPU for the edges bench, less than half of this run's figure. The run listing shows that the eight cores were kept busy: the CPU time over eight is 6029 s against 6880 s of wall time, and the specification's runs and the faults each end with a few long runs alone.
 
 The wall time is therefore set by CPU, and it is close to CI's hard limit of 120 minutes and twice the plan's 60 minutes. Reaching 60 minutes on this machine needs about half the CPU. The edges, tracking, loop and model benches take 70% of it and each runs two to eight times its budget. The edges bench (doc/failures/edges_bench_saved_start.md) and the tracking bench (doc/failures/tracking_bench_cycles.md) are listed in signoff/pending with what was tried. Any bench added to the sign-off (noise, supply, flow, the drawn line) must first be paid for by cuts in these four.
+
+## 7. Line grid of the model fit
+
+The model and loop benches and the faulted model runs each start with the fit, and its model_line deck (delay of every band at nine control levels, and the dead limit) took about 880 s of the 1190 s of the model bench at tt in the sign-off run of section 6. Two changes to a copy of that run's deck were run next to the unchanged deck, three runs at a time, at tt (design runs, schematic, outside the repository). The following table gives them.
+
+| Deck | Transient runs | CPU (s) | Largest change of a delay | Largest change of a dead-limit swing |
+|------|----------------|---------|---------------------------|--------------------------------------|
+| as committed | 106 | 552.0 | | |
+| stop time from the last two bands' phi9 times | 74 | 377.0 | 0.1 ps | 0 |
+| level shifters cut after their second stage | 106 | 316.5 | 13.2 ps (0.18%, band 0 at vdd) | 2.6 mV |
+| both | 74 | 238.8 | 13.2 ps (0.18%) | 2.6 mV |
+
+The committed deck sets each run's stop time from the delay of the band before it, but leaves out the time to phi0's first fall (3.7 to 9.5 ns), so 33 of its runs find no phi9 fall and are run again 1.6 times as long. Setting the stop time from the phi9 times of the two bands before leaves one run in 72 to repeat, with the same delays. Cutting each shifter after its second stage keeps the preamp that loads the taps and drops the devices that do not. Neither change was run at ss or ff or in a whole sign-off run, so neither is in the deck yet. The tuning bench sets its stop times in a similar way, and at tt in that sign-off run 11 of its 56 points found no phi9 fall on the first try.
