@@ -136,4 +136,4 @@ The model and loop benches and the faulted model runs each start with the fit, a
 | level shifters cut after their second stage | 106 | 316.5 | 13.2 ps (0.18%, band 0 at vdd) | 2.6 mV |
 | both | 74 | 238.8 | 13.2 ps (0.18%) | 2.6 mV |
 
-The committed deck sets each run's stop time from the delay of the band before it, but leaves out the time to phi0's first fall (3.7 to 9.5 ns), so 33 of its runs find no phi9 fall and are run again 1.6 times as long. Setting the stop time from the phi9 times of the two bands before leaves one run in 72 to repeat, with the same delays. Cutting each shifter after its second stage keeps the preamp that loads the taps and drops the devices that do not. Neither change was run at ss or ff or in a whole sign-off run, so neither is in the deck yet. The tuning bench sets its stop times in a similar way, and at tt in that sign-off run 11 of its 56 points found no phi9 fall on the first try.
+The committed deck sets each run's stop time from the delay of the band before it, but leaves out the time to phi0's first fall (3.7 to 9.5 ns), so 33 of its runs find no phi9 fall and are run again 1.6 times as long. Setting the stop time from the phi9 times of the two bands before leaves one run in 72 to repeat, with the same delays at tt. The same change was run at ss and ff against the decks of the sign-off run: 74 transient runs against 105 and 102, 304.4 and 392.9 s of CPU with two runs on the machine, and delays within 0.10% at ss and 0.15% at ff of the sign-off run's, the largest (63 and 66 ps) at the slow end of bands 5 to 7, with opposite signs at the two corners. The cause of those differences was not looked into. Cutting each shifter after its second stage keeps the preamp that loads the taps and drops the devices that do not, and it was run at tt only. Neither change was run in a whole sign-off run, so neither is in the deck yet. The tuning bench sets its stop times in a similar way, and at tt in that sign-off run 11 of its 56 points found no phi9 fall on the first try.
