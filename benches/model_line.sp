@@ -4,7 +4,7 @@ model_line: line delay against vctl in every band, and where the line dies
 * ----------------------------------------------------------------------------
 
 .include $ROOT/spice/vcdl.spice
-.option method=trap
+.option method=trap klu noopiter
 .csparam vsup={vdd}
 
 * ============================================================================
@@ -114,32 +114,23 @@ foreach band 0 1 2 3 4 5 6 7
     let v = level[$k]
     alter vctl dc = $&v
 
-    * stop just past phi9's edge, from the last band's delay at this level
+    * The run ends at phi9's first fall. Its bound is the longest of the
+    * three tries that a search from the last band's delay at this level
+    * would give, and a point that reaches it has no edge.
     let guess = 25e-9
     if last[$k] > 0
       let guess = 1.3*last[$k]
     end
-    let stop = 1.5e-9 + 1.1*guess
-    let tries = 0
-    let done = 0
-    while done = 0
-      tran 20p $&stop 0 200p
-      let d0 = v(p0) - v(n0)
-      let d9 = v(p9) - v(n9)
-      let t0 = -1
-      let t9 = -1
-      meas tran t0 when d0=0 fall=1
-      meas tran t9 when d9=0 fall=1
-      let tries = tries + 1
-      if t0 > 0 and t9 > t0
-        let done = 1
-      else
-        let stop = 1.6*stop
-        if tries > 2
-          let done = 1
-        end
-      end
-    end
+    let bound = 2.56*(1.5e-9 + 1.1*guess)
+    stop when v(p9) < v(n9)
+    tran 20p $&bound 0 200p
+    delete all
+    let d0 = v(p0) - v(n0)
+    let d9 = v(p9) - v(n9)
+    let t0 = -1
+    let t9 = -1
+    meas tran t0 when d0=0 fall=1
+    meas tran t9 when d9=0 fall=1
     let td = -1
     if t0 > 0 and t9 > t0
       let td = (t9 - t0)*1e9
