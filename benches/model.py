@@ -20,6 +20,9 @@ RTL = ["rtl/dll_pkg.sv", "rtl/dll_sync.sv", "rtl/dll_loop.sv", "rtl/dll_refmon.s
 KIT_LIBRARY = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / \
     "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 FIT_BENCHES = {"bias": (), "pump": (), "model_line": ("t0", "t9")}
+# the pump deck's charge runs that the fit reads (-200, 0, 200 ps at vmid,
+# -200 and 200 ps at 0.4 and 1.3 V)
+FIT_PARAMS = {"pump": {"charge_points": 7}}
 BANDWIDTH_FREF_MHZ = 80
 COMPARE_CYCLES = 20
 
@@ -32,9 +35,16 @@ def fit(run):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     figures = {}
+    folder = run / "fit"
+    folder.mkdir(parents=True, exist_ok=True)
     for name, may_fail in FIT_BENCHES.items():
-        text = decks.compose(ROOT / "benches" / f"{name}.sp", header, netlist, ROOT)
-        figures[name] = model.read_figures(decks.run(text, run / "fit", name, may_fail))
+        deck_header = header
+        if name in FIT_PARAMS:
+            deck_header = folder / f"{name}_header.spice"
+            deck_header.write_text(Path(header).read_text().rstrip("\n") + "\n" + "".join(
+                f".param {key}={value}\n" for key, value in FIT_PARAMS[name].items()))
+        text = decks.compose(ROOT / "benches" / f"{name}.sp", deck_header, netlist, ROOT)
+        figures[name] = model.read_figures(decks.run(text, folder, name, may_fail))
     loop = model.Loop(model.fit_line(figures["model_line"]),
                       model.fit_pump(figures["pump"], figures["bias"]),
                       model.fit_bias(figures["bias"]))

@@ -16,6 +16,12 @@ pfd, cp and loop_cap: charge per cycle against phase offset, pulse guard
 .param trf    = 60p
 .param vstart = 0.85
 
+* The model fit sets charge_points = 7 and reads the charge at -200, 0 and
+* 200 ps at vmid and at -200 and 200 ps at 0.4 and 1.3 V only. The other
+* charge runs and the figures made from them are then left out.
+.param charge_points = 15
+.csparam charge_points = {charge_points}
+
 vsup_pfd vdd_pfd 0 {vdd}
 vsup_ovp vdd_ovp 0 {vdd}
 vsup_cp  vdd_cp  0 {vdd}
@@ -128,6 +134,10 @@ foreach lvl 1 2 3
   end
   reset
   foreach off 1 2 3 4 5
+    let wanted = 1
+    if charge_points < 15 and ($off = 1 or $off = 5 or ($off = 3 and $lvl <> 2))
+      let wanted = 0
+    end
     if $off = 1
       let td = 1e-9
     end
@@ -143,37 +153,39 @@ foreach lvl 1 2 3
     if $off = 5
       let td = 3e-9
     end
-    alter @vfb_src[pulse] = [ $vhi 0 $&td 60p 60p 6.19n 12.5n ]
-    tran 5p $tstop 0 20p
-    let qm = 1e30
-    let ipm = 1e30
-    let icm = 1e30
-    let ibm = 1e30
-    meas tran qm integ i(vq) from=$t1 to=$t2
-    meas tran ipm avg i(vsup_pfd) from=$t1 to=$t2
-    meas tran icm avg i(vsup_cp) from=$t1 to=$t2
-    meas tran ibm avg i(vib) from=$t1 to=$t2
-    if qm > 1e29
-      set failed = 1
+    if wanted = 1
+      alter @vfb_src[pulse] = [ $vhi 0 $&td 60p 60p 6.19n 12.5n ]
+      tran 5p $tstop 0 20p
+      let qm = 1e30
+      let ipm = 1e30
+      let icm = 1e30
+      let ibm = 1e30
+      meas tran qm integ i(vq) from=$t1 to=$t2
+      meas tran ipm avg i(vsup_pfd) from=$t1 to=$t2
+      meas tran icm avg i(vsup_cp) from=$t1 to=$t2
+      meas tran ibm avg i(vib) from=$t1 to=$t2
+      if qm > 1e29
+        set failed = 1
+      end
+      if ipm > 1e29
+        set failed = 1
+      end
+      if icm > 1e29
+        set failed = 1
+      end
+      if ibm > 1e29
+        set failed = 1
+      end
+      let qc = qm/2*1e15
+      let ppfd = -ipm*@vsup_pfd[dc]*1e3
+      let pcp = -icm*@vsup_cp[dc]*1e3
+      let ibu = -ibm*1e6
+      set q_{$lvl}_{$off} = "$&qc"
+      set ppfd_{$lvl}_{$off} = "$&ppfd"
+      set pcp_{$lvl}_{$off} = "$&pcp"
+      set ibu_{$lvl}_{$off} = "$&ibu"
+      echo "q_{$lvl}_{$off}_fc = $&qc"
     end
-    if ipm > 1e29
-      set failed = 1
-    end
-    if icm > 1e29
-      set failed = 1
-    end
-    if ibm > 1e29
-      set failed = 1
-    end
-    let qc = qm/2*1e15
-    let ppfd = -ipm*@vsup_pfd[dc]*1e3
-    let pcp = -icm*@vsup_cp[dc]*1e3
-    let ibu = -ibm*1e6
-    set q_{$lvl}_{$off} = "$&qc"
-    set ppfd_{$lvl}_{$off} = "$&ppfd"
-    set pcp_{$lvl}_{$off} = "$&pcp"
-    set ibu_{$lvl}_{$off} = "$&ibu"
-    echo "q_{$lvl}_{$off}_fc = $&qc"
   end
 end
 
@@ -313,21 +325,24 @@ end
 let icp_lo   = ($q_1_4  - $q_1_2 ) / 400e-12 * 1e-15 * 1e6
 let icp_mid  = ($q_2_4 - $q_2_2) / 400e-12 * 1e-15 * 1e6
 let icp_hi   = ($q_3_4  - $q_3_2 ) / 400e-12 * 1e-15 * 1e6
-let icp_wide = ($q_2_5 - $q_2_1) / 2e-9 * 1e-15 * 1e6
-let off_lo   = -$q_1_3  / icp_lo  * 1e3
 let off_mid  = -$q_2_3 / icp_mid * 1e3
-let off_hi   = -$q_3_3  / icp_hi  * 1e3
-let off_max  = max(abs(off_lo), abs(off_mid))
-let off_max  = max(off_max, abs(off_hi))
-
 echo "icp_ua = $&icp_mid"
 echo "icp_lo_ua = $&icp_lo"
 echo "icp_hi_ua = $&icp_hi"
-echo "icp_wide_ua = $&icp_wide"
+if charge_points = 15
+  let icp_wide = ($q_2_5 - $q_2_1) / 2e-9 * 1e-15 * 1e6
+  let off_lo   = -$q_1_3  / icp_lo  * 1e3
+  let off_hi   = -$q_3_3  / icp_hi  * 1e3
+  let off_max  = max(abs(off_lo), abs(off_mid))
+  let off_max  = max(off_max, abs(off_hi))
+  echo "icp_wide_ua = $&icp_wide"
+end
 echo "offset_ps = $&off_mid"
-echo "offset_lo_ps = $&off_lo"
-echo "offset_hi_ps = $&off_hi"
-echo "offset_max_ps = $&off_max"
+if charge_points = 15
+  echo "offset_lo_ps = $&off_lo"
+  echo "offset_hi_ps = $&off_hi"
+  echo "offset_max_ps = $&off_max"
+end
 echo "override_up_mv = $dv_up"
 echo "override_dn_mv = $dv_dn"
 echo "override_up_fc = $qo_up"

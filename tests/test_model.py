@@ -2,6 +2,9 @@
 # test_model.py          tests of the sampled loop model
 # ----------------------------------------------------------------------------
 import math
+import re
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -111,6 +114,29 @@ def test_garbled_bench_output_fails():
     figures = model.read_figures("icp_ua = 150\n")
     with pytest.raises(ValueError):
         model.fit_pump(figures, {"ib_cp_ua": 10, "vmid_v": 0.85})
+
+
+def test_pump_fit_needs_only_the_charge_runs_that_the_fit_runs():
+    figures = {"icp_lo_ua": 12.0, "icp_ua": 15.0, "icp_hi_ua": 14.0, "ibp_ua": 10.0,
+               "offset_ps": 3.0, "override_up_mv": 20.0, "override_dn_mv": 19.0,
+               "override_up_fc": 100.0}
+    for freq in (80, 40):
+        for held in (1, 0):
+            figures[f"guard_{freq}_{held}_ns"] = 8.5
+            figures[f"gap_{freq}_{held}_net_v"] = -0.1
+    pump = model.fit_pump(figures, {"ib_cp_ua": 10, "vmid_v": 0.85})
+    assert pump.current(0.85) == pytest.approx(15e-6)
+
+
+def test_fit_parameters_are_parameters_of_their_decks():
+    root = Path(__file__).resolve().parents[1]
+    sys.path.insert(0, str(root / "benches"))
+    import model as bench
+
+    for name, values in bench.FIT_PARAMS.items():
+        text = (root / "benches" / f"{name}.sp").read_text()
+        for key in values:
+            assert re.search(rf"^\.param\s+{key}\s*=", text, re.MULTILINE), (name, key)
 
 
 def test_fit_round_trip():
