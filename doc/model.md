@@ -65,3 +65,31 @@ The following table gives the model bench's figures from design runs of `signoff
 | ff | 2.04 to 7.38 | 0.148 to 0.431 | 21 | 51 | 188 | 12 | 1 | 1.299 to 1.347 |
 
 Lock figures are in reference cycles, worst over 40, 60 and 80 MHz and every band whose window spans the period. Every release of an under override lies between 9/8 and 1.5 Tref, at both 40 and 80 MHz. Design runs of the loop bench (30 cycles, schematic) gave agreement_pct = 8.65% at tt, 6.75% at ss and 17.11% at ff, computed from the second comparison on. The transistors' loop gain is up to about 60% above the model's at ff over the first cycles (0.48 to 0.54 a cycle against 0.29), because the model's delay curve comes from single edges out of a settled line, while the running line's taps never settle within half a period. doc/model_step_tt.png shows the tt comparison. It was drawn by benches/model.py's plot_step from the design run's recorded errors and fit, as the loop bench draws it in every run folder.
+
+## 5. Fit run time
+
+Every model, loop and logic run fits the model again, so the fit runs eleven times in a sign-off. Each point of the model_line grid is one transient from the operating point at its band and control level. A `stop when v(p9) < v(n9)` ends the run at the first timepoint after phi9's fall, so no point is run twice and no run goes on past its edge. The run's bound is 2.56 (1.5 ns + 1.43 D), with D the delay of the band before at the same level (25 ns for band 0). That is the longest of the three tries of the former search, so a point without an edge is still marked dead (-1) where it was before. The grid uses KLU and starts its operating points with gmin stepping (noopiter), because every one of them failed the direct Newton start and went to gmin stepping anyway. The pump deck runs 7 of its 15 charge runs in the fit (`.param charge_points = 7` in the fit's header), the ones whose figures the fit reads. Its guard, gap and override runs and the pump bench's own run are unchanged.
+
+The point's delay does not depend on where its run ends. At ss, band 7 at 0 V, runs ended at 88, 95 and 150 ns and by the stop command gave the same phi9 time (86.80016 ns), and a run ended 20 ps after the crossing moved it by 0.3 ps. Delays do move by a few ps with the linear solver. KLU and Sparse order the matrix differently, and at some points the roundoff turns one step decision the other way. The time grid then changes, and with it the integration error of the 200 ps step limit (doc/failures/model_line_step_limit.md). A single point at tt, band 3 at the lower window midpoint, gave 24.3980 ns with Sparse and 24.3943 ns with KLU, with or without noopiter, which are the committed and the new grid's values.
+
+The following table compares the model bench with the committed fit and with this fit at each corner (design runs of `signoff sim signoff/dll.toml model --samples 0` on the schematic, runs old_model_C and new_model_C under /tmp/tenon_runs/fit). The runs were not started together, on a machine loaded with seven to eight runs, so their CPU times are a guide only.
+
+| Corner | Grid runs, committed / new | Largest delay change | model_line CPU (s) | pump CPU (s) | Model bench CPU (s) |
+|--------|----------------------------|----------------------|--------------------|--------------|---------------------|
+| tt | 104 / 72 | -3.9 ps (band 5, lower midpoint, 0.013%) | 692.2 / 431.9 | 241.8 / 199.7 | 964.5 / 674.4 |
+| ss | 103 / 72 | +4.1 ps (band 1 at vdd, 0.035%) | 616.6 / 383.7 | 245.4 / 216.0 | 905.8 / 636.6 |
+| ff | 100 / 72 | +1.2 ps (band 3 at 1.3 V, 0.011%) | 847.3 / 481.0 | 306.9 / 250.5 | 1200.6 / 795.2 |
+
+Every lock row, the lock output cycles and the fit lines are the same at all three corners, except band 0 at vref_hi at ss (11.37 against 11.36 ns, a change of 1.6 ps). The dead-limit swings move by up to 4.3 mV (ff, step 4, 240 mV against a dead threshold of 383 mV) and every step keeps its side of the threshold. The following table gives the other figures that changed.
+
+| Corner | Figure | Committed fit | This fit |
+|--------|--------|---------------|----------|
+| tt | bandwidth_max_mhz | 4.565 | 4.566 |
+| tt | release_under_max_tref | 1.3484 | 1.3486 |
+| ss | bandwidth_min_mhz, bandwidth_max_mhz | 1.644, 3.042 | 1.641, 3.031 |
+| ss | loop_gain_min, loop_gain_max | 0.1209, 0.2116 | 0.1207, 0.2110 |
+| ss | release_under_min_tref, release_under_max_tref | 1.3085, 1.3273 | 1.3082, 1.3274 |
+| ff | band 3 bandwidth at 1.173 V and 1.309 V (MHz) | 3.18, 2.36 | 3.16, 2.38 |
+| ff | largest under release at 60 MHz (Tref) | 1.3389 | 1.3392 |
+
+The bandwidths move by more than the delays because the gain at a window end comes from the slope to the next level, and at ss the 0.4 V level lies 29 mV below vref_lo (0.429 V) and at ff the 1.3 V level 9 mV below vref_hi (1.309 V). A 3 ps change over such a step changes the slope by a few tenths of a percent.

@@ -17,4 +17,4 @@ The loop gain is the slope of ln D at the lock point and at the window's ends. T
 
 ## 3. Fix
 
-Not taken. The grid keeps nine levels a band, and the fit's CPU comes down through the run lengths and the solver instead (model.md, section 5).
+Not taken. The grid keeps nine levels a band, and the fit's CPU comes down through the run lengths and the solver instead (doc/model.md, section 5).
