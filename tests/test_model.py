@@ -1,9 +1,9 @@
 # ----------------------------------------------------------------------------
 # test_model.py          tests of the sampled loop model
 # ----------------------------------------------------------------------------
+import importlib.util
 import math
 import re
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -130,8 +130,9 @@ def test_pump_fit_needs_only_the_charge_runs_that_the_fit_runs():
 
 def test_fit_parameters_are_parameters_of_their_decks():
     root = Path(__file__).resolve().parents[1]
-    sys.path.insert(0, str(root / "benches"))
-    import model as bench
+    spec = importlib.util.spec_from_file_location("model_bench", root / "benches" / "model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
 
     for name, values in bench.FIT_PARAMS.items():
         text = (root / "benches" / f"{name}.sp").read_text()
