@@ -114,9 +114,9 @@ foreach band 0 1 2 3 4 5 6 7
     let v = level[$k]
     alter vctl dc = $&v
 
-    * The run ends at phi9's first fall. Its bound is the longest of the
-    * three tries that a search from the last band's delay at this level
-    * would give, and a point that reaches it has no edge.
+    * The stop command ends the run at phi9's first fall. A point that runs
+    * to the bound, 3.7 times the last band's delay at this level and
+    * 3.8 ns, has no edge.
     let guess = 25e-9
     if last[$k] > 0
       let guess = 1.3*last[$k]
