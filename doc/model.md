@@ -72,7 +72,7 @@ Every model, loop and logic run fits the model again, so the fit runs eleven tim
 
 The point's delay does not depend on where its run ends. At ss, band 7 at 0 V, runs ended at 88, 95 and 150 ns and by the stop command gave the same phi9 time (86.80016 ns), and a run ended 20 ps after the crossing moved it by 0.3 ps (single-point runs /tmp/tenon_runs/fit/pt/ss7_*, started without the sign-off's spice init file). Delays do move by a few ps with the linear solver. KLU and Sparse order the matrix differently, and at some points the roundoff turns one step decision the other way. The time grid then changes, and with it the integration error of the 200 ps step limit (doc/failures/model_line_step_limit.md). A single point at tt, band 3 at the lower window midpoint, gave 24.3980 ns in 226 timepoints with Sparse and 24.3943 ns in 231 timepoints with KLU, with or without noopiter, which are the committed and the new grid's values (runs /tmp/tenon_runs/fit/pt/op3_*).
 
-Run together at tt through the fit's composition (runs pair_old_tt and pair_new_tt), the committed and the new model_line decks took 668.7 and 466.8 s of CPU (ratio 0.70) and 165,604 and 106,844 Newton iterations (0.65). About 30,000 of the new deck's iterations are its 73 operating points, at about 410 each in single-point runs, so the operating points take about a quarter of the deck's work.
+Run together at tt through the fit's composition (runs pair_old_tt and pair_new_tt), the committed and the new model_line decks took 668.7 and 466.8 s of CPU (ratio 0.70) and 165,604 and 106,844 Newton iterations (0.65). About 30,000 of the new deck's iterations are its 73 operating points, at about 410 each in single-point runs, so the operating points take about a quarter of the deck's work. Run together in the same way, the pump deck took 263.5 s in full and 233.7 s with the fit's seven charge runs (runs pumpfit_full_tt and pumpfit_fit_tt), because its guard and gap runs, which the fit reads, take most of its time.
 
 The following table compares the model bench with the committed fit and with this fit at each corner (design runs of `signoff sim signoff/dll.toml model --samples 0` on the schematic, runs old_model_C and new_model_C under /tmp/tenon_runs/fit). The runs were not started together, on a machine loaded with five to eight runs, so their CPU times are a guide only.
 
