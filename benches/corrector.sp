@@ -96,7 +96,7 @@ cw_n0 n0 0 8f
 cw_p1 p1 0 8f
 cw_n1 n1 0 8f
 
-.options method=trap reltol=1e-4
+.options method=trap reltol=1e-4 klu
 .tran {tref/200} {tstop}
 
 * ============================================================================

@@ -96,7 +96,7 @@ cw_n1 n1 0 8f
 .param vrail = 0
 .ic v(xdcc.vctrlp)={vrail} v(xdcc.vctrln)={vrail}
 
-.options method=trap reltol=1e-4
+.options method=trap reltol=1e-4 klu
 .tran {tref/200} {tstop}
 
 * ============================================================================
