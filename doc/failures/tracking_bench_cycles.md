@@ -32,3 +32,24 @@ The following table gives the runs that were made. CPU times are of ngspice alon
 4. The first comparisons do not give the lock point closely enough. A fit of the pump's steps against the errors of the first three to six comparisons gives the settled error within 1 to 9 ps, but the lock value of vctl taken from it with a line gain of 10 ps/mV misses by 1.1 to 3.6 mV in runs nominal and s4 (11 to 36 ps of error), and a line gain fitted from the same comparisons does worse at sample 4. A geometric extrapolation of vctl over comparisons 5 to 9 of run s4 gives 753.4 mV against 755.8 mV, and of the corrector's common mode over the first four comparisons 848.9 mV against 852.8 mV. The steps do not follow one ratio, because vctl and the corrector's common mode settle together (866.6 mV at the first comparison of run s4, 852.8 mV settled).
 
 A charge kicked onto the loop capacitor in the running transient does work with the logic in Icarus. In run s4_kick the transient was stopped at 3.9 cycles, a bench source behind 10 kOhm and 50 fF on vctl was stepped by -1 V, and the run resumed, which moved vctl by 9.6 mV and left the comparisons running. This keeps a single start transient, but the windows of the drift test still need about 11 cycles after a kick made after the third comparison, so the run stays near 15 cycles, and the kick must place vctl and the corrector within about 0.5 mV of a lock point that the first comparisons give only to 1 to 4 mV. It was not pursued. The bench keeps its 30 cycles.
+
+## 5. Shorter run from the committed start
+
+The committed start was also run for 24 cycles over the ten samples at tt (`signoff sim` with `--samples 10`, design run s10_24, schematic). The following table compares each figure with the 30-cycle figure of section 1.
+
+| Sample | 30 cycles (ps) | 24 cycles (ps) | Change (ps) | Drift at 24 cycles (ps) |
+|--------|----------------|----------------|-------------|-------------------------|
+| 1      | 18.6           | 17.57          | -1.03       | 0.61                    |
+| 2      | 53.6           | 53.33          | -0.27       | 1.64                    |
+| 3      | 15.8           | 14.99          | -0.81       | 1.74                    |
+| 4      | 45.6           | 46.40          | +0.77       | 1.81                    |
+| 5      | 53.7           | 52.73          | -0.97       | 5.66                    |
+| 6      | 15.1           | 15.41          | +0.31       | 3.69                    |
+| 7      | 14.3           | 12.11          | -2.19       | 0.14                    |
+| 8      | 2.4            | 2.31           | -0.09       | 0.22                    |
+| 9      | 8.7            | 8.56           | -0.14       | 0.59                    |
+| 10     | 22.4           | 23.13          | +0.73       | 3.09                    |
+
+Sample 7 moves by 2.19 ps, over the 2 ps that a cut may move the figure, so the shorter run was not taken. A 24-cycle run took 492 to 553 s of CPU, two at a time with other runs on the machine. Sample 4 read 46.40 ps, as the first 22 comparisons of its 30-cycle run give, so a shorter run is the start of the longer one.
+
+Sample 7 run for 30 cycles (design run s7, schematic) read 14.29 ps with a drift of 1.90 ps. Its error moves by about 0.5 ps a cycle from cycle 20 to 28 (-12.0 to -15.3 ps) while vctl and the corrector's controls stay within 0.2 mV, and at 24 cycles the drift test reads only 0.14 ps because the error turns back inside its two windows. A slower state than the loop's therefore still moves this sample's figure after 30 cycles. Which node carries it was not looked into.
