@@ -14,7 +14,8 @@ tracking: whole DLL on transistors started near lock, settled phase error
 .param tref     = {1u / fref_mhz}
 * Mismatch moves the lock point by up to about 40 mV and the error decays
 * by only 0.7 to 0.8 a cycle, so 15 cycles leave up to 27 ps unsettled;
-* 30 cycles settle every sample to within 2 ps.
+* 30 cycles pass every sample's drift test. Sample 7 still moves about
+* 0.5 ps a cycle at the end with vctl still (tracking_bench_cycles.md).
 .param cycles   = 30
 .param edge     = 100p
 .param tpclk    = 40n
