@@ -129,8 +129,10 @@ let step = vector(4)*0
 let width = vector(2)*0
 
 * loop state that must outlive a transient: sv[0 to 7] are vr, sl, vprev,
-* lprev, dminus, dplus, vminus, vplus; sv[8 to 10] are stop, tries, done
-let sv = vector(11)*0
+* lprev, dminus, dplus, vminus, vplus; sv[8 to 10] are stop, tries, done;
+* sv[11 to 13] are the control, phi9 edge and delay of the last run that
+* found its edge
+let sv = vector(14)*0
 
 * ============================================================================
 * Override step of the pump part
@@ -186,12 +188,14 @@ alter @vfb_src[pulse] = [ $vhi $vhi 1n 60p 60p 30n 40n ]
 * ============================================================================
 * Line delay at the window ends, every band
 * ============================================================================
-* dscan[2*band + k] is the delay at 0.45 V (k = 0) and 1.25 V (k = 1). The
-* clock starts high with an 80% low phase, as in the tuning bench.
+* dscan[2*band + k] is the delay at 0.45 V (k = 0) and 1.25 V (k = 1), and
+* edge[2*band + k] the time of phi9's first fall. The clock starts high with
+* an 80% low phase, as in the tuning bench.
 let vwin = vector(2)
 let vwin[0] = 0.45
 let vwin[1] = 1.25
 let dscan = vector(16)*0
+let edge = vector(16)*0
 foreach band 0 1 2 3 4 5 6 7
   let b = $band
   let bit0 = vhi*(b - 2*floor(b/2))
@@ -211,7 +215,23 @@ foreach band 0 1 2 3 4 5 6 7
     end
     let low = 0.8*9*guess*4
     alter @vclk[pulse] = [ $vhi 0 1n 60p 60p $&low 100n ]
+
+    * Band 0 runs from an estimate. A later band runs to phi9's edge in the
+    * band before, times the last band step and 10%, because an estimate
+    * from the delay alone leaves out the time to phi0's edge.
+    let slot = 2*b + $k
     let sv[8] = 1.5n + 12.6*guess
+    if b > 0
+      if edge[slot - 2] > 0
+        let grow = 1.25
+        if b > 1
+          if edge[slot - 4] > 0
+            let grow = edge[slot - 2]/edge[slot - 4]
+          end
+        end
+        let sv[8] = 1.1*grow*edge[slot - 2]
+      end
+    end
     let sv[9] = 0
     let sv[10] = 0
     let dscan[2*b + $k] = -1
@@ -228,6 +248,7 @@ foreach band 0 1 2 3 4 5 6 7
       if t0 > 0 and t9 > t0
         let sv[10] = 1
         let dscan[2*b + $k] = t9 - t0
+        let edge[2*b + $k] = t9
       else
         let sv[8] = 1.6*sv[8]
         if sv[9] > 2
@@ -296,6 +317,9 @@ foreach freq 80 40
       let sv[3] = ln(dscan[2*b])
       let sv[4] = -1
       let sv[5] = -1
+      let sv[11] = 0.45
+      let sv[12] = edge[2*b]
+      let sv[13] = dscan[2*b]
       let pass = 0
       while pass < 4
         let vr = sv[0]
@@ -319,19 +343,49 @@ foreach freq 80 40
         alter vlctl dc = $&v
         let low = 0.8*4*target
         alter @vclk[pulse] = [ $vhi 0 1n 60p 60p $&low 100n ]
-        * S0's edge trails the source by the driver and the conditioning
-        * stage, so the run covers about 1.6 line delays
-        let stop = 1.5n + 1.6*target
-        tran 20p $&stop 0 200p
-        let d0 = v(p0) - v(n0)
-        let d9 = v(p9) - v(n9)
-        let t0 = -1
-        let t9 = -1
-        meas tran t0 when d0=0 fall=1
-        meas tran t9 when d9=0 fall=1
-        let dl = -1
-        if t0 > 0 and t9 > t0
-          let dl = t9 - t0
+
+        * The run ends 20% after phi9's edge of the last run that found it,
+        * moved by the delay that the secant expects here, and runs again
+        * 1.6 times as long if phi9 has not fallen. An estimate from the
+        * target delay alone leaves out the time to phi0's edge, which is
+        * about one stage at the slow end. A longer delay scales the whole
+        * edge time, and a shorter one is taken off it.
+        let dnew = sv[13]*exp(sv[1]*(sv[11] - v))
+        let sv[8] = 1.2*(sv[12] - sv[13] + dnew)
+        if dnew > sv[13]
+          let sv[8] = 1.2*sv[12]*dnew/sv[13]
+        end
+        if sv[12] <= 0
+          let sv[8] = 1.5n + 1.6*target
+        end
+        let sv[9] = 0
+        let sv[10] = 0
+        while sv[10] = 0
+          let stop = sv[8]
+          tran 20p $&stop 0 200p
+          let d0 = v(p0) - v(n0)
+          let d9 = v(p9) - v(n9)
+          let t0 = -1
+          let t9 = -1
+          meas tran t0 when d0=0 fall=1
+          meas tran t9 when d9=0 fall=1
+          let sv[9] = sv[9] + 1
+          let dl = -1
+          if t0 > 0 and t9 > t0
+            let sv[10] = 1
+            let dl = t9 - t0
+            let sv[11] = v
+            let sv[12] = t9
+            let sv[13] = dl
+          else
+            let sv[8] = 1.6*sv[8]
+            if sv[9] > 2
+              let sv[10] = 1
+            end
+          end
+          if sv[10] = 0
+            destroy all
+          end
         end
         if pass < 2
           if dl > 0
@@ -401,22 +455,35 @@ foreach freq 80 40
   foreach which fast slow
     let di = 0
     foreach dir up dn
-      let st = abs(step[2*fi + di])*slope[2*fi + si]/per
-      echo "step_{$freq}_{$which}_{$dir}_tref = $&st"
-      if st < smin
-        let smin = st
+      set text = failed
+      if slope[2*fi + si] > 0
+        let st = abs(step[2*fi + di])*slope[2*fi + si]/per
+        set text = "$&st"
+        if st < smin
+          let smin = st
+        end
+        if st > smax
+          let smax = st
+        end
       end
-      if st > smax
-        let smax = st
-      end
+      echo "step_{$freq}_{$which}_{$dir}_tref = $text"
       let di = di + 1
     end
     let si = si + 1
   end
   let fi = fi + 1
 end
-echo "step_min_tref = $&smin"
-echo "step_max_tref = $&smax"
+
+* a case without its figure voids both, so that neither row can pass on the
+* cases left
+set mintext = failed
+set maxtext = failed
+if $failed = 0
+  set mintext = "$&smin"
+  set maxtext = "$&smax"
+end
+echo "step_min_tref = $mintext"
+echo "step_max_tref = $maxtext"
 echo "measure_failures = $failed"
 
 * CPU time of this run
