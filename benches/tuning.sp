@@ -130,6 +130,11 @@ let first[6] = 1.6e-9
 let delay = vector(56)
 let swing = vector(56)
 let power = vector(56)
+let edge = vector(56)*0
+
+* state of a point's runs, which must outlive each transient: stop, tries
+* and done
+let run = vector(3)*0
 
 foreach band 0 1 2 3 4 5 6 7
   let b = $band
@@ -143,22 +148,35 @@ foreach band 0 1 2 3 4 5 6 7
     let i = 7*b + $k
     let v = level[$k]
     alter vctl dc = $&v
-    let guess = first[$k]
+
+    * Run just past phi9's edge, or on through its low phase where the swing
+    * is read. Band 0 runs from an estimate. A later band runs to phi9's
+    * edge in the band before, times the last band step and 10%, because an
+    * estimate from the delay alone leaves out the time to phi0's edge.
+    let run[0] = 1.5e-9 + 10.6*first[$k]
     if b > 0
-      if delay[i - 7] > 0
-        let guess = 1.25*delay[i - 7]
+      if edge[i - 7] > 0
+        let grow = 1.25
+        if b > 1
+          if edge[i - 14] > 0
+            let grow = edge[i - 7]/edge[i - 14]
+          end
+        end
+        let run[0] = 1.1*grow*edge[i - 7]
       end
     end
-
-    * run just past phi9's edge, or on through its low phase where the
-    * swing is read
-    let stop = 1.5e-9 + 10.6*guess
+    let tail = 0
     if $k = 0 or $k = 4
-      let stop = 1.5e-9 + 10.6*guess + 0.7*tref
+      let tail = 0.7*tref
     end
-    let tries = 0
-    let done = 0
-    while done = 0
+    let run[0] = run[0] + tail
+
+    * A swing point whose edge came too late for its whole low phase runs
+    * again to the end of that phase.
+    let run[1] = 0
+    let run[2] = 0
+    while run[2] = 0
+      let stop = run[0]
       tran 20p $&stop 0 200p
       let d0 = v(p0) - v(n0)
       let d9 = v(p9) - v(n9)
@@ -166,16 +184,24 @@ foreach band 0 1 2 3 4 5 6 7
       let t9 = -1
       meas tran t0 when d0=0 fall=1
       meas tran t9 when d9=0 fall=1
-      let tries = tries + 1
+      let run[1] = run[1] + 1
       if t0 > 0 and t9 > t0
-        let done = 1
-      else
-        let stop = 1.6*stop
-        if tries > 2
-          let done = 1
+        let run[2] = 1
+        if t9 + tail > run[0]
+          let run[2] = 0
+          let run[0] = t9 + tail + 0.5e-9
         end
+      else
+        let run[0] = 1.6*run[0]
+      end
+      if run[2] = 0 and run[1] > 2
+        let run[2] = 1
+      end
+      if run[2] = 0
+        destroy all
       end
     end
+    let edge[i] = t9
     let delay[i] = -1
     let swing[i] = -1
     if t0 > 0 and t9 > t0
