@@ -33,7 +33,7 @@ The figures of every row at the four conditions are given in the following table
 | pump | pfd_guard_high (ns) | at most 10 | **12.48** | 5.61 | 5.84 | **12.23** |
 | pump | gap_vctl_change (V) | at most 0.3 | 0.182 | 0.177 | 0.183 | 0.180 |
 | pfd_sign | pfd_charge_sign (misses) | 0 | 0 | 0 | 0 | 0 |
-| override_step | override_step_low (Tref) | at least 0.015 | **0 (not measured)** | **0 (not measured)** | **0 (not measured)** | **0 (not measured)** |
+| override_step | override_step_low (Tref) | at least 0.015 | 0.0198 | 0.0177 | 0.0186 | 0.0189 |
 | override_step | override_step_high (Tref) | at most 0.035 | 0.0305 | 0.0247 | 0.0280 | 0.0277 |
 | tuning | range_low (MHz) | at most 360 | 95.0 | 273.8 | 253.8 | 107.0 |
 | tuning | range_high (MHz) | at least 720 | 928.6 | 1036.0 | 948.5 | 966.2 |
