@@ -102,6 +102,11 @@ echo "vctl_fixed_v = $&vfixed"
 let ran = vector(5)*0
 let wrong = 0
 let delay = vector(160)*0 - 1
+let edge = vector(160)*0
+
+* state of a point's runs, which must outlive each transient: stop, tries
+* and done
+let run = vector(3)*0
 let first = vector(4)
 let first[0] = 2.9e-9
 let first[1] = 2e-9
@@ -177,25 +182,38 @@ foreach cond 0 1 2 3 4
         * at condition 0 the fixed vctl is vmid itself
         if c = 0 and $k = 3
           let delay[i] = delay[i - 2]
+          let edge[i] = edge[i - 2]
         else
           let v = level[$k]
           alter vctl dc = $&v
-          let guess = first[$k]
+
+          * Band 0 at the corner's own condition runs from an estimate, and
+          * at the other conditions to its phi9 edge there, plus 40%. A
+          * later band runs to phi9's edge in the band before, times the
+          * last band step and 10%, because an estimate from the delay alone
+          * leaves out the time to phi0's edge.
+          let run[0] = 1.5e-9 + 10.6*first[$k]
           if b > 0
-            if delay[i - 4] > 0
-              let guess = 1.25*delay[i - 4]
+            if edge[i - 4] > 0
+              let grow = 1.25
+              if b > 1
+                if edge[i - 8] > 0
+                  let grow = edge[i - 4]/edge[i - 8]
+                end
+              end
+              let run[0] = 1.1*grow*edge[i - 4]
             end
           end
           if b = 0 and c > 0
-            if delay[i - 32*c] > 0
-              let guess = 1.25*delay[i - 32*c]
+            if edge[i - 32*c] > 0
+              let run[0] = 1.4*edge[i - 32*c]
             end
           end
 
-          let stop = 1.5e-9 + 10.6*guess
-          let tries = 0
-          let done = 0
-          while done = 0
+          let run[1] = 0
+          let run[2] = 0
+          while run[2] = 0
+            let stop = run[0]
             tran 20p $&stop 0 200p
             let d0 = v(p0) - v(n0)
             let d9 = v(p9) - v(n9)
@@ -203,16 +221,20 @@ foreach cond 0 1 2 3 4
             let t9 = -1
             meas tran t0 when d0=0 fall=1
             meas tran t9 when d9=0 fall=1
-            let tries = tries + 1
+            let run[1] = run[1] + 1
             if t0 > 0 and t9 > t0
-              let done = 1
+              let run[2] = 1
             else
-              let stop = 1.6*stop
-              if tries > 2
-                let done = 1
+              let run[0] = 1.6*run[0]
+              if run[1] > 2
+                let run[2] = 1
               end
             end
+            if run[2] = 0
+              destroy all
+            end
           end
+          let edge[i] = t9
           if t0 > 0 and t9 > t0
             let delay[i] = (t9 - t0)/9
           end
