@@ -2,7 +2,7 @@
 
 ## 1. Symptom
 
-In the sign-off run at tt, 11 of the tuning bench's 56 points found no phi9 fall on the first try and ran again 1.6 times as long. Design runs of the deck at commit a2759fa repeated 11 points at tt and 10 at ss and at ff in the tuning bench, and the drift bench ran 40 of its 152 points twice at tt and 43 of 120 at ss. The tuning bench also read the phi9 swing at 0 V in bands 1 to 3 over a low phase that the end of the run cut short, by 0.4 to 3.8 ns over the three corners, and at vdd in bands 1 and 2 by up to 0.7 ns.
+In the sign-off run at tt, 11 of the tuning bench's 56 points found no phi9 fall on the first try and ran again 1.6 times as long. Design runs of the deck at commit a2759fa repeated 11 points at tt and 10 at ss and at ff in the tuning bench, and the drift bench ran 40 of its 152 points twice at tt 43 of 120 at ss and 17 of 120 at ff. The tuning bench also read the phi9 swing at 0 V in bands 1 to 3 over a low phase that the end of the run cut short, by 0.4 to 3.8 ns over the three corners, and at vdd in bands 1 and 2 by up to 0.7 ns.
 
 ## 2. Cause
 
@@ -21,8 +21,9 @@ The following table gives the pairs of runs, each pair started together at one c
 | tuning | ff | p_tuning_ff | 66 / 56 | 17498 / 15590 | 525.3 / 493.7 | 0.940 |
 | drift | tt | p_drift_tt | 192 / 152 | 44299 / 36470 | 1121.4 / 926.9 | 0.827 |
 | drift | ss | p_drift_ss | 163 / 120 | 45370 / 34539 | 927.7 / 772.1 | 0.832 |
+| drift | ff | p_drift_ff | 137 / 120 | 26848 / 24262 | 598.8 / 565.6 | 0.945 |
 
-Every delay is within 0.05 ps a stage of the old deck's, and every range, overlap, reach, ratio, step, power and failed-point figure is within 0.004% of it. The delays that moved at all belong to the points whose phi9 edge fell within 0.1 ns of the end of the old deck's run (band 2 at 1.3 V at tt, band 3 at 0.4 V and at vref_lo at ss). The swing at 0 V rose by 0.6 to 10.2 mV (up to 2.1%) in bands 1 to 3, where the old window was cut, and swing_min_v, set by band 7, did not move. In the drift bench one delay moved at each corner, by 0.01 ps a stage, and every other figure is the same.
+Every delay is within 0.05 ps a stage of the old deck's, and every range, overlap, reach, ratio, step, power and failed-point figure is within 0.004% of it. The delays that moved at all belong to the points whose phi9 edge fell within 0.1 ns of the end of the old deck's run (band 2 at 1.3 V at tt, band 3 at 0.4 V and at vref_lo at ss). The swing at 0 V rose by 0.6 to 10.2 mV (up to 2.1%) in bands 1 to 3, where the old window was cut, and swing_min_v, set by band 7, did not move. In the drift bench one delay moved at tt and one at ss, by 0.01 ps a stage, one reach moved by 0.0007% at ff, and every other figure is the same.
 
 ## 4. Stop time and delay
 
