@@ -2,7 +2,7 @@
 
 ## 1. Symptom
 
-In the sign-off run at tt, 11 of the tuning bench's 56 points found no phi9 fall on the first try and ran again 1.6 times as long. Design runs of the deck at commit a2759fa repeated 11 points at tt and 10 at ss and at ff in the tuning bench, and the drift bench ran 40 of its 152 points twice at tt 43 of 120 at ss and 17 of 120 at ff. The tuning bench also read the phi9 swing at 0 V in bands 1 to 3 over a low phase that the end of the run cut short, by 0.4 to 3.8 ns over the three corners, and at vdd in bands 1 and 2 by up to 0.7 ns.
+In the sign-off run at tt, 11 of the tuning bench's 56 points found no phi9 fall on the first try and ran again 1.6 times as long. Design runs of the deck at commit a2759fa repeated 11 points at tt and 10 at ss and at ff in the tuning bench, and the drift bench had 40 runs without a phi9 fall in its 152 points at tt, 43 in 120 at ss and 17 in 120 at ff. The tuning bench also read the phi9 swing at 0 V in bands 1 to 3 over a low phase that the end of the run cut short, by 0.4 to 3.8 ns over the three corners, and at vdd in bands 1 and 2 by up to 0.7 ns.
 
 ## 2. Cause
 
