@@ -11,7 +11,8 @@ tenon-clock: design review
 
 The plan was reviewed before design work by working concrete cases through it,
 and then fixed. A second reading of the fixed plan added cases C1 to C5, and a
-review of the first loop on transistors added findings L1 to L10. The table
+review of the first loop on transistors added findings L1 to L10, and a
+review of the model, the logic and the corners added M1 to M13. The table
 below gives each case, its severity, the fix, and the test or run that covers
 it. Every test named here runs in CI, either as a row of ``signoff run
 signoff/dll.toml`` or as a case of ``make test`` (``tests/rtl/run.sh`` and the
@@ -245,3 +246,83 @@ runs and is not met yet and stands there with its figure.
      - rows pfd_guard_low, pfd_guard_high, gap_vctl_change and
        pfd_charge_sign; row lock_missing_pulses (model bench, guard in the
        gap step)
+   * - M1
+     - The loop bench's first cycles are not the loop's own response, and the
+       model leaves out the replica bias's lag, which widens the bandwidth.
+     - hides a bandwidth miss
+     - Not built yet: a clean phase step from a settled loop, a faster
+       replica bias and the lag as a second state of the model.
+     - rows bandwidth_low, bandwidth_high and model_agreement (pending,
+       find_line_bias_lag)
+   * - M2
+     - The sign-off fills CI's time, so no later part can land.
+     - blocks the remaining parts
+     - Decks that keep every row, corner and sample at less CPU: the line
+       grid stops each run at phi9's fall with KLU, the fit runs only the
+       pump deck's charge runs that it reads, and the corrector benches use
+       KLU. Not yet half (doc/cpu_time.md, section 8).
+     - .ci/run prints each run's CPU and the total; pairs of runs tabled in
+       doc/cpu_time.md (open, find_ci_wall_time)
+   * - M3
+     - The corrector swallows the reference at ss, 1.71 V and -40 C.
+     - blocks lock
+     - Not mended yet.
+     - pending, crossing_corrector_slow_cold
+   * - M4
+     - The detector's pulse guard leaves its window at the crossings.
+     - degrades margin
+     - Not mended yet.
+     - pending, crossing_pfd_guard
+   * - M5
+     - A preset of 32 cycles ends before vctl reaches vmid.
+     - degrades margin
+     - Not mended yet (a low-impedance copy of vmid, see M10).
+     - pending, find_preset_length
+   * - M6
+     - A level shifter can sit at a false operating point.
+     - silently wrong results
+     - Not mended yet; the whole-loop decks set a2 and b2 by .ic.
+     - pending, find_level_shift_operating_point
+   * - M7
+     - The reach change waits on M6.
+     - misses reach rows
+     - Not taken yet.
+     - rows reach_fast_window, reach_slow_window and band_drift_reach
+       (miss)
+   * - M8
+     - The override step bench printed a step of 0 for a case it could not
+       measure.
+     - hides a miss
+     - Every stop time comes from a measured phi9 edge, and a case with no
+       figure leaves the run without a step figure, so both rows fail.
+     - rows override_step_low and override_step_high; crossing runs in
+       doc/crossings.md
+   * - M9
+     - Period jitter at 40 MHz is set by the taps' slope.
+     - misses period_dj_mismatch
+     - Mended once every part is built.
+     - row period_dj_mismatch (miss)
+   * - M10
+     - A preset long enough for the bias ladder leaves the two-period lock
+       row almost no room.
+     - misses a row
+     - Not built yet: a low-impedance copy of vmid and a 16-cycle preset.
+     - pending, find_preset_length
+   * - M11
+     - Lowering g shrinks the fixed-width override step.
+     - misses override_step_low
+     - g is to be set by the pump's normal units or Cf, never by the
+       override.
+     - rows override_step_low and override_step_high
+   * - M12
+     - g doubles at 40 MHz, where the lagged loop rings.
+     - degrades margin
+     - Not built yet: a faster replica bias and the overshoot printed at
+       40 MHz.
+     - pending, find_line_bias_lag and find_loop_gain_40mhz_ff
+   * - M13
+     - The loop runs' CPU grows as g falls.
+     - degrades margin
+     - Loop runs budgeted by cycles times the deck's CPU a cycle
+       (doc/cpu_time.md, section 8).
+     - .ci/run prints each run's CPU (open, find_ci_wall_time)

@@ -1,6 +1,6 @@
 # Crossing corners
 
-The locked corners move the devices, the supply, the temperature and the passives together, pairing slow devices with 1.71 V, 125 C and high resistors and capacitors, and fast devices with 1.89 V, -40 C and low ones. The crossing runs break those pairings. Each block's shortest bench was run once at four crossing conditions, on the schematic netlists and without mismatch samples, outside the sign-off. Three blocks miss rows there. The corrector stops passing the reference when slow and cold, the detector's pulse guard leaves its 7.1 to 10 ns window at every crossing, and the line's window reach misses as it does at the locked corners. The override step bench also loses one of its measurements, at tt as well, so its low row reads 0 at every condition.
+The locked corners move the devices, the supply, the temperature and the passives together, pairing slow devices with 1.71 V, 125 C and high resistors and capacitors, and fast devices with 1.89 V, -40 C and low ones. The crossing runs break those pairings. Each block's shortest bench was run once at four crossing conditions, on the schematic netlists and without mismatch samples, outside the sign-off. Three blocks miss rows there. The corrector stops passing the reference when slow and cold, the detector's pulse guard leaves its 7.1 to 10 ns window at every crossing, and the line's window reach misses as it does at the locked corners. The override step bench once lost one of its measurements at every condition; it now sets each stop time from a measured phi9 edge and measures every case (section 3.3).
 
 ## 1. Conditions
 
@@ -56,7 +56,7 @@ The guard is 12.2 to 12.5 ns with high passives when cold, and 5.6 to 5.8 ns wit
 
 ### 3.3 Override step in band 0 at 80 MHz
 
-At every condition the override step bench printed 0 for band 0 at 80 MHz, with measure_failures = 1. That 0 is not a measured step. The bench finds the control voltage for 1.25 Tref by transients that end at 1.5 ns plus 1.35 times 1.25 Tref, and with the conditioning stage ahead of S0 the first edge at S0 comes about one stage later (6.5 ns in band 0), so phi9's edge at 40 mV below that point falls after the end of the run. On the line before the conditioning stage, the same bench measured every case and gave 0.0200 Tref at (a) and 0.0177 Tref at (b) for the least step. A run at tt on the current netlists loses the same case. The six cases that were measured lie between 0.0177 Tref (b) and 0.0305 Tref (a), inside both rows, and the high row rests on those six alone.
+An earlier deck of the override step bench printed 0 for band 0 at 80 MHz at every condition, with measure_failures = 1. Its search runs ended at 1.5 ns plus 1.35 times 1.25 Tref, and with the conditioning stage ahead of S0 phi9's edge near that point fell after the end of the run. The bench now ends each search run 20% after the phi9 edge of the last run that found one, runs a run with no edge again up to three times, and leaves both step figures out when a case has no slope, so both rows fail instead of reading 0. Run again at the four conditions on the current netlists (design runs o_a_new, o_b_new, o_c1_new and o_c2_new, schematic), it measured every case with measure_failures = 0, and the least step is 0.0177 Tref at (b), inside both rows (section 2).
 
 ### 3.4 Window reach
 
