@@ -201,8 +201,11 @@ cw_comb_out comb_out 0 5f
 * is measured. A step of 1/200 output period costs no more a
 * cycle than 1/50, whose larger steps need more Newton iterations, and the
 * periods at reltol = 1e-3 with these tolerances agree with reltol = 1e-4
-* within 0.1 ps.
-.options method=trap reltol=1e-3 chgtol=1e-13 vntol=1e-4
+* within 0.1 ps. The fine step holds from the start, because a coarser one
+* in the settling cycles leaves the corrector's controls a tenth of a mV or
+* more off at the measured cycle, and the wrap period moves by about 35 ps
+* a mV (doc/failures/edges_bench_coarse_settling.md).
+.options method=trap reltol=1e-3 chgtol=1e-13 vntol=1e-4 klu
 .tran {tstep} {tstop} {tfrom} {tstep}
 
 .control
