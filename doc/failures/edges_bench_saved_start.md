@@ -28,3 +28,5 @@ The edges deck limits the step to 1/1800 of a reference cycle (200 points an out
 | ss, 80 MHz | 1/900 | 227.0 | 71.42 | 0.7 (period 9) |
 
 The coarser step saves 34 to 40% of the CPU but moves a period by up to 5.1 ps, against the 2 ps that a change of simulator settings may move a figure (cpu_time.md, section 4), so it was not taken. The committed step needs about 390 s a run on a lightly loaded machine and 491 to 719 s with eight runs sharing it in CI (cpu_time.md, section 6).
+
+A coarse step in the settling cycles only, with the committed step in the three recorded cycles, moved the wrap period by 2.3 to 4.8 ps or left the corrector unsettled (edges_bench_coarse_settling.md).
