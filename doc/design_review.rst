@@ -92,7 +92,7 @@ runs and is not met yet and stands there with its figure.
      - degrades margin
      - Short benches, a loop run measured for CPU time.
      - .ci/run prints the CPU time of every run and the wall time (open:
-       6880 s of wall time in the last run, doc/cpu_time.md, section 6)
+       5761 s of wall time in the last run, doc/cpu_time.md, section 9)
    * - R9
      - Loss-of-reference detection aliases, and the corrector can deadlock at
        power-up.
@@ -260,7 +260,8 @@ runs and is not met yet and stands there with its figure.
      - Decks that keep every row, corner and sample at less CPU: the line
        grid stops each run at phi9's fall with KLU, the fit runs only the
        pump deck's charge runs that it reads, and the corrector benches use
-       KLU. Not yet half (doc/cpu_time.md, section 8).
+       KLU. 0.87 of the run on record, not yet half (doc/cpu_time.md,
+       sections 8 and 9).
      - .ci/run prints each run's CPU and the total; pairs of runs tabled in
        doc/cpu_time.md (open, find_ci_wall_time)
    * - M3

@@ -107,7 +107,8 @@ the band.
 Every figure below is from the schematic netlists (leaf cells from xschem with
 junction areas, estimated wire loads in the SPICE levels); nothing is
 extracted from a layout yet. The figures come from the sign-off run of
-`.ci/run` on a clean clone of this revision with an empty HOME (`signoff run
+`.ci/run` on a clean clone with an empty HOME of the revision "Pending: fit
+and tracking finds with this round's runs" (`signoff run
 signoff/dll.toml`, every bench at every corner where its row applies), read
 from its table and its run folders. Rows that are not met or not built stand
 in `signoff/pending` with their reasons.
@@ -123,19 +124,19 @@ The specification's rows that have a bench are given in the following table.
 | range_low (MHz) | at most 360 | 165 | 165 | 176 | tuning bench |
 | range_high (MHz) | at least 720 | 996 | 832 | 1194 | tuning bench |
 | band_overlap (%) | at least 10 | 79 | 57 | 102 | tuning bench |
-| corrector_duty (%) | 49.5 to 50.5 | 49.96 to 50.06 | 49.95 to 50.11 | 49.94 to 50.04 | corrector bench, 40 to 60% in, 40 and 80 MHz |
+| corrector_duty (%) | 49.5 to 50.5 | 49.96 to 50.07 | 49.95 to 50.12 | 49.94 to 50.05 | corrector bench, 40 to 60% in, 40 and 80 MHz |
 | corrector_duty_mismatch (%) | 49.5 to 50.5 | 49.79 to 50.10 | | | corrector bench, ten fixed-seed samples at tt, 40 and 60% in, 40 and 80 MHz |
 | logic_reset | 0 | 0 | | | Icarus reset test, every output including prdata and cal_fail |
 | period_dj (ps) | at most 80 | 17.2 (80 MHz), 7.6 (40 MHz) | 72.1, 87.75 (miss) | 7.7, 41.0 | edges bench started near lock, corrector in its loop, last of ten cycles |
-| period_dj_mismatch (ps) | at most 80 | 70 to 172 (80 MHz), 117 to 311 (40 MHz) (miss) | | | edges bench, ten fixed-seed samples at tt; at 80 MHz sample 5 had not settled and sample 6 ended in an ngspice overflow, so eight gave a figure |
+| period_dj_mismatch (ps) | at most 80 | 70 to 172 (80 MHz), 117 to 311 (40 MHz) (miss) | | | edges bench, ten fixed-seed samples at tt; at 80 MHz sample 5 had not settled, so nine gave a figure (sample 6, which ended in an ngspice overflow before the bench took KLU, gave 148.4 ps) |
 | static_phase_error_mismatch (ps) | at most 60 | 2.35 to 53.69 | | | tracking bench, whole loop started near lock, 30 cycles, ten samples at tt |
 | lock_rail_low (cycles) | at most 300 | 30 | 31 | 21 | model bench, worst over 40, 60 and 80 MHz and every locking band |
 | lock_rail_high (cycles) | at most 300 | 63 | 60 | 51 | model bench |
 | lock_two_period (cycles) | at most 300 | 147 | 186 | 188 | model bench, every band that holds two periods |
 | lock_missing_pulses (cycles) | at most 300 | 16 | 18 | 12 | model bench, four pulses held high and held low |
 | relock_reference_step | 1 | 1 | 1 | 1 | model bench, 80 to 72, 80 to 64, 60 to 80, 40 to 80 and 80 to 40 MHz |
-| bandwidth_low, bandwidth_high (MHz) | 1.5 to 8 | 2.09 to 4.57 | 1.64 to 3.04 | 2.04 to 7.38 | model bench, every band locking at 80 MHz, lock point at vref_lo, at lock and at vref_hi (first-order model) |
-| model_agreement (%) | at most 20 | 8.65 | 6.75 | 17.11 | loop bench, model stepped from the transistors' second comparison |
+| bandwidth_low, bandwidth_high (MHz) | 1.5 to 8 | 2.09 to 4.57 | 1.64 to 3.03 | 2.04 to 7.38 | model bench, every band locking at 80 MHz, lock point at vref_lo, at lock and at vref_hi (first-order model) |
+| model_agreement (%) | at most 20 | 8.69 | 6.74 | 17.11 | loop bench, model stepped from the transistors' second comparison |
 | logic_unreachable_reference | 1 | 1 | | | cocotb logic bench around the model, references 1.05 and 1.4 times beyond each end band |
 | logic_bench (failures) | 0 | 3 (miss) | | | cocotb logic bench; the listed misses stand in signoff/pending |
 
@@ -158,7 +159,7 @@ The project's own rows are given in the following table.
 | window_high_headroom (V) | at least 0.41 | 0.548 | 0.519 | 0.576 | bias bench |
 | bias_ptat (ppm/K) | at least 2460 | 2866 | 2932 | 2798 | bias bench |
 | sampler_resolution (ns) | at most 6.0 | 0.648 | 0.882 | 0.519 | sampler bench |
-| corrector_from_rails (cycles) | at most 64 | 39.8 | 48.9 | 38.7 | corrector_rails bench, worst of 40 and 60% in at 40 and 80 MHz from either rail |
+| corrector_from_rails (cycles) | at most 64 | 39.8 | 47.9 | 38.7 | corrector_rails bench, worst of 40 and 60% in at 40 and 80 MHz from either rail |
 
 The loop run starts in sequencer step 3 with the band that
 the search keeps at each corner (band 0 at tt and ss, band 1 at ff), vctl about
@@ -186,10 +187,11 @@ A loop run of 30 cycles at tt took 359 s of CPU with the simulator settings of
 `doc/cpu_time.md` and 426 s without them, measured as a pair on a shared
 machine. `.ci/run` prints the CPU time of every run of the sign-off. The
 last `.ci/run`, on a clean clone with an empty HOME, ended with SIGNOFF OPEN
-and both faults caught after 6880 s of wall time and 48,230 s of CPU on 8
-cores. That is twice the plan's 60 minutes and close to CI's hard limit of 120
-minutes. The edges, tracking, loop and model benches take 70% of the CPU
-(doc/cpu_time.md, section 6).
+and both faults caught after 5761 s of wall time and 41,786 s of CPU on 8
+cores, against 6880 s and 48,230 s in the run before the line grid, edges and
+corrector benches were made cheaper. That is still well over the plan's 60
+minutes. The edges, tracking and loop benches take 56% of the CPU
+(doc/cpu_time.md, sections 8 and 9).
 
 ## 5. Running it
 

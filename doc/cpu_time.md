@@ -137,3 +137,82 @@ The model and loop benches and the faulted model runs each start with the fit, a
 | both | 74 | 238.8 | 13.2 ps (0.18%) | 2.6 mV |
 
 The committed deck sets each run's stop time from the delay of the band before it, but leaves out the time to phi0's first fall (3.7 to 9.5 ns), so 33 of its runs find no phi9 fall and are run again 1.6 times as long. Setting the stop time from the phi9 times of the two bands before leaves one run in 72 to repeat, with the same delays at tt. The same change was run at ss and ff against the decks of the sign-off run: 74 transient runs against 105 and 102, 304.4 and 392.9 s of CPU with two runs on the machine, and delays within 0.10% at ss and 0.15% at ff of the sign-off run's, the largest (63 and 66 ps) at the slow end of bands 5 to 7, with opposite signs at the two corners. The cause of those differences was not looked into. Cutting each shifter after its second stage keeps the preamp that loads the taps and drops the devices that do not, and it was run at tt only. Neither change was run in a whole sign-off run, so neither is in the deck yet. The tuning bench sets its stop times in a similar way, and at tt in that sign-off run 11 of its 56 points found no phi9 fall on the first try.
+
+## 8. Cuts measured in pairs
+
+Each deck change below was run together with the deck of the sign-off run of section 6 (revision "CPU notes: the line grid's stop time at ss and ff"), one ngspice thread each, on the shared 8-core machine at a load of 5 to 8 (design runs, schematic). A pair gives the ratio of the two CPU times, which carries the load of the moment for both. The figures of each pair are compared in the note named in the last column.
+
+| Bench | Change | Pair | Old (s) | New (s) | Ratio | Figures |
+|-------|--------|------|---------|---------|-------|---------|
+| model_line (fit) | each point one run that a `stop when` ends at phi9's fall, KLU, gmin stepping from the start | tt | 668.7 | 466.8 | 0.70 | lock rows equal at tt, ss and ff, bandwidths within 0.4% (doc/model.md, section 5) |
+| pump (fit only) | the fit runs the 7 charge runs that it reads | tt | 263.5 | 233.7 | 0.89 | the pump bench's own run prints the same log |
+| edges | KLU | tt, 40 MHz | 492.9 | 427.1 | 0.87 | every period equal to 0.01 ps, five mismatch samples equal (doc/failures/edges_bench_coarse_settling.md) |
+| edges | KLU | ss, 80 MHz | 467.2 | 383.0 | 0.82 | as above |
+| corrector | KLU | tt, 40% in, 80 MHz | 52.2 | 44.0 | 0.84 | duty 49.963 against 49.964% |
+| corrector_rails | KLU | tt, 40% in, 80 MHz | 189.0 | 161.9 | 0.86 | settling 34.729 cycles, duty equal |
+| tuning | stop times from the phi9 edges of the bands before | tt, ss, ff | 1308.0 | 1196.2 | 0.91 | every row figure equal (doc/failures/tuning_drift_stop_time.md) |
+| drift | as tuning | tt, ss, ff | 2647.9 | 2264.6 | 0.86 | every row figure equal |
+
+The override step bench now takes its stop times from measured phi9 edges (finding M8, doc/failures/override_step_stop_time.md). Its new deck gave the same 33 figures at tt as the old one in 14,773 timepoints against 15,302, but the two were not run together, so no ratio is claimed and the estimate below keeps its CPU.
+
+KLU was also run in pairs against the decks above in four more benches at tt and not taken, as it saved little: tuning 355.4 against 366.2 s (0.97), override_step 336.6 against 365.4 s (0.92, steps within 0.19%), pump 268.5 against 299.2 s (0.90, guard within 5 ps) and pfd_sign 231.2 against 227.5 s (1.02).
+
+The following table applies the ratios to the CPU of each bench in the sign-off run of section 6. A bench that holds the fit takes the fit's ratio for the fit's share, which is estimated from the tt model run of that sign-off (model_line about 880 s and pump about 200 s). This is an estimate from pairs, not a measured sign-off.
+
+| Bench | Sign-off run (s) | Ratio | Estimate (s) |
+|-------|------------------|-------|--------------|
+| edges | 15,976 | 0.84 | 13,420 |
+| tracking | 6,994 | 1 | 6,994 |
+| loop | 5,784 | 0.85 | 4,916 |
+| faults | 3,710 | 0.78 | 2,894 |
+| model | 3,702 | 0.76 | 2,814 |
+| corrector | 2,639 | 0.84 | 2,217 |
+| tuning | 1,761 | 0.91 | 1,611 |
+| drift | 1,789 | 0.86 | 1,530 |
+| loop, override starts | 1,395 | 1 | 1,395 |
+| corrector_rails | 1,221 | 0.86 | 1,046 |
+| override_step | 951 | 1 | 951 |
+| logic | 764 | 0.79 | 604 |
+| pump, step, pfd_sign, sampler, tail, bias | 1,545 | 1 | 1,545 |
+| Total | 48,230 | 0.87 | 41,937 |
+
+The cuts bring the sign-off to about 0.87 of the run on record, not to half. What is left is named by the runs of this section. The edges run needs nine fine cycles because the corrector's control error shrinks by only about 38% a cycle and the wrap period moves by about 35 ps a mV of it, so a coarse step while it settles moved a period by 2.3 to 4.8 ps. Halving that run needs a change to the circuit, a corrector that settles faster or a defined DC level on the band capacitors' bottom plates. The tracking run cannot start from a second transient, because Icarus does not run again after a reset, and a start at a sample's own lock values still needs more than 15 cycles (doc/failures/tracking_bench_cycles.md). The loop gain that sets both is fixed by the bandwidth rows. In the fit, the 73 operating points of the line grid take about a quarter of its work.
+
+## 9. Sign-off run with the cuts
+
+`.ci/run` on a clean clone with an empty HOME of the revision "Pending: fit and tracking finds with this round's runs", alone on the shared 8-core machine, ended green (SIGNOFF OPEN, 35 of 50 items of the specification as before, both faults caught) after 5761 s of wall time against 6880 s in the run of section 6. Its runs took 41,786 s of CPU against 48,230 s (0.87), which the ratios of section 8 also give. The specification's rows took 5059 s and the faults 625 s.
+
+The following table gives the CPU of each bench in this run beside the run of section 6. Benches whose decks did not change took 0.94 (tracking) to 1.69 (pump, pfd_sign) times their earlier CPU, because a run's CPU depends on what shares the machine with it, so only the pairs of section 8 measure a cut.
+
+| Bench | Runs | Section 6 (s) | This run (s) | Deck changed |
+|-------|------|---------------|--------------|--------------|
+| edges | 26 | 15,976 | 11,089 | KLU |
+| tracking | 10 | 6994 | 6552 | no |
+| loop | 3 | 5784 | 4162 | fit |
+| corrector | 58 | 2639 | 3853 | KLU |
+| drift | 3 | 1789 | 2198 | stop times |
+| model | 3 | 3702 | 2164 | fit |
+| corrector_rails | 12 | 1221 | 1979 | KLU |
+| loop, override starts | 2 | 1395 | 1723 | no |
+| faults | 4 | 3710 | 2208 | fit |
+| override_step | 3 | 951 | 1432 | stop times (M8) |
+| tuning | 3 | 1761 | 1276 | stop times |
+| pump | 3 | 565 | 955 | no (the fit's own copy only) |
+| logic | 1 | 764 | 745 | fit |
+| pfd_sign | 3 | 418 | 707 | no |
+| step | 1 | 436 | 552 | no |
+| sampler, tail, bias | 9 | 126 | 190 | no |
+
+The loop runs, budgeted by cycles (finding M13), are given in the following table from the same run. The CPU is ngspice's own for the transistor deck, without the fit.
+
+| Run | Cycles | CPU (s) | CPU a cycle (s) | Plan budget a run (s) |
+|-----|--------|---------|-----------------|-----------------------|
+| loop, tt | 30 | 625.2 | 20.8 | 1200 with the fit |
+| loop, ss | 30 | 553.5 | 18.5 | 1200 with the fit |
+| loop, ff | 30 | 810.8 | 27.0 | 1200 with the fit |
+| override start from 0.25 V | 40 | 854.7 | 21.4 | 1000 |
+| override start from 1.3 V | 40 | 860.9 | 21.5 | 1000 |
+| tracking, ten samples | 30 | 556.3 to 710.6 | 18.5 to 23.7 | 300 |
+| step window | 12 | 551.7 | 46.0 | 900 |
+
+The loop bench's whole runs took 1246 to 1597 s with the fit, over the plan's 1200 s at ss and ff. The tracking runs are about twice their budget, since they need 30 cycles where the plan allows 15 (doc/failures/tracking_bench_cycles.md).
