@@ -4,7 +4,7 @@ drift: line delay at one band code over temperature and supply
 * ----------------------------------------------------------------------------
 
 .include $ROOT/spice/vcdl.spice
-.option method=trap klu
+.option method=trap klu noopiter
 .param fref_mhz=40
 .csparam vsup={vdd}
 .csparam tref={1e-6/fref_mhz}
@@ -210,11 +210,16 @@ foreach cond 0 1 2 3 4
             end
           end
 
+          * The stop command ends the run at phi9's first fall, so the
+          * bound only catches a line without an edge.
+          let run[0] = 2*run[0]
           let run[1] = 0
           let run[2] = 0
           while run[2] = 0
             let stop = run[0]
+            stop when v(p9) < v(n9)
             tran 20p $&stop 0 200p
+            delete all
             let d0 = v(p0) - v(n0)
             let d9 = v(p9) - v(n9)
             let t0 = -1
