@@ -4,7 +4,7 @@ tuning: stage delay of every band over the control range
 * ----------------------------------------------------------------------------
 
 .include $ROOT/spice/vcdl.spice
-.option method=trap
+.option method=trap noopiter
 .param fref_mhz=40
 .param vctl_hold=0
 .csparam vsup={vdd}
@@ -171,13 +171,21 @@ foreach band 0 1 2 3 4 5 6 7
     end
     let run[0] = run[0] + tail
 
-    * A swing point whose edge came too late for its whole low phase runs
-    * again to the end of that phase.
+    * A point without a swing ends at phi9's first fall, so its bound only
+    * catches a line without an edge. A swing point whose edge came too
+    * late for its whole low phase runs again to the end of that phase.
+    if tail = 0
+      let run[0] = 2*run[0]
+    end
     let run[1] = 0
     let run[2] = 0
     while run[2] = 0
       let stop = run[0]
+      if tail = 0
+        stop when v(p9) < v(n9)
+      end
       tran 20p $&stop 0 200p
+      delete all
       let d0 = v(p0) - v(n0)
       let d9 = v(p9) - v(n9)
       let t0 = -1

@@ -28,3 +28,16 @@ Every delay is within 0.05 ps a stage of the old deck's, and every range, overla
 ## 4. Stop time and delay
 
 A point's delay does not depend on its stop time while phi9's edge lies well inside the run. Band 7 at 0.4 V and 0 V at ss, run to 72, 90 and 150 ns and to 90, 110 and 180 ns (run probe_ss, a copy of the tuning deck outside the repository), gave the same t0 and t9 to seven digits, and the same as the tuning run. A step limit of 199 ps instead of 200 ps moved those edges by 0.2 to 0.5 ps. Near the end of a run, ngspice shortens the last steps to land on the stop time, which moves an edge in those steps by up to 0.5 ps (0.05 ps a stage). So in these benches the stop time moves a found edge by under a picosecond, and only where the edge is in the last steps of its run.
+
+## 5. Stop at phi9's fall
+
+The model's line grid ends each point with `stop when` at phi9's first fall (model.md, section 5), and both benches now do the same for every point without a swing window. The bound of such a point is twice the estimate above, so it only ends a run whose line has no edge, and the three tries stay. The swing points at 0 V and vdd keep their 0.7 Tref window. Both decks also start each operating point with gmin stepping (`noopiter`).
+
+The following table gives the pairs and the runs that compare the figures, one ngspice thread each on the shared machine (design runs, schematic, no mismatch samples). The old deck is the one of section 3.
+
+| Bench | Corner | Old CPU (s) | New CPU (s) | Ratio | Figures |
+|---|---|---|---|---|---|
+| drift | tt | 810.1 | 677.5 | 0.836 | all 280 printed figures equal |
+| tuning | tt | 412.1 | 365.4 | 0.887 | all 207 printed figures equal |
+
+At ss and ff the new decks were run alone and compared with the clean-clone sign-off run of revision "Pending: fit and tracking finds with this round's runs". Every drift figure is equal at both corners, and every tuning figure at ff. At ss the tuning bench's points at 0.4 V came out 0.3 to 0.4 ps a stage slower (band 0 2.2479 against 2.2475 ns), which moves the figures built on them by up to 0.05% (overlap_min_pct 56.65 against 56.62, f_low_mhz 165.33 against 165.34). The same deck without `noopiter` gave every figure of the sign-off run, so the difference is the operating point that gmin stepping reaches, inside the solver's tolerance, and not the stop. Run together at ss, the deck with `noopiter` took 269.5 s and the one without it 292.2 s (0.92), and `noopiter` is kept.
