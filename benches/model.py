@@ -22,7 +22,10 @@ KIT_LIBRARY = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / \
 FIT_BENCHES = {"bias": (), "pump": (), "model_line": ("t0", "t9")}
 # the pump deck's charge runs that the fit reads (-200, 0, 200 ps at vmid,
 # -200 and 200 ps at 0.4 and 1.3 V)
-FIT_PARAMS = {"pump": {"charge_points": 7}}
+FIT_PARAMS = {"pump": {"charge_points": 7, "gap_step": "80p"}}
+# decks run first for their operating point alone, whose node voltages inside
+# subcircuits then start every analysis of the second run
+FIT_STARTS = {"model_line": "model_line_op.txt"}
 BANDWIDTH_FREF_MHZ = 80
 COMPARE_CYCLES = 20
 
@@ -38,18 +41,45 @@ def fit(run):
     folder = run / "fit"
     folder.mkdir(parents=True, exist_ok=True)
     for name, may_fail in FIT_BENCHES.items():
+        deck = ROOT / "benches" / f"{name}.sp"
+        lines = [f".param {key}={value}" for key, value in FIT_PARAMS.get(name, {}).items()]
+        if name in FIT_STARTS:
+            start_header = folder / f"{name}_start_header.spice"
+            write_header(start_header, header, lines + [".param start_only=1"])
+            written = folder / FIT_STARTS[name]
+            written.unlink(missing_ok=True)
+            decks.run(decks.compose(deck, start_header, netlist, ROOT), folder, f"{name}_start")
+            lines += start_nodes(name, model.read_figures(written.read_text()))
         deck_header = header
-        if name in FIT_PARAMS:
+        if lines:
             deck_header = folder / f"{name}_header.spice"
-            deck_header.write_text(Path(header).read_text().rstrip("\n") + "\n" + "".join(
-                f".param {key}={value}\n" for key, value in FIT_PARAMS[name].items()))
-        text = decks.compose(ROOT / "benches" / f"{name}.sp", deck_header, netlist, ROOT)
+            write_header(deck_header, header, lines)
+        text = decks.compose(deck, deck_header, netlist, ROOT)
         figures[name] = model.read_figures(decks.run(text, folder, name, may_fail))
     loop = model.Loop(model.fit_line(figures["model_line"]),
                       model.fit_pump(figures["pump"], figures["bias"]),
                       model.fit_bias(figures["bias"]))
     (run / "fit.json").write_text(json.dumps(model.loop_to_json(loop), indent=1))
     return loop
+
+
+def start_nodes(name, voltages):
+    """.nodeset lines for the nodes inside subcircuits. A node outside the
+    supplies is a false operating point, which the node sets would carry into
+    every analysis (see doc/failures/level_shift_false_operating_point.md)."""
+    supply = max(value for node, value in voltages.items() if "." not in node)
+    inner = {node: value for node, value in voltages.items() if "." in node}
+    if not inner:
+        raise RuntimeError(f"the start run of {name} wrote no node inside a subcircuit")
+    stray = [node for node, value in inner.items() if not -0.1 < value < supply + 0.1]
+    if stray:
+        raise RuntimeError(f"the start run of {name} has {len(stray)} nodes outside the "
+                           f"supplies, {stray[0]} at {inner[stray[0]]:.3g} V")
+    return [f".nodeset v({node})={value:.10g}" for node, value in inner.items()]
+
+
+def write_header(path, header, lines):
+    path.write_text(Path(header).read_text().rstrip("\n") + "\n" + "".join(f"{line}\n" for line in lines))
 
 
 def report_fit(loop):

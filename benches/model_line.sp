@@ -4,8 +4,17 @@ model_line: line delay against vctl in every band, and where the line dies
 * ----------------------------------------------------------------------------
 
 .include $ROOT/spice/vcdl.spice
-.option method=trap klu noopiter
+.option method=trap klu
 .csparam vsup={vdd}
+
+* The fit runs the deck twice. The first run (start_only = 1) writes the
+* operating point and stops, and the fit passes the node voltages inside
+* the subcircuits to the second run as .nodeset lines. From them a grid
+* point's operating point took 7 to 13 Newton iterations at tt, where a
+* cold start fails the direct Newton start and takes about 400 of gmin
+* stepping.
+.param start_only = 0
+.csparam start_only = {start_only}
 
 * ============================================================================
 * Supplies, bias and controls
@@ -68,7 +77,16 @@ option noinit
 * ============================================================================
 * Window levels
 * ============================================================================
+* The cold start goes straight to gmin stepping. With node sets a point
+* whose Newton start fails still goes on to it.
+if start_only = 1
+  option noopiter
+end
 op
+if start_only = 1
+  print all > model_line_op.txt
+  quit
+end
 let ladder = v(vref_lo)
 set lotext = "$&ladder"
 let ladder = v(vmid)

@@ -22,6 +22,12 @@ pfd, cp and loop_cap: charge per cycle against phase offset, pulse guard
 .param charge_points = 15
 .csparam charge_points = {charge_points}
 
+* The model fit runs the missing-pulse runs with an 80 ps step limit
+* (gap_step = 80p), which moves its guard times by under 4 ps and the net
+* vctl changes by under 0.1 mV.
+.param gap_step = 40p
+.csparam gap_step = {gap_step}
+
 vsup_pfd vdd_pfd 0 {vdd}
 vsup_ovp vdd_ovp 0 {vdd}
 vsup_cp  vdd_cp  0 {vdd}
@@ -277,7 +283,7 @@ foreach freq 80 40
     let wa = tfirst - 0.5*per
     let wb = tstart + 10*per
     let ws = wb + 0.1n
-    tran 10p $&ws 0 40p
+    tran 10p $&ws 0 $&gap_step
 
     * first unpaired pulse: dn from the lone fb fall
     let tg1 = tfirst - 0.3n

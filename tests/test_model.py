@@ -128,16 +128,37 @@ def test_pump_fit_needs_only_the_charge_runs_that_the_fit_runs():
     assert pump.current(0.85) == pytest.approx(15e-6)
 
 
-def test_fit_parameters_are_parameters_of_their_decks():
+def model_bench():
     root = Path(__file__).resolve().parents[1]
     spec = importlib.util.spec_from_file_location("model_bench", root / "benches" / "model.py")
     bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(bench)
+    return bench
 
+
+def test_fit_parameters_are_parameters_of_their_decks():
+    root = Path(__file__).resolve().parents[1]
+    bench = model_bench()
     for name, values in bench.FIT_PARAMS.items():
         text = (root / "benches" / f"{name}.sp").read_text()
         for key in values:
             assert re.search(rf"^\.param\s+{key}\s*=", text, re.MULTILINE), (name, key)
+    for name, written in bench.FIT_STARTS.items():
+        text = (root / "benches" / f"{name}.sp").read_text()
+        assert re.search(r"^\.param\s+start_only\s*=\s*0\s*$", text, re.MULTILINE), name
+        assert re.search(rf"print all > {re.escape(written)}$", text, re.MULTILINE), name
+
+
+def test_start_nodes_keep_subcircuit_nodes_and_refuse_a_false_operating_point():
+    bench = model_bench()
+    voltages = {"vline": 1.8, "p0": 1.2, "xline.xs0.t": 0.31, "xl0.b2": 1.79}
+    lines = bench.start_nodes("model_line", voltages)
+    assert lines == [".nodeset v(xline.xs0.t)=0.31", ".nodeset v(xl0.b2)=1.79"]
+    voltages["xl3.b2"] = 240.0
+    with pytest.raises(RuntimeError):
+        bench.start_nodes("model_line", voltages)
+    with pytest.raises(RuntimeError):
+        bench.start_nodes("model_line", {"vline": 1.8})
 
 
 def test_fit_round_trip():
