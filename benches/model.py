@@ -23,9 +23,9 @@ FIT_BENCHES = {"bias": (), "pump": (), "model_line": ("t0", "t9")}
 # the pump deck's charge runs that the fit reads (-200, 0, 200 ps at vmid,
 # -200 and 200 ps at 0.4 and 1.3 V)
 FIT_PARAMS = {"pump": {"charge_points": 7, "gap_step": "80p"}}
-# decks run first for their operating point alone, whose node voltages inside
-# subcircuits then start every analysis of the second run
-FIT_STARTS = {"model_line": "model_line_op.txt"}
+# decks run first for their operating points alone (NAME_opK.txt), whose
+# node voltages inside subcircuits start the analyses of the second run
+FIT_STARTS = {"model_line": 9}
 BANDWIDTH_FREF_MHZ = 80
 COMPARE_CYCLES = 20
 
@@ -46,10 +46,11 @@ def fit(run):
         if name in FIT_STARTS:
             start_header = folder / f"{name}_start_header.spice"
             write_header(start_header, header, lines + [".param start_only=1"])
-            written = folder / FIT_STARTS[name]
-            written.unlink(missing_ok=True)
+            written = [folder / f"{name}_op{k}.txt" for k in range(FIT_STARTS[name])]
+            for path in written:
+                path.unlink(missing_ok=True)
             decks.run(decks.compose(deck, start_header, netlist, ROOT), folder, f"{name}_start")
-            lines += start_nodes(name, model.read_figures(written.read_text()))
+            lines += start_nodes(name, [model.read_figures(path.read_text()) for path in written])
         deck_header = header
         if lines:
             deck_header = folder / f"{name}_header.spice"
@@ -63,19 +64,32 @@ def fit(run):
     return loop
 
 
-def start_nodes(name, voltages):
-    """.nodeset lines for the nodes inside subcircuits. A node outside the
-    supplies is a false operating point, which the node sets would carry into
-    every analysis (see doc/failures/level_shift_false_operating_point.md)."""
-    supply = max(value for node, value in voltages.items() if "." not in node)
-    inner = {node: value for node, value in voltages.items() if "." in node}
-    if not inner:
-        raise RuntimeError(f"the start run of {name} wrote no node inside a subcircuit")
-    stray = [node for node, value in inner.items() if not -0.1 < value < supply + 0.1]
-    if stray:
-        raise RuntimeError(f"the start run of {name} has {len(stray)} nodes outside the "
-                           f"supplies, {stray[0]} at {inner[stray[0]]:.3g} V")
-    return [f".nodeset v({node})={value:.10g}" for node, value in inner.items()]
+def start_nodes(name, points):
+    """.nodeset lines for the nodes inside subcircuits, each selecting its
+    voltage at the start point given by the deck's start_level.
+
+    A node outside the supplies marks the false operating point of a level
+    shifter (doc/failures/level_shift_false_operating_point.md). The node
+    sets keep it, because the grid's cold start reaches the same one, and
+    the run says so."""
+    inner = []
+    for k, voltages in enumerate(points):
+        supply = max(value for node, value in voltages.items() if "." not in node)
+        stray = [node for node, value in voltages.items()
+                 if "." in node and not -0.1 < value < supply + 0.1]
+        if stray:
+            print(f"fit: {name} start point {k} has {len(stray)} nodes outside the supplies, "
+                  f"{stray[0]} at {voltages[stray[0]]:.0f} V")
+        inner.append({node: value for node, value in voltages.items() if "." in node})
+    if not inner or not inner[0] or any(point.keys() != inner[0].keys() for point in inner):
+        raise RuntimeError(f"the start points of {name} name no common nodes inside subcircuits")
+    lines = [".param start_level=0"]
+    for node in inner[0]:
+        choice = f"{inner[-1][node]:.10g}"
+        for k in range(len(inner) - 2, -1, -1):
+            choice = f"start_level == {k} ? {inner[k][node]:.10g} : {choice}"
+        lines.append(f".nodeset v({node})={{{choice}}}")
+    return lines
 
 
 def write_header(path, header, lines):

@@ -8,12 +8,15 @@ model_line: line delay against vctl in every band, and where the line dies
 .csparam vsup={vdd}
 
 * The fit runs the deck twice. The first run (start_only = 1) writes the
-* operating point and stops, and the fit passes the node voltages inside
-* the subcircuits to the second run as .nodeset lines. From them a grid
-* point's operating point took 7 to 13 Newton iterations at tt, where a
-* cold start fails the direct Newton start and takes about 400 of gmin
-* stepping.
+* operating point at each control level and stops. The fit passes the node
+* voltages inside the subcircuits to the second run as .nodeset lines that
+* select the level by start_level, and the grid resets the circuit at each
+* level. From them a point's operating point converges in a few Newton
+* iterations to the gmin-stepping solution within nanovolts, where a cold
+* start fails the direct Newton start and takes about 400 iterations of
+* gmin stepping. The band does not change the operating point.
 .param start_only = 0
+.param start_level = 0
 .csparam start_only = {start_only}
 
 * ============================================================================
@@ -77,16 +80,11 @@ option noinit
 * ============================================================================
 * Window levels
 * ============================================================================
-* The cold start goes straight to gmin stepping. With node sets a point
-* whose Newton start fails still goes on to it.
+* The cold start goes straight to gmin stepping.
 if start_only = 1
   option noopiter
 end
 op
-if start_only = 1
-  print all > model_line_op.txt
-  quit
-end
 let ladder = v(vref_lo)
 set lotext = "$&ladder"
 let ladder = v(vmid)
@@ -120,17 +118,34 @@ let level[8] = vsup
 let last = vector(9)*0
 let failed = 0
 
-foreach band 0 1 2 3 4 5 6 7
-  let b = $band
-  let bit0 = vsup*(b - 2*floor(b/2))
-  let bit1 = vsup*(floor(b/2) - 2*floor(b/4))
-  let bit2 = vsup*floor(b/4)
-  alter vband0 dc = $&bit0
-  alter vband1 dc = $&bit1
-  alter vband2 dc = $&bit2
+* start points, band 0
+if start_only = 1
   foreach k 0 1 2 3 4 5 6 7 8
     let v = level[$k]
     alter vctl dc = $&v
+    op
+    set written = "model_line_op{$k}.txt"
+    print all > $written
+    destroy all
+  end
+  quit
+end
+
+* The reset applies the level's node sets, and restores every source to
+* its line in the deck.
+foreach k 0 1 2 3 4 5 6 7 8
+  alterparam start_level = $k
+  reset
+  let v = level[$k]
+  alter vctl dc = $&v
+  foreach band 0 1 2 3 4 5 6 7
+    let b = $band
+    let bit0 = vsup*(b - 2*floor(b/2))
+    let bit1 = vsup*(floor(b/2) - 2*floor(b/4))
+    let bit2 = vsup*floor(b/4)
+    alter vband0 dc = $&bit0
+    alter vband1 dc = $&bit1
+    alter vband2 dc = $&bit2
 
     * The stop command ends the run at phi9's first fall. A point that runs
     * to the bound, 3.7 times the last band's delay at this level and
@@ -167,6 +182,9 @@ end
 * through delays of about 2.2 to 1.1 periods. The model counts a step as
 * dead when its phi9 swing in the last cycle is under half of the largest
 * step's, and takes the line as dead above the last dead step's delay.
+* The run starts with the clock low, far from every node set, so its
+* operating point goes straight to gmin stepping as in a cold start.
+option noopiter
 alter vband0 dc = $&vsup
 alter vband1 dc = 0
 alter vband2 dc = 0

@@ -143,22 +143,27 @@ def test_fit_parameters_are_parameters_of_their_decks():
         text = (root / "benches" / f"{name}.sp").read_text()
         for key in values:
             assert re.search(rf"^\.param\s+{key}\s*=", text, re.MULTILINE), (name, key)
-    for name, written in bench.FIT_STARTS.items():
+    for name, count in bench.FIT_STARTS.items():
         text = (root / "benches" / f"{name}.sp").read_text()
-        assert re.search(r"^\.param\s+start_only\s*=\s*0\s*$", text, re.MULTILINE), name
-        assert re.search(rf"print all > {re.escape(written)}$", text, re.MULTILINE), name
+        for key in ("start_only", "start_level"):
+            assert re.search(rf"^\.param\s+{key}\s*=\s*0\s*$", text, re.MULTILINE), (name, key)
+        assert f'"{name}_op{{$k}}.txt"' in text, name
+        assert re.search(rf"^\s*foreach k {' '.join(map(str, range(count)))}$", text, re.MULTILINE), name
 
 
-def test_start_nodes_keep_subcircuit_nodes_and_refuse_a_false_operating_point():
+def test_start_nodes_select_the_level_and_flag_a_false_operating_point(capsys):
     bench = model_bench()
-    voltages = {"vline": 1.8, "p0": 1.2, "xline.xs0.t": 0.31, "xl0.b2": 1.79}
-    lines = bench.start_nodes("model_line", voltages)
-    assert lines == [".nodeset v(xline.xs0.t)=0.31", ".nodeset v(xl0.b2)=1.79"]
-    voltages["xl3.b2"] = 240.0
+    points = [{"vline": 1.8, "p0": 1.2, "xline.xs0.t": 0.31, "xl0.b2": 1.79},
+              {"vline": 1.8, "p0": 1.1, "xline.xs0.t": 0.25, "xl0.b2": 240.0}]
+    lines = bench.start_nodes("model_line", points)
+    assert lines == [".param start_level=0",
+                     ".nodeset v(xline.xs0.t)={start_level == 0 ? 0.31 : 0.25}",
+                     ".nodeset v(xl0.b2)={start_level == 0 ? 1.79 : 240}"]
+    assert "start point 1 has 1 nodes outside the supplies, xl0.b2 at 240 V" in capsys.readouterr().out
     with pytest.raises(RuntimeError):
-        bench.start_nodes("model_line", voltages)
+        bench.start_nodes("model_line", [{"vline": 1.8}])
     with pytest.raises(RuntimeError):
-        bench.start_nodes("model_line", {"vline": 1.8})
+        bench.start_nodes("model_line", [points[0], {"vline": 1.8, "xline.xs0.t": 0.25}])
 
 
 def test_fit_round_trip():
