@@ -23,8 +23,8 @@ pfd, cp and loop_cap: charge per cycle against phase offset, pulse guard
 .csparam charge_points = {charge_points}
 
 * The model fit runs the missing-pulse runs with an 80 ps step limit
-* (gap_step = 80p), which moves its guard times by under 4 ps and the net
-* vctl changes by under 0.1 mV.
+* (gap_step = 80p), which moved the guard times by up to 4 ps and the net
+* vctl changes by up to 0.14 mV at tt, ss and ff.
 .param gap_step = 40p
 .csparam gap_step = {gap_step}
 
