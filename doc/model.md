@@ -68,15 +68,17 @@ Lock figures are in reference cycles, worst over 40, 60 and 80 MHz and every ban
 
 ## 5. Fit run time
 
-Every model, loop and logic run fits the model again, so the fit runs eleven times in a sign-off. Each point of the model_line grid is one transient from the operating point at its band and control level. A `stop when v(p9) < v(n9)` ends the run at the first timepoint after phi9's fall, so no point is run twice and no run goes on past its edge. The run's bound is 2.56 (1.5 ns + 1.43 D), with D the delay of the band before at the same level (25 ns for band 0). That is the longest of the three tries of the former search, so a point without an edge is still marked dead (-1) where it was before. The grid uses KLU and starts its operating points with gmin stepping (noopiter), because every one of them failed the direct Newton start and went to gmin stepping anyway. The pump deck runs 7 of its 15 charge runs in the fit (`.param charge_points = 7` in the fit's header), the ones whose figures the fit reads. Its guard, gap and override runs and the pump bench's own run are unchanged: a design run of the pump bench at tt with this deck printed a log equal to the committed deck's in every line but cpu_s (runs pump_old_tt and pump_new_tt).
+### 5.1 Grid runs and solver
 
-The point's delay does not depend on where its run ends. At ss, band 7 at 0 V, runs ended at 88, 95 and 150 ns and by the stop command gave the same phi9 time (86.80016 ns), and a run ended 20 ps after the crossing moved it by 0.3 ps (single-point runs /tmp/tenon_runs/fit/pt/ss7_*, started without the sign-off's spice init file). Delays do move by a few ps with the linear solver. KLU and Sparse order the matrix differently, and at some points the roundoff turns one step decision the other way. The time grid then changes, and with it the integration error of the 200 ps step limit (doc/failures/model_line_step_limit.md). A single point at tt, band 3 at the lower window midpoint, gave 24.3980 ns in 226 timepoints with Sparse and 24.3943 ns in 231 timepoints with KLU, with or without noopiter, which are the committed and the new grid's values (runs /tmp/tenon_runs/fit/pt/op3_*).
+Every model, loop and logic run fits the model again, so the fit runs eleven times in a sign-off. Each point of the model_line grid is one transient from the operating point at its band and control level. A `stop when v(p9) < v(n9)` ends the run at the first timepoint after phi9's fall, so no point is run twice and no run goes on past its edge. The run's bound is 2.56 (1.5 ns + 1.43 D), with D the delay of the band before at the same level (25 ns for band 0). That is the longest of the three tries of the former search, so a point without an edge is still marked dead (-1) where it was before. The grid uses KLU, and its operating points start from node sets (section 5.3).
 
-Run together at tt through the fit's composition (runs pair_old_tt and pair_new_tt), the committed and the new model_line decks took 668.7 and 466.8 s of CPU (ratio 0.70) and 165,604 and 106,844 Newton iterations (0.65). About 30,000 of the new deck's iterations are its 73 operating points, at about 410 each in single-point runs, so the operating points take about a quarter of the deck's work. Run together in the same way, the pump deck took 263.5 s in full and 233.7 s with the fit's seven charge runs (runs pumpfit_full_tt and pumpfit_fit_tt), because its guard and gap runs, which the fit reads, take most of its time.
+The point's delay does not depend on where its run ends. At ss, band 7 at 0 V, runs ended at 88, 95 and 150 ns and by the stop command gave the same phi9 time (86.80016 ns), and a run ended 20 ps after the crossing moved it by 0.3 ps (single-point runs /tmp/tenon_runs/fit/pt/ss7_*, started without the sign-off's spice init file). Delays do move by a few ps with the linear solver. KLU and Sparse order the matrix differently, and at some points the roundoff turns one step decision the other way. The time grid then changes, and with it the integration error of the 200 ps step limit (doc/failures/model_line_step_limit.md). A single point at tt, band 3 at the lower window midpoint, gave 24.3980 ns in 226 timepoints with Sparse and 24.3943 ns in 231 timepoints with KLU, with or without noopiter, which are the former and the stop-time grid's values (runs /tmp/tenon_runs/fit/pt/op3_*).
 
-The following table compares the model bench with the committed fit and with this fit at each corner (design runs of `signoff sim signoff/dll.toml model --samples 0` on the schematic, runs old_model_C and new_model_C under /tmp/tenon_runs/fit). The runs were not started together, on a machine loaded with five to eight runs, so their CPU times are a guide only.
+Run together at tt through the fit's composition (runs pair_old_tt and pair_new_tt of that change), the former and the stop-time model_line decks took 668.7 and 466.8 s of CPU (ratio 0.70) and 165,604 and 106,844 Newton iterations (0.65). About 30,000 of the new deck's iterations are its 73 operating points, at about 410 each in single-point runs, so the operating points take about a quarter of the deck's work. Run together in the same way, the pump deck took 263.5 s in full and 233.7 s with the fit's seven charge runs (runs pumpfit_full_tt and pumpfit_fit_tt), because its guard and gap runs, which the fit reads, take most of its time.
 
-| Corner | Grid runs, committed / new | Largest delay change | model_line CPU (s) | pump CPU (s) | Model bench CPU (s) |
+The following table compares the model bench with the former fit and with the stop-time fit at each corner (design runs of `signoff sim signoff/dll.toml model --samples 0` on the schematic, runs old_model_C and new_model_C under /tmp/tenon_runs/fit). The runs were not started together, on a machine loaded with five to eight runs, so their CPU times are a guide only.
+
+| Corner | Grid runs, former / stop time | Largest delay change | model_line CPU (s) | pump CPU (s) | Model bench CPU (s) |
 |--------|----------------------------|----------------------|--------------------|--------------|---------------------|
 | tt | 104 / 72 | -3.9 ps (band 5, lower midpoint, 0.013%) | 692.2 / 431.9 | 241.8 / 199.7 | 964.5 / 674.4 |
 | ss | 103 / 72 | +4.1 ps (band 1 at vdd, 0.035%) | 616.6 / 383.7 | 245.4 / 216.0 | 905.8 / 636.6 |
@@ -84,7 +86,7 @@ The following table compares the model bench with the committed fit and with thi
 
 Every lock row, the lock output cycles and the fit lines are the same at all three corners, except band 0 at vref_hi at ss (11.37 against 11.36 ns, a change of 1.6 ps). The dead-limit swings move by up to 4.3 mV (ff, step 4, 240 mV against a dead threshold of 383 mV) and every step keeps its side of the threshold. The following table gives the other figures that changed.
 
-| Corner | Figure | Committed fit | This fit |
+| Corner | Figure | Former fit | Stop-time fit |
 |--------|--------|---------------|----------|
 | tt | bandwidth_max_mhz | 4.565 | 4.566 |
 | tt | release_under_max_tref | 1.3484 | 1.3486 |
@@ -95,3 +97,87 @@ Every lock row, the lock output cycles and the fit lines are the same at all thr
 | ff | largest under release at 60 MHz (Tref) | 1.3389 | 1.3392 |
 
 The bandwidths move by more than the delays because the gain at a window end comes from the slope to the next level, and at ss the 0.4 V level lies 29 mV below vref_lo (0.429 V) and at ff the 1.3 V level 9 mV below vref_hi (1.309 V). A 3 ps change over such a step changes the slope by a few tenths of a percent.
+
+### 5.2 Where the time goes
+
+A copy of the model_line deck of revision 52c83d9 with CPU marks between its analyses was run at tt through the fit's composition (design run on the schematic, /tmp/tenon_runs/fit/prof_tt). The following table gives its parts. The CPU of the grid's operating points is estimated from single operating points, which took about 1.03 s each (runs /tmp/tenon_runs/fit/optest/op_A), and the transients take the rest of the grid's 343.2 s.
+
+| Part | Analyses | Timepoints | Newton iterations | CPU (s) |
+|------|----------|------------|-------------------|---------|
+| Deck load and window levels | 1 | | 394 | 9.5 |
+| Grid operating points | 72 | | 25,696 | about 74 |
+| Grid transients | 72 | 16,801 | 61,794 | about 269 |
+| Dead-limit run | 1 | 4,343 | 18,960 | 58.5 |
+| Whole deck | | 21,144 | 106,844 | 411.2 |
+
+The transients grow with the delay. A band's points took 5,774 Newton iterations in band 0 and 9,616 in band 7, and band 7 at 0 V took 499 timepoints against 127 for band 0 at vdd. Most of them are set by the 200 ps step limit.
+
+The fit's pump deck of the same revision, run alone at tt with the same marks (run /tmp/tenon_runs/fit/pumpprof/pump_prof), took 187.8 s. The following table splits it.
+
+| Part | Runs | CPU (s) |
+|------|------|---------|
+| Deck load and charge runs | 7 | 71.9 |
+| Override runs | 2 | 15.5 |
+| Missing-pulse runs at 80 MHz | 2 | 40.8 |
+| Missing-pulse runs at 40 MHz | 2 | 59.6 |
+
+The bias deck took 10.6 s in the same run as the grid.
+
+### 5.3 Operating points from node sets
+
+A cold operating point of the grid deck fails the direct Newton start, even with 1,000 iterations (run optest/op_E), and takes 375 to 444 iterations of gmin stepping. Source stepping and a gmin factor of 100 took as many (runs op_C and op_D). Node sets on every node inside the subcircuits, taken from a solved operating point, let the direct start converge in 7 to 13 iterations (run op_Z). Node sets on one part of the circuit alone (the bias block, the deck's own nets, the replica and its rails, the stages' tails, the driver or the band capacitors' plates) did not help (runs op_M, op_P, op_T, op_U, op_V, op_X and op_Y1 to op_Y4).
+
+The fit therefore runs the model_line deck twice. The first run (`.param start_only = 1`) solves the window levels and then the operating point at each of the nine control levels in band 0, each by gmin stepping from a cold start as the grid did before, writes the node voltages to model_line_op0.txt to model_line_op8.txt and stops. benches/model.py turns the nodes inside subcircuits into `.nodeset` lines whose value is chosen by the parameter start_level, and adds them to the second run's header. The grid then runs level by level, and at each level `alterparam start_level` and `reset` apply that level's node sets and restore every source. The band does not change the operating point, so a point converges to within nanovolts of the gmin-stepping solution of the former grid, and its transient repeats the former one. The dead-limit run starts with the clock low, far from every node set, so it keeps gmin stepping (noopiter).
+
+Node sets taken from a single operating point for every level converged within Newton's tolerance of the solution but not to the former point, and moved the gain at ff by up to 6% (doc/failures/model_line_single_nodeset.md).
+
+The cold start reaches the false operating point of some level shifters (doc/failures/level_shift_false_operating_point.md), in the former grid as in this one. The start runs found it at 0.4 V at tt (xl5.b2 at 240 V) and at six of the nine levels at ss (b2 of one to four shifters near 797 V, four at the lower window midpoint), and at no level at ff. The fit keeps these points, so that the grid's delays stay those of the former grid, and prints a line for each start point with a node outside the supplies, for example `fit: model_line start point 1 has 2 nodes outside the supplies, xl5.b2 at 240 V`. The single node set, which avoids them, moved the delays at 0.4 V at tt by -3.7 to -5.3 ps and those at the lower window midpoint at ss by +4.0 to +5.1 ps. A grid without the false points therefore changes the fit by a few ps at those levels, and is a change of the level shifter or of the grid's start, not made here.
+
+### 5.4 Pump deck in the fit
+
+The pump deck runs 7 of its 15 charge runs in the fit (`.param charge_points = 7` in the fit's header), the ones whose figures the fit reads. The pump bench's own run was unchanged by that cut, whose design run at tt printed a log equal to the former deck's in every line but cpu_s (runs pump_old_tt and pump_new_tt of that change). The fit also runs the four missing-pulse runs with an 80 ps step limit instead of 40 ps (`.param gap_step = 80p` in the fit's header). Their guard times moved by up to 3.8 ps and the net vctl changes by up to 0.14 mV at tt, ss and ff (pump logs of the runs in section 5.5). The pump bench's own run keeps 40 ps, and a design run of it at tt printed a log equal to that of revision 52c83d9 in every line but cpu_s (runs /tmp/tenon_runs/fit/pump_own_old_tt and pump_own_new_tt). A coarser step on the charge runs moved the pump gain by up to 1.3% and was not taken (doc/failures/pump_fit_charge_step.md).
+
+### 5.5 Comparison with revision 52c83d9
+
+The model bench was run with the fit of revision 52c83d9 and with this fit at each corner (design runs of `signoff sim signoff/dll.toml model --samples 0` on the schematic). At tt the two runs were started together (runs /tmp/tenon_runs/fit/final_old_tt and final_new_tt). At ss and ff the runs of revision 52c83d9 (final_old_ss and final_old_ff) ran earlier than those of this fit (final_model_ss and final_model_ff), on a machine loaded with six to eight runs, so their CPU times are a guide only. The model_line column leaves out the start run, which prints no CPU time and took about 11 s at tt by difference from the bench's total. The following table gives the CPU times.
+
+| Corner | Model bench (s) | Ratio | model_line (s) | pump (s) |
+|--------|-----------------|-------|----------------|----------|
+| tt, together | 661.8 / 534.4 | 0.81 | 395.3 / 312.1 | 224.3 / 174.1 |
+| ss | 581.7 / 497.6 | 0.86 | 400.0 / 289.3 | 136.0 / 163.3 |
+| ff | 790.0 / 590.2 | 0.75 | 549.3 / 353.1 | 194.4 / 187.3 |
+
+Every lock row, every lock case, the lock output cycles and the dead limit are the same at all three corners. Every grid delay and window level is equal to the printed digits at tt and ff. At ss five points moved by up to 0.6 ps (band 2 at vref_lo, +0.6 ps), most likely where the former grid's cold start in that band reached a different set of stuck shifters than band 0's (not checked). The dead-limit swings moved by up to 0.86 mV (ff, step 6), and every step kept its side of the threshold. The model bench's output differs from that of revision 52c83d9 only in the lines of the following table and in the new lines on false start points.
+
+| Corner | Line | 52c83d9 | This fit |
+|--------|------|---------|----------|
+| tt | under override releases at 40 MHz | 1.3257 to 1.3486 Tref | 1.3258 to 1.3486 Tref |
+| ss | fit line of band 2, delay at vref_lo | 28.97 ns | 28.98 ns |
+| ss | bandwidth_max_mhz | 3.031 | 3.033 |
+| ss | loop_gain_max | 0.2110 | 0.2111 |
+| ff | fit line, pump guard | 8.36 ns | 8.37 ns |
+
+The pump's missing-pulse figures moved as follows (fit pump logs of the same runs).
+
+| Corner | Largest guard change | Largest net vctl change |
+|--------|----------------------|-------------------------|
+| tt | +3.8 ps (40 MHz, held low) | -74 uV (80 MHz, held low) |
+| ss | +3.2 ps (40 MHz, held high) | +135 uV (40 MHz, held low) |
+| ff | +1.6 ps (40 MHz, held low) | +45 uV (80 MHz, held low) |
+
+### 5.6 Levers not taken
+
+The following notes record the levers that were tried and not taken.
+
+| Note | Lever | Why not |
+|------|-------|---------|
+| doc/failures/model_line_fewer_levels.md | seven control levels a band | the gain at the window's ends moves |
+| doc/failures/model_line_shifter_cut.md | level shifters cut after their second stage | delays move by up to 0.18% |
+| doc/failures/model_line_step_limit.md | 400 ps step limit | delays move by up to 20 ps |
+| doc/failures/model_line_three_stages.md | delay from three stages, scaled to nine | delays move by -0.19 to +0.04% with the level |
+| doc/failures/model_line_bypass.md | device bypass | delays move by up to 56 ps |
+| doc/failures/model_line_dead_limit_cycles.md | fewer cycles a dead-limit step | the line wakes at 0.5 V only in the fourth cycle at tt |
+| doc/failures/model_line_single_nodeset.md | one node set for every level | the gain at ff moves by up to 6% |
+| doc/failures/pump_fit_charge_step.md | 40 ps step on the pump's charge runs | the pump gain moves by up to 1.3% |
+
+What is left of the fit's CPU is the grid's transients, which the 200 ps step limit sets, the dead-limit run, and the pump's charge and missing-pulse runs.

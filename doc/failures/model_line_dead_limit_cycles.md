@@ -13,7 +13,7 @@ The dead-limit run of the model_line deck took 58.5 of the deck's 411.2 s of CPU
 
 ## 2. Cause
 
-The line wakes at 0.5 V only in the fourth cycle of the step, and the alive steps still grow by 2 to 3% in their last cycle. The fit takes the line as dead above the last step whose swing is under half of the largest, so with three cycles the 0.5 V step would count as dead and the dead limit would move from the delay at 0.4 V to the delay at 0.5 V. At ss the 0.6 V step swings 0.224 V against a threshold of 0.280 V (model bench run /tmp/tenon_runs/fit/old_model_ss), so that corner has no margin either.
+The line wakes at 0.5 V only in the fourth cycle of the step, and the alive steps still grow by 2 to 3% in their last cycle. The fit takes the line as dead above the last step whose swing is under half of the largest, so with three cycles the 0.5 V step would count as dead and the dead limit would move from the delay at 0.4 V to the delay at 0.5 V. At ss the 0.6 V step swings 0.224 V against a threshold of 0.280 V (model bench run /tmp/tenon_runs/fit/final_old_ss), so that corner has no margin either.
 
 ## 3. Fix
 

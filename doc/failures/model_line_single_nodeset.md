@@ -2,7 +2,7 @@
 
 ## 1. Symptom
 
-A first version of the grid's node sets took every node voltage from one operating point, the window op at 0.85 V in band 0, for all 72 points. Its operating points converged in 7 to 14 Newton iterations, and the model bench took 558.5 s of CPU against 637.5 s for the committed deck, run together at tt (ratio 0.88, design runs on the schematic, /tmp/tenon_runs/fit/ns1_new_tt and ns1_old_tt). Against the committed deck (runs old_model_C and ns1_model_C, not started together at ss and ff) the delays moved as follows.
+A first version of the grid's node sets took every node voltage from one operating point, the window op at 0.85 V in band 0, for all 72 points. Its operating points converged in 7 to 14 Newton iterations, and the model bench took 558.5 s of CPU against 637.5 s for the committed deck, run together at tt (ratio 0.88, design runs on the schematic, /tmp/tenon_runs/fit/ns1_new_tt and ns1_old_tt). Against the committed deck (runs final_old_C and ns1_model_C at ss and ff, not started together) the delays moved as follows.
 
 | Corner | Delay changes | Figures that moved |
 |--------|---------------|--------------------|
@@ -14,8 +14,8 @@ A first version of the grid's node sets took every node voltage from one operati
 
 Newton's method from a distant start stops within its tolerance of the solution, not at the point that gmin stepping reaches. At 0.85 V the two differed by up to 0.18 mV on the replica's nodes, and such a start moves a delay by a few ps. At ff the 1.3 V level lies 9 mV below vref_hi, so the gain at vref_hi comes from the delay difference over 9 mV, and 4 ps there change g by several percent.
 
-The uniform shift at 0.4 V at tt has a second cause. The cold start at that level, in every band, reaches the false operating point of the tap 5 level shifter (xl5.b2 at 240 V, doc/failures/level_shift_false_operating_point.md), which the start run of the final version reports. The single node set avoids it, so the committed delays at 0.4 V at tt carry a shifter stuck at the false point.
+The uniform shifts at single levels have a second cause. The cold start reaches the false operating point of some level shifters (doc/failures/level_shift_false_operating_point.md), which the start run of the final version reports: at 0.4 V at tt (xl5.b2 at 240 V), and at six levels at ss, with four stuck shifters at the lower window midpoint. The single node set avoids them, so the committed delays at those levels carry shifters stuck at the false point.
 
 ## 3. Fix
 
-The start run now writes the operating point at each of the nine levels, from the same cold gmin stepping as the committed grid, and each level's points start from their own level's node sets. They converge to the committed operating points within nanovolts and give the committed delays (doc/model.md, section 5). The false operating point at 0.4 V at tt is kept with them, and the fit prints a line for it. Removing it moves the delays at that level by about -5 ps and belongs to the level shifter or to a change of the grid's start.
+The start run now writes the operating point at each of the nine levels, from the same cold gmin stepping as the committed grid, and each level's points start from their own level's node sets. They converge to the committed operating points within nanovolts and give the committed delays (doc/model.md, section 5). The false operating points are kept with them, and the fit prints a line for each. Removing them moves the delays at those levels by up to about 5 ps and belongs to the level shifter or to a change of the grid's start.
