@@ -11,10 +11,10 @@ model_line: line delay against vctl in every band, and where the line dies
 * operating point at each control level and stops. The fit passes the node
 * voltages inside the subcircuits to the second run as .nodeset lines that
 * select the level by start_level, and the grid resets the circuit at each
-* level. From them a point's operating point converges in a few Newton
-* iterations to the gmin-stepping solution within nanovolts, where a cold
-* start fails the direct Newton start and takes about 400 iterations of
-* gmin stepping. The band does not change the operating point.
+* level. From them a point's operating point converges in 7 to 9 Newton
+* iterations at tt to within nanovolts of the gmin-stepping solution, where
+* a cold start fails the direct Newton start and takes about 400 iterations
+* of gmin stepping. The band does not change the operating point.
 .param start_only = 0
 .param start_level = 0
 .csparam start_only = {start_only}

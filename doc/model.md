@@ -127,7 +127,7 @@ The bias deck took 10.6 s in the same run as the grid.
 
 A cold operating point of the grid deck fails the direct Newton start, even with 1,000 iterations (run optest/op_E), and takes 375 to 444 iterations of gmin stepping. Source stepping and a gmin factor of 100 took as many (runs op_C and op_D). Node sets on every node inside the subcircuits, taken from a solved operating point, let the direct start converge in 7 to 13 iterations (run op_Z). Node sets on one part of the circuit alone (the bias block, the deck's own nets, the replica and its rails, the stages' tails, the driver or the band capacitors' plates) did not help (runs op_M, op_P, op_T, op_U, op_V, op_X and op_Y1 to op_Y4).
 
-The fit therefore runs the model_line deck twice. The first run (`.param start_only = 1`) solves the window levels and then the operating point at each of the nine control levels in band 0, each by gmin stepping from a cold start as the grid did before, writes the node voltages to model_line_op0.txt to model_line_op8.txt and stops. benches/model.py turns the nodes inside subcircuits into `.nodeset` lines whose value is chosen by the parameter start_level, and adds them to the second run's header. The grid then runs level by level, and at each level `alterparam start_level` and `reset` apply that level's node sets and restore every source. The band does not change the operating point, so a point converges to within nanovolts of the gmin-stepping solution of the former grid, and its transient repeats the former one. The dead-limit run starts with the clock low, far from every node set, so it keeps gmin stepping (noopiter).
+The fit therefore runs the model_line deck twice. The first run (`.param start_only = 1`) solves the window levels and then the operating point at each of the nine control levels in band 0, each by gmin stepping from a cold start as the grid did before, writes the node voltages to model_line_op0.txt to model_line_op8.txt and stops. benches/model.py turns the nodes inside subcircuits into `.nodeset` lines whose value is chosen by the parameter start_level, and adds them to the second run's header. The grid then runs level by level, and at each level `alterparam start_level` and `reset` apply that level's node sets and restore every source. The band does not change the operating point, so a point converges to within nanovolts of the gmin-stepping solution of the former grid, and its transient repeats the former one. In a copy of this deck with the same marks, run at tt (run /tmp/tenon_runs/fit/prof_final_tt), the grid's operating points took 7 to 9 Newton iterations each, 520 in all against 25,696 in the run of section 5.2, and the deck took 296.1 s. The dead-limit run starts with the clock low, far from every node set, so it keeps gmin stepping (noopiter).
 
 Node sets taken from a single operating point for every level converged within Newton's tolerance of the solution but not to the former point, and moved the gain at ff by up to 6% (doc/failures/model_line_single_nodeset.md).
 
