@@ -70,7 +70,7 @@ Lock figures are in reference cycles, worst over 40, 60 and 80 MHz and every ban
 
 ### 5.1 Grid runs and solver
 
-Every model, loop and logic run fits the model again, so the fit runs eleven times in a sign-off. Each point of the model_line grid is one transient from the operating point at its band and control level. A `stop when v(p9) < v(n9)` ends the run at the first timepoint after phi9's fall, so no point is run twice and no run goes on past its edge. The run's bound is 2.56 (1.5 ns + 1.43 D), with D the delay of the band before at the same level (25 ns for band 0). That is the longest of the three tries of the former search, so a point without an edge is still marked dead (-1) where it was before. The grid uses KLU, and its operating points start from node sets (section 5.3).
+Every model, loop and logic run fits the model again, so the fit runs nine times in a sign-off (the model and loop benches at three corners, the logic bench and the two fault runs). Each point of the model_line grid is one transient from the operating point at its band and control level. A `stop when v(p9) < v(n9)` ends the run at the first timepoint after phi9's fall, so no point is run twice and no run goes on past its edge. The run's bound is 2.56 (1.5 ns + 1.43 D), with D the delay of the band before at the same level (25 ns for band 0). That is the longest of the three tries of the former search, so a point without an edge is still marked dead (-1) where it was before. The grid uses KLU, and its operating points start from node sets (section 5.3).
 
 The point's delay does not depend on where its run ends. At ss, band 7 at 0 V, runs ended at 88, 95 and 150 ns and by the stop command gave the same phi9 time (86.80016 ns), and a run ended 20 ps after the crossing moved it by 0.3 ps (single-point runs /tmp/tenon_runs/fit/pt/ss7_*, started without the sign-off's spice init file). Delays do move by a few ps with the linear solver. KLU and Sparse order the matrix differently, and at some points the roundoff turns one step decision the other way. The time grid then changes, and with it the integration error of the 200 ps step limit (doc/failures/model_line_step_limit.md). A single point at tt, band 3 at the lower window midpoint, gave 24.3980 ns in 226 timepoints with Sparse and 24.3943 ns in 231 timepoints with KLU, with or without noopiter, which are the former and the stop-time grid's values (runs /tmp/tenon_runs/fit/pt/op3_*).
 
