@@ -258,10 +258,13 @@ runs and is not met yet and stands there with its figure.
      - The sign-off fills CI's time, so no later part can land.
      - blocks the remaining parts
      - Decks that keep every row, corner and sample at less CPU: the line
-       grid stops each run at phi9's fall with KLU, the fit runs only the
-       pump deck's charge runs that it reads, and the corrector benches use
-       KLU. 0.87 of the run on record, not yet half (doc/cpu_time.md,
-       sections 8 and 9).
+       grid stops each run at phi9's fall with KLU and starts its operating
+       points from node sets, the fit runs only the pump deck's charge runs
+       that it reads, the tuning and drift benches stop at phi9's fall, and
+       the edges and corrector benches use KLU. About 0.83 of the run on
+       record by pairs, not yet half; a faster corrector and ties on the
+       band capacitors' bottom plates were measured on their own benches and
+       are not in the design yet (doc/cpu_time.md, sections 8 to 10).
      - .ci/run prints each run's CPU and the total; pairs of runs tabled in
        doc/cpu_time.md (open, find_ci_wall_time)
    * - M3

@@ -216,3 +216,48 @@ The loop runs, budgeted by cycles (finding M13), are given in the following tabl
 | step window | 12 | 551.7 | 46.0 | 900 |
 
 The loop bench's whole runs took 1246 to 1597 s with the fit, over the plan's 1200 s at ss and ff. The tracking runs are about twice their budget, since they need 30 cycles where the plan allows 15 (doc/failures/tracking_bench_cycles.md).
+
+## 10. Second round of cuts
+
+The decks below were changed after the run of section 9. Each pair was started together at one corner against the deck of revision "CPU notes, README, review table and pending list: the sign-off run with the cheaper fit, edges and corrector benches", one ngspice thread each on the shared machine (design runs, schematic, no mismatch samples).
+
+| Bench | Change | Pair | Old (s) | New (s) | Ratio | Figures |
+|-------|--------|------|---------|---------|-------|---------|
+| drift | each point ends at phi9's fall (`stop when`), gmin stepping from the start | tt | 810.1 | 677.5 | 0.84 | equal at tt, ss and ff (doc/failures/tuning_drift_stop_time.md, section 5) |
+| tuning | points without a swing window end at phi9's fall, gmin stepping from the start | tt | 412.1 | 365.4 | 0.89 | equal at tt and ff, 0.4 V points at ss within 0.4 ps a stage (same note) |
+| model (whole fit) | the line grid's operating points start from node sets of a first run, the fit's pump deck runs its missing-pulse runs at an 80 ps step | tt | 661.8 | 534.4 | 0.81 | lock rows equal at tt, ss and ff, bandwidth and g within 0.1% (doc/model.md, section 5) |
+
+The following table applies these ratios to the estimate of section 8. A bench that holds the fit takes the fit's ratio for about half of its CPU in the loop bench, about two thirds in the fault runs and all of it in the model and logic benches. This is an estimate from pairs, not a measured sign-off.
+
+| Bench | Estimate of section 8 (s) | Ratio | Estimate (s) |
+|-------|---------------------------|-------|--------------|
+| edges | 13,420 | 1 | 13,420 |
+| tracking | 6,994 | 1 | 6,994 |
+| loop | 4,916 | 0.90 | 4,449 |
+| faults | 2,894 | 0.87 | 2,527 |
+| model | 2,814 | 0.81 | 2,279 |
+| corrector | 2,217 | 1 | 2,217 |
+| tuning | 1,611 | 0.89 | 1,429 |
+| drift | 1,530 | 0.84 | 1,279 |
+| loop, override starts | 1,395 | 1 | 1,395 |
+| corrector_rails | 1,046 | 1 | 1,046 |
+| override_step | 951 | 1 | 951 |
+| logic | 604 | 0.81 | 489 |
+| pump, step, pfd_sign, sampler, tail, bias | 1,545 | 1 | 1,545 |
+| Total | 41,937 | 0.95 | 40,020 |
+
+These cuts bring the sign-off to about 0.83 of the run on record. The bench-side levers are nearly spent. The edges and tracking benches, 0.51 of what is left, are long because states of the circuit settle slowly, so the next cuts are changes to the circuit (section 10.1).
+
+### 10.1 Circuit levers measured outside the sign-off
+
+Two changes to the circuit were run on their own benches and on a 14-cycle copy of the edges deck, outside the sign-off and on the schematic. Neither is in the design yet, because the whole sign-off has not run with either. Every bench that holds the line or the corrector starts from presets that were read with today's circuit.
+
+The corrector's control capacitors were cut from 1 pF to 0.7 pF, so that the loop removes about 0.65 to 0.8 of phi0's duty error a cycle at ss and 80 MHz, 0.45 to 0.55 at tt and 0.3 to 0.45 at ff, where 1 pF removes about 0.4 (smaller capacitors overshoot at ss and 80 MHz, where phi0 reaches the pump most of a cycle late). Every corrector and corrector_rails row stayed met at tt, ss and ff and with the mismatch samples at tt, and the corrector benches could then run 34 and 64 cycles instead of 50 and 80, with ratios of 0.80 and 0.89 in pairs at tt. It does not shorten the edges run. With either corrector, period_dj_pp at ss and 80 MHz still moves about 2 ps a cycle at cycle 14 (72.1 ps in the measured cycle, 63.6 ps at cycle 14 with 1 pF), and the faster corrector answers the start harder there.
+
+The floating bottom plates of the switched-off band capacitors were given a minimum PMOS tie to their own top plate, gated by the band bit, so that an off capacitor sits at its tap's level and has nothing to settle. In the 14-cycle edges copy, period_dj_pp came within 2 ps of its cycle-14 value from cycle 8 at ss and 80 MHz (20.95 ps in the measured cycle against 72.14 ps today) and at tt and 40 MHz (7.30 against 7.63 ps), but only from cycle 11 at ff and 80 MHz (15.23 against 7.67 ps). The ten-cycle deck gave 53.82 ps at ss and 40 MHz, where today's 87.75 ps misses period_dj. The ties also brought three faults that keep them out of the design: a band step from 0 to 7 dumps the plates' charge onto the taps, whose common mode fell to 0.40 V, and phi9 stopped for two reference cycles; the tuning bench at the crossing of slow devices with low passives reached a false operating point of the replica bias at vctl = 0 V and gave no figure; and the edges run took 1.13 times the CPU of today's deck in a pair at tt and 80 MHz.
+
+So neither change halves the edges run yet. The measured cycle is not settled within 2 ps today (find_edges_unsettled), which also means that today's period_dj figures at ss and 80 MHz and at tt and 40 MHz are read while they still move.
+
+### 10.2 Sign-off run with the second round
+
+`.ci/run` on a clean clone with an empty HOME of the revision "Model notes: the fit runs nine times in a sign-off" ended green (SIGNOFF OPEN, 35 of 50 items of the specification as before, both faults caught) after 6201 s of wall time and 44,094 s of CPU. For its first 40 minutes the machine also carried two to four design runs of section 10.1, so decks that did not change took more CPU than in the run of section 9 (edges 12,700 against 11,089 s, tracking 7,685 against 6,552 s), and this run measures no cut. The changed benches took the following CPU: model 2,117 s, drift 1,869 s, tuning 1,398 s and logic 493 s, with the fit's share in loop 4,330 s and the fault runs 2,838 s. The ratios of section 10 remain the measure of the cuts.
