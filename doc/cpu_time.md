@@ -261,3 +261,7 @@ So neither change halves the edges run yet. The measured cycle is not settled wi
 ### 10.2 Sign-off run with the second round
 
 `.ci/run` on a clean clone with an empty HOME of the revision "Model notes: the fit runs nine times in a sign-off" ended green (SIGNOFF OPEN, 35 of 50 items of the specification as before, both faults caught) after 6201 s of wall time and 44,094 s of CPU. For its first 40 minutes the machine also carried two to four design runs of section 10.1, so decks that did not change took more CPU than in the run of section 9 (edges 12,700 against 11,089 s, tracking 7,685 against 6,552 s), and this run measures no cut. The changed benches took the following CPU: model 2,117 s, drift 1,869 s, tuning 1,398 s and logic 493 s, with the fit's share in loop 4,330 s and the fault runs 2,838 s. The ratios of section 10 remain the measure of the cuts.
+
+### 10.3 Sign-off run alone on the machine
+
+`.ci/run` on a clean clone with an empty HOME of the revision "CPU notes, README, review table and pending list: the second round of cuts, the circuit levers measured outside the sign-off and this sign-off run" ran alone on the shared 8-core machine and ended green (SIGNOFF OPEN, 35 of 50 items of the specification as before, both faults caught). It took 5315 s of wall time and 38,810 s of CPU, which is 0.80 of the CPU of the run on record and 0.77 of its wall time, near the 0.83 that the pairs of section 10 estimate. The specification's rows took 4711 s and the faults 529 s. The listing of that run's CPU by bench was not kept, so the tables above stay on the runs of sections 6 and 9.
