@@ -36,7 +36,7 @@ edges: output periods of the line and combiner started near lock
 
 .param   tstop = {cycles * tref}
 .param   tfrom = {(cycles - keep) * tref}
-.param   tstep = {tref / 1800}
+.param   tstep = {tref / 1200}
 
 * ============================================================================
 * Supply, bias and controls
@@ -198,13 +198,14 @@ cw_comb_out comb_out 0 5f
 * cycle has. From its settled controls the corrector leaves phi0 at 46.4%
 * in the first cycle and needs about nine cycles to come within 0.02% of
 * its settled duty, so the run is ten cycles long and the last whole cycle
-* is measured. A step of 1/200 output period costs no more a
-* cycle than 1/50, whose larger steps need more Newton iterations, and the
-* periods at reltol = 1e-3 with these tolerances agree with reltol = 1e-4
-* within 0.1 ps. The fine step holds from the start, because a coarser one
-* in the settling cycles leaves the corrector's controls a tenth of a mV or
-* more off at the measured cycle, and the wrap period moves by about 35 ps
-* a mV (doc/failures/edges_bench_coarse_settling.md).
+* is measured. A step limit of 1/1200 reference period keeps every period at
+* tt and 40 MHz within 0.9 ps of the limits of 1/2400 and 1/3600, which
+* agree within 0.1 ps, where 1/900 moves a period by up to 2.4 ps. At 1/1800
+* the periods at reltol = 1e-3 with these tolerances agree with
+* reltol = 1e-4 within 0.1 ps. The limit holds from the start, because a
+* coarser step in the settling cycles leaves the corrector's controls a
+* tenth of a mV or more off at the measured cycle, and the wrap period moves
+* by about 35 ps a mV (doc/failures/edges_bench_coarse_settling.md).
 .options method=trap reltol=1e-3 chgtol=1e-13 vntol=1e-4 klu
 .tran {tstep} {tstop} {tfrom} {tstep}
 
