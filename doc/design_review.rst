@@ -261,10 +261,12 @@ runs and is not met yet and stands there with its figure.
        grid stops each run at phi9's fall with KLU and starts its operating
        points from node sets, the fit runs only the pump deck's charge runs
        that it reads, the tuning and drift benches stop at phi9's fall, and
-       the edges and corrector benches use KLU. About 0.83 of the run on
-       record by pairs, not yet half; a faster corrector and ties on the
-       band capacitors' bottom plates were measured on their own benches and
-       are not in the design yet (doc/cpu_time.md, sections 8 to 10).
+       the edges and corrector benches use KLU, and the edges deck takes a
+       step limit of 1/1200 period. About 0.75 of the run on record by
+       pairs, not yet half; the whole-loop decks keep their 27 ps limit, and
+       a faster corrector and ties on the band capacitors' bottom plates
+       were measured on their own benches and are not in the design yet
+       (doc/cpu_time.md, sections 8 to 11).
      - .ci/run prints each run's CPU and the total; pairs of runs tabled in
        doc/cpu_time.md (open, find_ci_wall_time)
    * - M3
@@ -328,5 +330,7 @@ runs and is not met yet and stands there with its figure.
      - The loop runs' CPU grows as g falls.
      - degrades margin
      - Loop runs budgeted by cycles times the deck's CPU a cycle
-       (doc/cpu_time.md, section 8).
+       (doc/cpu_time.md, section 8). The CPU a cycle of the loop, tracking
+       and step decks is set by their 27 ps step limit, which a coarser
+       limit cannot replace within 2 ps (doc/cpu_time.md, section 11).
      - .ci/run prints each run's CPU (open, find_ci_wall_time)

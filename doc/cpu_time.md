@@ -265,3 +265,62 @@ So neither change halves the edges run yet. The measured cycle is not settled wi
 ### 10.3 Sign-off run alone on the machine
 
 `.ci/run` on a clean clone with an empty HOME of the revision "CPU notes, README, review table and pending list: the second round of cuts, the circuit levers measured outside the sign-off and this sign-off run" ran alone on the shared 8-core machine and ended green (SIGNOFF OPEN, 35 of 50 items of the specification as before, both faults caught). It took 5315 s of wall time and 38,810 s of CPU, which is 0.80 of the CPU of the run on record and 0.77 of its wall time, near the 0.83 that the pairs of section 10 estimate. The specification's rows took 4711 s and the faults 529 s. The listing of that run's CPU by bench was not kept, so the tables above stay on the runs of sections 6 and 9.
+
+## 11. Step limits of the longest decks
+
+The edges, tracking, loop and step decks hold their time step at its limit almost everywhere, so their CPU goes nearly as the inverse of the limit. Coarser limits were run in pairs, each started together with the deck of revision "CPU notes, README, review table and pending list: the second round of cuts, the circuit levers measured outside the sign-off and this sign-off run" at one corner, one ngspice thread each on the shared machine (design runs, schematic). Most pairs ran from copies of the run folders that `signoff sim` writes, changed only in the `.tran` line and with `rusage all` added. Such copies must run with signoff's start-up file (through `SPICE_USERINIT_DIR`), because without it ngspice leaves out the kit's compatibility mode and a nominal tracking run read a settled error of -1.82 ps instead of -3.33 ps.
+
+### 11.1 Edges deck
+
+The edges deck's limit was raised from 1/1800 to 1/1200 of a reference period over the whole run. The following table gives the pairs, 1/1800 first. The samples are the first mismatch samples at tt with the seeds of the sign-off, and the periods are those that the bench prints after the static offset is taken out. The three runs at 80 MHz and tt were two `signoff sim` calls with three runs each, started together, and print no counts.
+
+| Case | 1/1800 (s) | 1/1200 (s) | Ratio | Timepoints | Largest period change (ps) | period_dj_pp (ps) | Output duty change (points) |
+|------|------------|------------|-------|------------|----------------------------|-------------------|-----------------------------|
+| tt, 40 MHz | 499.6 | 329.9 | 0.66 | 18,127 and 12,128 | +1.01 | 7.63 to 9.24 | +0.05 |
+| ss, 80 MHz | 421.3 | 290.3 | 0.69 | 18,133 and 12,135 | +0.08 | 72.14 to 72.14 | -0.02 |
+| ff, 80 MHz | 401.9 | 292.1 | 0.73 | 18,133 and 12,135 | -0.17 | 7.67 to 7.38 | -0.01 |
+| ss, 40 MHz | 411.5 | 299.6 | 0.73 | 18,127 and 12,128 | -1.04 | 87.75 to 86.45 | -0.07 |
+| ff, 40 MHz | 397.3 | 292.2 | 0.74 | 18,127 and 12,131 | +1.51 | 41.03 to 40.05 | +0.08 |
+| tt, 40 MHz, sample 1 | 422.5 | 306.3 | 0.72 | 18,127 and 12,128 | +1.06 | 222.88 to 221.07 | +0.06 |
+| tt, 40 MHz, sample 2 | 459.8 | 335.7 | 0.73 | 18,127 and 12,128 | -1.09 | 211.60 to 212.79 | -0.03 |
+| tt, 40 MHz, sample 3 | 438.2 | 313.8 | 0.72 | 18,127 and 12,128 | +0.94 | 177.25 to 178.40 | +0.07 |
+| tt, 80 MHz | 353.6 | 247.0 | 0.70 | | -0.64 | 17.19 to 16.63 | -0.10 |
+| tt, 80 MHz, sample 1 | 355.4 | 299.6 | 0.84 | | -0.28 | 118.84 to 118.83 | -0.05 |
+| tt, 80 MHz, sample 2 | 342.4 | 271.2 | 0.79 | | -0.40 | 139.99 to 139.96 | -0.08 |
+
+The new deck takes 0.67 of the timepoints and 0.66 to 0.84 of the CPU (0.73 over the eleven pairs). Every period, period_dj_pp and the static offset stay within 2 ps. The largest changes are 1.81 ps of period_dj_pp (sample 1 at 40 MHz) and 1.51 ps of a single period (ff, 40 MHz). The output duty moves by 0.10 points at tt and 80 MHz (51.45% to 51.35%, to the two decimals that the bench prints), at the edge of the 0.1 points that a cut may move it, and by 0.08 points or less elsewhere. The output duty is not a row of this bench, and at tt and 40 MHz the finer limits below put it at 50.61%, nearer to the 1/1200 run (50.58%) than to the 1/1800 run (50.53%).
+
+At tt and 40 MHz the deck was also run at 1/900, 1/1500, 1/2400 and 1/3600 of a period (only 1/900 in a pair). The runs at 1/2400 and 1/3600 agree within 0.08 ps on every figure, so they stand for the deck's converged answer. Against them, 1/1800 is off by 1.82 ps in period 9 and 1.85 ps in period_dj_pp, 1/1200 by 0.88 and 0.24 ps, and 1/1500 by 0.69 and 0.73 ps. The error follows the corrector's controls rather than the step (vctrln at the last phi0 rise was 838.212 mV at 1/1800 and 838.261 to 838.282 mV at every limit from 1/1200 down). The limit of 1/900 saved 0.47 of the CPU in its pair, but moved periods 3 to 7 by 1.8 to 2.4 ps and period_dj_pp by 3.21 ps, so it was not taken. Mismatch samples 4 to 10 at 40 MHz and 3 to 10 at 80 MHz were not run in pairs.
+
+### 11.2 Tracking deck
+
+The following table gives the tracking deck's pairs without mismatch. The settled error is the signed mean of the last five comparisons (spe_ps is its magnitude), and the largest change is that of any single comparison against the 27 ps run of the same corner.
+
+| Corner | Limit (ps) | CPU (s) | Ratio | Timepoints | Settled error (ps) | Largest change of a comparison (ps) | phi0 duty (%) |
+|--------|------------|---------|-------|------------|--------------------|-------------------------------------|---------------|
+| tt | 27 | 701.2 | | 14,411 | -3.33 | | 50.020 |
+| tt | 32 | 644.4 | 0.92 | 12,218 | -5.24 | 3.47 | 49.998 |
+| tt | 40 | 520.8 | 0.74 | 10,112 | +2.00 | 6.51 | 50.065 |
+| tt | 54 | 456.9 | | 8,543 | -12.35 | 16.85 | 50.024 |
+| ss | 27 | 476.9 | | 14,411 | -1.46 | | 50.033 |
+| ss | 32 | 441.5 | 0.93 | 12,223 | -3.10 | 2.56 | 50.030 |
+
+The 54 ps run started 13 minutes after its base and gives no ratio. No limit above 27 ps keeps every comparison within 2 ps. The loop settles to another point at a coarser limit (vctl ends 0.42 mV lower at 40 ps and 1.39 mV higher at 54 ps, which at the line's gain of about 10 ps a mV is the size of the moved errors), so denser output points alone would not restore the figures. Runs at 20 ps and 13.5 ps at tt put the 27 ps deck within 0.31 ps of the 13.5 ps run on the settled error and within 2.34 ps on every comparison. The tracking deck keeps 27 ps. Its ff corner and its mismatch samples were not run with a coarser limit.
+
+### 11.3 Loop and step decks
+
+The following table gives the pairs of the loop deck (composed as the loop bench composes it) and of the step deck at tt.
+
+| Deck | Limit (ps) | CPU, 27 ps (s) | CPU, new (s) | Ratio | Timepoints | Result |
+|------|------------|----------------|--------------|-------|------------|--------|
+| loop, 30 cycles | 54 | 605.5 | 418.4 | 0.69 | 14,415 and 8,533 | settled errors moved by up to 13.8 ps, duty -0.54 points |
+| loop, 30 cycles | 40 | 650.7 | 504.5 | 0.78 | 14,415 and 10,150 | spe_ps moved by 2.1 ps, a settled comparison by 5.1 ps, duty +0.03 points |
+| loop, 40 cycles from 0.25 V | 54 | 839.1 | 605.0 | 0.72 | 19,202 and 10,458 | locked on the detector alone as at 27 ps, settled errors moved by up to 11.9 ps, duty -0.69 points |
+| step | 54 | 520.7 | 312.9 | 0.60 | 13,573 and 7,112 | force_up never asserted, as at 27 ps; delays at phi1 moved by up to 5.8 ps |
+| step | 40 | 518.4 | 384.2 | 0.74 | 13,573 and 9,299 | as above, up to 3.6 ps |
+
+A nominal loop run at 13.5 ps (1062.7 s of CPU, not in a pair) is within 2.8 ps of the 27 ps run on every comparison, while the 40 ps run is up to 7.8 ps from it and the 54 ps run 15.3 ps, so the coarser limits move away from the finer grid. The early comparisons moved by under 10 ps at either limit and the model agreement by 1.1 points at most. Both decks keep 27 ps. The override start from 1.3 V was not run with a coarser limit. A third run of the same series shared the machine with the 40 ps step pair for about nine minutes.
+
+### 11.4 Estimate
+
+Only the edges deck changed. Its ratio of 0.73 brings the edges bench from 13,420 s to about 9,800 s in the estimate of section 10, and the sign-off to about 36,400 s, 0.75 of the run on record. The sign-off of section 10.3 took 0.97 of the estimate of section 10, which puts this revision near 35,300 s. This is an estimate from pairs, not a measured sign-off. The step limits of the whole-loop decks are spent, since 27 ps is within about 2 ps of a grid of half its size.
