@@ -321,6 +321,22 @@ The following table gives the pairs of the loop deck (composed as the loop bench
 
 A nominal loop run at 13.5 ps (1062.7 s of CPU, not in a pair) is within 2.8 ps of the 27 ps run on every comparison, while the 40 ps run is up to 7.8 ps from it and the 54 ps run 15.3 ps, so the coarser limits move away from the finer grid. The early comparisons moved by under 10 ps at either limit and the model agreement by 1.1 points at most. Both decks keep 27 ps. The override start from 1.3 V was not run with a coarser limit. A third run of the same series shared the machine with the 40 ps step pair for about nine minutes.
 
-### 11.4 Estimate
+### 11.4 Corrector control capacitors, measured again
+
+The change of section 10.1 was run again: the corrector pump's control capacitors cut from W = 22.6, L = 22 (about 1.0 pF) to W = 15.6, L = 22 (0.70 pF at the kit's nominal MIM capacitance), the corrector bench shortened from 50 to 34 cycles and corrector_rails from 80 to 68. The rails bench needs 68 and not 64 cycles, because a phi0 that stops reads a settling of the whole run, which at 64 cycles would just meet the 64-cycle limit of corrector_from_rails. The following table gives the worst run of each row (design runs, schematic).
+
+| Row | Limit | Corner | 1 pF | 0.7 pF |
+|-----|-------|--------|------|--------|
+| corrector_duty | 49.5 to 50.5% | tt | 50.068 | 50.058 |
+| corrector_duty | 49.5 to 50.5% | ss | 50.116 | 50.116 |
+| corrector_duty | 49.5 to 50.5% | ff | 49.941 | 49.904 |
+| corrector_duty_mismatch | 49.5 to 50.5% | tt, every sample | 49.792 | 49.780 |
+| corrector_from_rails | at most 64 cycles | tt | 39.8 | 33.8 |
+| corrector_from_rails | at most 64 cycles | ss | 47.9 | 39.9 |
+| corrector_from_rails | at most 64 cycles | ff | 38.7 | 31.7 |
+
+In pairs at tt (40% input, 80 MHz) the corrector bench took 27.3 against 44.8 s (0.61) and corrector_rails 138.2 against 150.4 s (0.92), about 2% of the sign-off. A nominal tracking run at tt, in a pair against the deck with 1 pF, took 612.7 against 584.6 s (1.05) and read a static phase error of 1.86 ps against 7.27 ps, with a first comparison of -141 ps against -596 ps. That pair ran without signoff's start-up file, so its figures differ from those of section 11.2, but it shows that the faster corrector moves the start of the tracking run, whose state (reset time, vctl0 and the corrector's presets) was chosen with 1 pF. The change is therefore not in the design. It needs the tracking start chosen again and the loop, edges, model and drift benches run with it. The loop, edges, model and drift benches were not run with it.
+
+### 11.5 Estimate
 
 Only the edges deck changed. Its ratio of 0.73 brings the edges bench from 13,420 s to about 9,800 s in the estimate of section 10, and the sign-off to about 36,400 s, 0.75 of the run on record. The sign-off of section 10.3 took 0.97 of the estimate of section 10, which puts this revision near 35,300 s. This is an estimate from pairs, not a measured sign-off. The step limits of the whole-loop decks are spent, since 27 ps is within about 2 ps of a grid of half its size.
