@@ -335,7 +335,7 @@ The change of section 10.1 was run again: the corrector pump's control capacitor
 | corrector_from_rails | at most 64 cycles | ss | 47.9 | 39.9 |
 | corrector_from_rails | at most 64 cycles | ff | 38.7 | 31.7 |
 
-In pairs at tt (40% input, 80 MHz) the corrector bench took 27.3 against 44.8 s (0.61) and corrector_rails 138.2 against 150.4 s (0.92), about 2% of the sign-off. A nominal tracking run at tt, in a pair against the deck with 1 pF, took 612.7 against 584.6 s (1.05) and read a static phase error of 1.86 ps against 7.27 ps, with a first comparison of -141 ps against -596 ps. That pair ran without signoff's start-up file, so its figures differ from those of section 11.2, but it shows that the faster corrector moves the start of the tracking run, whose state (reset time, vctl0 and the corrector's presets) was chosen with 1 pF. The change is therefore not in the design. It needs the tracking start chosen again and the loop, edges, model and drift benches run with it. The loop, edges, model and drift benches were not run with it.
+In pairs at tt (40% input, 80 MHz) the corrector bench took 27.3 against 44.8 s (0.61) and corrector_rails 138.2 against 150.4 s (0.92), about 2% of the sign-off. A nominal tracking run at tt, in a pair against the deck with 1 pF, took 612.7 against 584.6 s (1.05) and read a static phase error of 1.86 ps against 7.27 ps, with a first comparison of -141 ps against -596 ps. That pair ran without signoff's start-up file, so its figures differ from those of section 11.2, but it shows that the faster corrector moves the start of the tracking run, whose state (reset time, vctl0 and the corrector's presets) was chosen with 1 pF. The change is therefore not in the design, and it needs the tracking start chosen again. The loop, edges, model and drift benches were not run with it.
 
 ### 11.5 Estimate
 
