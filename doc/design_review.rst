@@ -262,7 +262,7 @@ runs and is not met yet and stands there with its figure.
        points from node sets, the fit runs only the pump deck's charge runs
        that it reads, the tuning and drift benches stop at phi9's fall, and
        the edges and corrector benches use KLU, and the edges deck takes a
-       step limit of 1/1200 period. About 0.75 of the run on record by
+       step limit of 1/1200 period. About 0.76 of the run on record by
        pairs, not yet half; the whole-loop decks keep their 27 ps limit, and
        a faster corrector and ties on the band capacitors' bottom plates
        were measured on their own benches and are not in the design yet

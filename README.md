@@ -190,7 +190,7 @@ last `.ci/run`, on a clean clone with an empty HOME and alone on the machine,
 ended with SIGNOFF OPEN and both faults caught after 5315 s of wall time and
 38,810 s of CPU on 8 cores, against 6880 s and 48,230 s in the run on record.
 With the edges deck's coarser step limit, pairs of runs put the decks at about
-0.75 of the run on record, still over the plan's 60 minutes. The edges,
+0.76 of the run on record, still over the plan's 60 minutes. The edges,
 tracking and loop benches take about 58% of that estimate (doc/cpu_time.md,
 sections 8 to 11).
 
