@@ -272,7 +272,7 @@ The edges, tracking, loop and step decks hold their time step at its limit almos
 
 ### 11.1 Edges deck
 
-The edges deck's limit was raised from 1/1800 to 1/1200 of a reference period over the whole run. The following table gives the pairs, 1/1800 first. The samples are the first mismatch samples at tt with the seeds of the sign-off, and the periods are those that the bench prints after the static offset is taken out. The runs at 80 MHz and tt were `signoff sim` calls with three runs at a time for each deck, started together, and print no counts. Sample 5 at 80 MHz gave no figure in either deck, as phi0's duty still moved by 0.044% in the last cycle, which the bench's settle check refuses.
+The edges deck's limit was raised from 1/1800 to 1/1200 of a reference period over the whole run. The following table gives the pairs, 1/1800 first. The samples are the first mismatch samples at tt with the seeds of the sign-off, and the periods are those that the bench prints after the static offset is taken out. The runs of every sample at 80 MHz, of samples 4 to 10 at 40 MHz and of the nominal case at tt and 80 MHz were `signoff sim` calls with three or four runs at a time for each deck, started together, and print no counts. Sample 5 at 80 MHz gave no figure in either deck, as phi0's duty still moved by 0.044% in the last cycle, which the bench's settle check refuses.
 
 | Case | 1/1800 (s) | 1/1200 (s) | Ratio | Timepoints | Largest period change (ps) | period_dj_pp (ps) | Output duty change (points) |
 |------|------------|------------|-------|------------|----------------------------|-------------------|-----------------------------|
@@ -284,12 +284,13 @@ The edges deck's limit was raised from 1/1800 to 1/1200 of a reference period ov
 | tt, 40 MHz, sample 1 | 422.5 | 306.3 | 0.72 | 18,127 and 12,128 | +1.06 | 222.88 to 221.07 | +0.06 |
 | tt, 40 MHz, sample 2 | 459.8 | 335.7 | 0.73 | 18,127 and 12,128 | -1.09 | 211.60 to 212.79 | -0.03 |
 | tt, 40 MHz, sample 3 | 438.2 | 313.8 | 0.72 | 18,127 and 12,128 | +0.94 | 177.25 to 178.40 | +0.07 |
+| tt, 40 MHz, samples 4 to 10 | 334.3 to 479.4 | 296.0 to 329.2 | 0.67 to 0.96 | | +1.77 (sample 10) | 117.03 to 311.11 and 119.32 to 311.05, +2.29 (sample 4) and +2.14 (sample 10) | +0.10 (sample 8) |
 | tt, 80 MHz | 353.6 | 247.0 | 0.70 | | -0.64 | 17.19 to 16.63 | -0.10 |
 | tt, 80 MHz, samples 1 to 10 | 291.6 to 382.5 | 241.8 to 302.2 | 0.68 to 0.86 | | -0.40 (sample 2) | 69.88 to 172.14 and 70.06 to 172.03, each within 0.20 | -0.08 |
 
-The new deck takes 0.67 of the timepoints and 0.66 to 0.86 of the CPU (0.74 over the nineteen pairs). Every period, period_dj_pp and the static offset stay within 2 ps. The largest changes are 1.81 ps of period_dj_pp (sample 1 at 40 MHz) and 1.51 ps of a single period (ff, 40 MHz). The output duty moves by 0.10 points at tt and 80 MHz (51.45% to 51.35%, to the two decimals that the bench prints), at the edge of the 0.1 points that a cut may move it, and by 0.08 points or less elsewhere. The output duty is not a row of this bench, and at tt and 40 MHz the finer limits below put it at 50.61%, nearer to the 1/1200 run (50.58%) than to the 1/1800 run (50.53%).
+The new deck takes 0.67 of the timepoints and 0.66 to 0.96 of the CPU (0.76 over the 26 pairs). Every single period and the static offset stay within 2 ps, the largest change of a period being 1.77 ps (sample 10 at 40 MHz). period_dj_pp stays within 2 ps except in samples 4 and 10 at 40 MHz, where it moved by 2.29 and 2.14 ps, over the 2 ps that a cut may move a figure. In both, the largest and the smallest period moved in opposite directions by under 1.8 ps each. These two samples miss period_dj_mismatch by about 40 and 80 ps with either deck, and at tt and 40 MHz without mismatch the former deck is itself 1.85 ps from the converged period_dj_pp (below). The output duty moves by 0.10 points at tt and 80 MHz (51.45% to 51.35%, to the two decimals that the bench prints), at the edge of the 0.1 points that a cut may move it, and by 0.08 points or less elsewhere. The output duty is not a row of this bench, and at tt and 40 MHz the finer limits below put it at 50.61%, nearer to the 1/1200 run (50.58%) than to the 1/1800 run (50.53%).
 
-At tt and 40 MHz the deck was also run at 1/900, 1/1500, 1/2400 and 1/3600 of a period (only 1/900 in a pair). The runs at 1/2400 and 1/3600 agree within 0.08 ps on every figure, so they stand for the deck's converged answer. Against them, 1/1800 is off by 1.82 ps in period 9 and 1.85 ps in period_dj_pp, 1/1200 by 0.88 and 0.24 ps, and 1/1500 by 0.69 and 0.73 ps. The error follows the corrector's controls rather than the step (vctrln at the last phi0 rise was 838.212 mV at 1/1800 and 838.261 to 838.282 mV at every limit from 1/1200 down). The limit of 1/900 saved 0.47 of the CPU in its pair, but moved periods 3 to 7 by 1.8 to 2.4 ps and period_dj_pp by 3.21 ps, so it was not taken. Mismatch samples 4 to 10 at 40 MHz were not run in pairs.
+At tt and 40 MHz the deck was also run at 1/900, 1/1500, 1/2400 and 1/3600 of a period (only 1/900 in a pair). The runs at 1/2400 and 1/3600 agree within 0.08 ps on every figure, so they stand for the deck's converged answer. Against them, 1/1800 is off by 1.82 ps in period 9 and 1.85 ps in period_dj_pp, 1/1200 by 0.88 and 0.24 ps, and 1/1500 by 0.69 and 0.73 ps. The error follows the corrector's controls rather than the step (vctrln at the last phi0 rise was 838.212 mV at 1/1800 and 838.261 to 838.282 mV at every limit from 1/1200 down). The limit of 1/900 saved 0.47 of the CPU in its pair, but moved periods 3 to 7 by 1.8 to 2.4 ps and period_dj_pp by 3.21 ps, so it was not taken. 
 
 ### 11.2 Tracking deck
 
@@ -338,4 +339,29 @@ In pairs at tt (40% input, 80 MHz) the corrector bench took 27.3 against 44.8 s 
 
 ### 11.5 Estimate
 
-Only the edges deck changed. Its ratio of 0.74 brings the edges bench from 13,420 s to about 9,900 s in the estimate of section 10, and the sign-off to about 36,500 s, 0.76 of the run on record. The sign-off of section 10.3 took 0.97 of the estimate of section 10, which puts this revision near 35,400 s. This is an estimate from pairs, not a measured sign-off. The step limits of the whole-loop decks are spent, since 27 ps is within about 2 ps of a grid of half its size.
+Only the edges deck changed. Its ratio of 0.76 brings the edges bench from 13,420 s to about 10,200 s in the estimate of section 10, and the sign-off to about 36,800 s, 0.76 of the run on record. This is an estimate from pairs, not a measured sign-off. The step limits of the whole-loop decks are spent, since 27 ps is within about 2 ps of a grid of half its size.
+
+### 11.6 Sign-off run with the edges deck's new limit
+
+`.ci/run` on a clean clone with an empty HOME of the revision "CPU notes: the ten mismatch samples at 80 MHz in pairs", alone on the shared 8-core machine, ended green (SIGNOFF OPEN, 35 of 50 items of the specification as before, both faults caught). It took 4479 s of wall time and 32,808 s of CPU, 0.68 of the CPU of the run on record and 0.65 of its wall time. The specification's rows took 3962 s and the faults 442 s. The following table gives its CPU by bench.
+
+| Bench | Runs | CPU (s) |
+|-------|------|---------|
+| edges | 26 | 7052 |
+| tracking | 10 | 5868 |
+| loop, with its fits and the override starts | 5 | 4919 |
+| corrector | 58 | 3475 |
+| corrector_rails | 12 | 1784 |
+| drift | 3 | 1665 |
+| model | 3 | 1654 |
+| faults (model at three corners, logic) | 4 | 1626 |
+| override_step | 3 | 1164 |
+| tuning | 3 | 1070 |
+| pump | 3 | 798 |
+| pfd_sign | 3 | 559 |
+| logic | 1 | 537 |
+| step | 1 | 478 |
+| sampler, tail, bias | 9 | 161 |
+
+Decks that did not change took less CPU than in the runs of sections 9 and 10.3 (tracking 5868 s against 6552 s in section 9), because this run was made on another machine, so the pairs above measure the cut and this run only shows where the sign-off stands. It is still over the plan's 60 minutes and over half the CPU of the run on record.
+
