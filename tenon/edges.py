@@ -4,9 +4,11 @@
 import numpy as np
 
 from tenon.loop import edge_paths
-from tenon.measure import crossings, peak_to_peak
+from tenon.measure import check_values, crossings, peak_to_peak
 
-PULSES = 9
+PULSES        = 9
+SETTLE_CYCLES = 3
+SETTLE_BOUND  = 2e-12
 
 
 def labelled_rises(t, clk, phases, vdd):
@@ -52,22 +54,65 @@ def cycles(labels):
     return [start for start in ones if start + PULSES < labels.size]
 
 
-def wrap_offset(t, phases, vdd, after):
+def wrap_offset(t, phases, vdd, after, before=np.inf):
     """Line delay less one period, for the first phi0 fall after the given time.
 
     The edge is followed fall by fall from phi0 through phi1 to phi9 (phases
     holds phi0 to phi9), and the period is the time to the next phi0 fall.
     Positive when the line is longer than the period. This is the static
-    phase error that the output periods exclude.
+    phase error that the output periods exclude. A fall at or after before
+    belongs to another cycle and is an error.
     """
     paths, period = edge_paths(t, phases, vdd)
     rows = np.flatnonzero(paths[:, 0] > after)
     if rows.size == 0:
         raise ValueError(f"no whole edge path starts after {after:.4g} s")
     row = rows[0]
+    if paths[row, 0] >= before:
+        raise ValueError(f"no whole edge path starts between {after:.4g} and {before:.4g} s")
     if not np.isfinite(paths[row, -1]):
         raise ValueError(f"the edge from phi0 at {paths[row, 0]:.4g} s was lost in the line")
     return float(paths[row, -1] - paths[row, 0] - period[row])
+
+
+def cycle_periods(t, clk, phases, vdd):
+    """Output periods of the successive whole cycles that have their edge path.
+
+    phases holds phi0 to phi9. Returns the start of each cycle (its pulse 1
+    rise), the corrected and raw periods (one row a cycle, as output_periods
+    gives them) and the offsets. A cycle's offset is read on the phi0 fall
+    inside it. The first phi0 fall of the record is never followed and the
+    last path can still be in the line when the run ends, so cycles at either
+    end of the record may lack their path and are left out. A cycle without
+    it between two that have it is an error.
+    """
+    if len(phases) != PULSES + 1:
+        raise ValueError(f"need phi0 to phi9, not {len(phases)} phases")
+    edges, labels = labelled_rises(t, clk, phases[1:], vdd)
+
+    found, missing = [], []
+    for number, start in enumerate(cycles(labels)):
+        try:
+            offset = wrap_offset(t, phases, vdd, edges[start], edges[start + PULSES])
+        except ValueError as error:
+            missing.append((number, edges[start], error))
+            continue
+        found.append((number, start, offset))
+    if not found:
+        raise ValueError(f"no whole cycle of pulses 1 to 9 with its edge path in the record "
+                         f"(labels {labels.tolist()})")
+
+    first, last = found[0][0], found[-1][0]
+    for number, time, error in missing:
+        if first < number < last:
+            raise ValueError(f"the cycle at {time:.4g} s has no edge path ({error})")
+
+    starts = np.array([edges[start] for _, start, _ in found])
+    raw = np.array([np.diff(edges[start:start + PULSES + 1]) for _, start, _ in found])
+    offsets = np.array([offset for _, _, offset in found])
+    corrected = raw.copy()
+    corrected[:, -1] += offsets
+    return starts, corrected, raw, offsets
 
 
 def output_periods(t, clk, phases, vdd):
@@ -81,21 +126,8 @@ def output_periods(t, clk, phases, vdd):
     after the cycle's first rise. Returns the corrected periods, the raw
     periods and the offset.
     """
-    if len(phases) != PULSES + 1:
-        raise ValueError(f"need phi0 to phi9, not {len(phases)} phases")
-    edges, labels = labelled_rises(t, clk, phases[1:], vdd)
-
-    for start in reversed(cycles(labels)):
-        try:
-            offset = wrap_offset(t, phases, vdd, edges[start])
-        except ValueError:
-            continue
-        raw = np.diff(edges[start:start + PULSES + 1])
-        corrected = raw.copy()
-        corrected[-1] += offset
-        return corrected, raw, offset
-    raise ValueError(f"no whole cycle of pulses 1 to 9 with its edge path in the record "
-                     f"(labels {labels.tolist()})")
+    _, corrected, raw, offsets = cycle_periods(t, clk, phases, vdd)
+    return corrected[-1], raw[-1], float(offsets[-1])
 
 
 def cycle_duties(t, wave, vdd, period):
@@ -123,3 +155,42 @@ def period_jitter(periods):
     if periods.size != PULSES:
         raise ValueError(f"need {PULSES} periods, not {periods.size}")
     return peak_to_peak(periods)
+
+
+# ============================================================================
+# Settling over the last cycles
+# ============================================================================
+
+def cycle_jitter(corrected):
+    """period_jitter of every cycle, one row of corrected periods each."""
+    return np.array([period_jitter(row) for row in np.atleast_2d(corrected)])
+
+
+def spreads(corrected, count=SETTLE_CYCLES):
+    """Largest less smallest value over the last count cycles.
+
+    corrected holds one row of nine corrected periods a cycle, in time order.
+    Returns the spread of period_dj_pp and the spread of each period.
+    """
+    corrected = np.asarray(corrected, dtype=float)
+    if corrected.ndim != 2 or corrected.shape[1] != PULSES:
+        raise ValueError(f"need rows of {PULSES} periods, not an array of shape {corrected.shape}")
+    if corrected.shape[0] < count:
+        raise ValueError(f"need {count} whole cycles, not {corrected.shape[0]}")
+    last = corrected[-count:]
+    check_values(last)
+    return peak_to_peak(cycle_jitter(last)), last.max(axis=0) - last.min(axis=0)
+
+
+def unsettled(corrected, bound=SETTLE_BOUND, count=SETTLE_CYCLES):
+    """One line for each quantity that moved by more than bound over the last count cycles.
+
+    The quantities are period_dj_pp and periods 1 to 9, largest spread first.
+    An empty list means the cycles have settled.
+    """
+    jitter, periods = spreads(corrected, count)
+    named = [("period_dj_pp", jitter)]
+    named += [(f"period {pulse}", spread) for pulse, spread in enumerate(periods, start=1)]
+    moved = sorted(((spread, name) for name, spread in named if spread > bound), reverse=True)
+    return [f"{name} moved {1e12 * spread:.2f} ps over the last {count} cycles, "
+            f"more than {1e12 * bound:g} ps" for spread, name in moved]
