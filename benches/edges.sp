@@ -11,7 +11,7 @@ edges: output periods of the line and combiner started near lock
 .param fref_mhz = 80
 .param tref     = {1u / fref_mhz}
 .param cycles   = 10
-.param keep     = 3
+.param keep     = 6
 .param edge     = 100p
 
 * Band that the search keeps and vctl for a delay near one period in it,
@@ -34,6 +34,11 @@ edges: output periods of the line and combiner started near lock
 .param extra  = {tfirst + 2*tref/9 + 4.7n - tref/2}
 .param t0     = {tfirst + extra}
 
+* The post script compares the last three whole output cycles, each with
+* the offset read on the phi0 fall inside it. The record's first phi0 fall
+* is never followed, and a fall needs one period and the offset after it to
+* cross the line, so three such falls need six periods of record wherever
+* the phase of phi0 lies.
 .param   tstop = {cycles * tref}
 .param   tfrom = {(cycles - keep) * tref}
 .param   tstep = {tref / 1200}
