@@ -41,68 +41,7 @@ ref_in -> DCC -> driver -> S0 -> S1 -> ... -> S9 -> S10 (dummy)     band[2:0], v
          phi0 duty --> DCC sense
 ```
 
-## 2. Sign conventions
-
-The signs below hold in every block, the logic and the benches.
-
-| Signal | Meaning |
-|---|---|
-| vctl | a higher vctl gives a shorter line delay |
-| up | the pump sources current into vctl; asserted when phi0 falls before phi9 |
-| force_up | forces up; the logic asserts it when the delay is over 1.5 periods or the line is dead |
-| force_dn | forces dn; the logic asserts it when the delay is under 0.75 periods |
-| ovr | the pump uses its bounded override current (3 of its 11 units), gated by ovr_pulse to a fixed time each cycle |
-| rail_hi, rail_lo | vctl above vref_hi (fast end) or below vref_lo (slow end) |
-| band[2:0] | a higher code adds capacitance, so the line is slower |
-
-## 3. Control sequence and registers
-
-From reset the logic presets vctl to vmid and the corrector's controls to
-mid-range, holds the detector in reset and waits 64 reference cycles. It then
-searches the band code MSB first, 12 cycles a step, and keeps a band whose
-decode reads under 9/8 Tref at vmid (a dead line reads too slow). The preset is
-released, the detector is released on a rising edge of phi0, and lock is
-asserted after 64 cycles with no flag, the decode inside 9/10 to 9/8 Tref and
-vctl inside the monitor's window. A rail held for 32 cycles steps the band one
-code toward the period. After a fast-rail time-out the band is first read at
-vmid, and a band that reads over 9/8 Tref there (a line that came back from
-two periods) starts a new search instead. An override that runs 64 cycles starts a new search,
-and a second override time-out, or a rail step beyond an end band, sets
-cal_fail and parks the loop. A search step lasts 12 cycles rather than the
-plan's 4 because a band that has just died reaches the dead-line check only
-after about ten cycles. The design of the logic is described in
-doc/logic.md.
-
-The registers sit on an APB port on pclk (10 to 100 MHz), with 8-bit data,
-paddr[3:0] and no wait states. A part that is never written runs the whole
-automatic sequence. The fields are listed in the following table.
-
-| Address | Name | Bits | Access | Reset | Meaning |
-|---|---|---|---|---|---|
-| 0x0 | CONTROL | 0 | RW | 1 | enable; when 0 the loop is held in step 1 with vctl preset and the detector in reset |
-| 0x0 | CONTROL | 1 | RW | 0 | manual band; when 1 the band search is skipped and the manual code is used |
-| 0x0 | CONTROL | 4:2 | RW | 000 | manual band code, taken when the wait of step 1 ends |
-| 0x0 | CONTROL | 7 | W, self-clear | 0 | restart; writing 1 restarts the sequence from step 1 and clears cal_fail (reads 0) |
-| 0x1 | BAND | 2:0 | RO | 000 | band code in use |
-| 0x1 | BAND | 6:4 | RO | 000 | sequencer step (0 wait, 1 band search, 2 preset, 3 acquire, 4 parked) |
-| 0x2 | STATUS | 0 | RO | 0 | lock |
-| 0x2 | STATUS | 1 | RO | 0 | cal_fail |
-| 0x2 | STATUS | 2 | RO | 0 | ref_lost: ref_in divided by 32 has held one level for 128 pclk cycles |
-| 0x2 | STATUS | 3 | RO | 0 | rail_lo |
-| 0x2 | STATUS | 4 | RO | 0 | rail_hi |
-| 0x2 | STATUS | 5 | RO | 0 | over: the decode reads over 1.5 Tref or the line is dead |
-| 0x2 | STATUS | 6 | RO | 0 | under: the decode reads under 0.75 Tref |
-| 0x2 | STATUS | 7 | RO | 0 | override active (ovr) |
-| 0x3 | WORD_LOW | 7:0 | RO | 0x00 | smp[8:1] of the last sampled word |
-| 0x4 | WORD_HIGH | 0 | RO | 0 | smp[9] of the last sampled word |
-
-Bits and addresses not listed read 0 and ignore writes. Status crosses from the
-phi0 domain to pclk through a handshake, so a read returns a coherent snapshot
-a few pclk cycles old. ref_lost is made in the pclk domain and clears lock at
-once. With manual band set, a rail time-out sets cal_fail instead of stepping
-the band.
-
-## 4. Results
+## 2. Results
 
 Every figure below is from the schematic netlists (leaf cells from xschem with
 junction areas, estimated wire loads in the SPICE levels); nothing is
@@ -193,6 +132,67 @@ on another machine. Pairs of runs, which do not depend on the machine, put the
 decks at about 0.76 of the run on record, still over the plan's 60 minutes.
 The edges, tracking and loop benches took 54% of the CPU of that run
 (doc/cpu_time.md, sections 8 to 11).
+
+## 3. Sign conventions
+
+The signs below hold in every block, the logic and the benches.
+
+| Signal | Meaning |
+|---|---|
+| vctl | a higher vctl gives a shorter line delay |
+| up | the pump sources current into vctl; asserted when phi0 falls before phi9 |
+| force_up | forces up; the logic asserts it when the delay is over 1.5 periods or the line is dead |
+| force_dn | forces dn; the logic asserts it when the delay is under 0.75 periods |
+| ovr | the pump uses its bounded override current (3 of its 11 units), gated by ovr_pulse to a fixed time each cycle |
+| rail_hi, rail_lo | vctl above vref_hi (fast end) or below vref_lo (slow end) |
+| band[2:0] | a higher code adds capacitance, so the line is slower |
+
+## 4. Control sequence and registers
+
+From reset the logic presets vctl to vmid and the corrector's controls to
+mid-range, holds the detector in reset and waits 64 reference cycles. It then
+searches the band code MSB first, 12 cycles a step, and keeps a band whose
+decode reads under 9/8 Tref at vmid (a dead line reads too slow). The preset is
+released, the detector is released on a rising edge of phi0, and lock is
+asserted after 64 cycles with no flag, the decode inside 9/10 to 9/8 Tref and
+vctl inside the monitor's window. A rail held for 32 cycles steps the band one
+code toward the period. After a fast-rail time-out the band is first read at
+vmid, and a band that reads over 9/8 Tref there (a line that came back from
+two periods) starts a new search instead. An override that runs 64 cycles starts a new search,
+and a second override time-out, or a rail step beyond an end band, sets
+cal_fail and parks the loop. A search step lasts 12 cycles rather than the
+plan's 4 because a band that has just died reaches the dead-line check only
+after about ten cycles. The design of the logic is described in
+doc/logic.md.
+
+The registers sit on an APB port on pclk (10 to 100 MHz), with 8-bit data,
+paddr[3:0] and no wait states. A part that is never written runs the whole
+automatic sequence. The fields are listed in the following table.
+
+| Address | Name | Bits | Access | Reset | Meaning |
+|---|---|---|---|---|---|
+| 0x0 | CONTROL | 0 | RW | 1 | enable; when 0 the loop is held in step 1 with vctl preset and the detector in reset |
+| 0x0 | CONTROL | 1 | RW | 0 | manual band; when 1 the band search is skipped and the manual code is used |
+| 0x0 | CONTROL | 4:2 | RW | 000 | manual band code, taken when the wait of step 1 ends |
+| 0x0 | CONTROL | 7 | W, self-clear | 0 | restart; writing 1 restarts the sequence from step 1 and clears cal_fail (reads 0) |
+| 0x1 | BAND | 2:0 | RO | 000 | band code in use |
+| 0x1 | BAND | 6:4 | RO | 000 | sequencer step (0 wait, 1 band search, 2 preset, 3 acquire, 4 parked) |
+| 0x2 | STATUS | 0 | RO | 0 | lock |
+| 0x2 | STATUS | 1 | RO | 0 | cal_fail |
+| 0x2 | STATUS | 2 | RO | 0 | ref_lost: ref_in divided by 32 has held one level for 128 pclk cycles |
+| 0x2 | STATUS | 3 | RO | 0 | rail_lo |
+| 0x2 | STATUS | 4 | RO | 0 | rail_hi |
+| 0x2 | STATUS | 5 | RO | 0 | over: the decode reads over 1.5 Tref or the line is dead |
+| 0x2 | STATUS | 6 | RO | 0 | under: the decode reads under 0.75 Tref |
+| 0x2 | STATUS | 7 | RO | 0 | override active (ovr) |
+| 0x3 | WORD_LOW | 7:0 | RO | 0x00 | smp[8:1] of the last sampled word |
+| 0x4 | WORD_HIGH | 0 | RO | 0 | smp[9] of the last sampled word |
+
+Bits and addresses not listed read 0 and ignore writes. Status crosses from the
+phi0 domain to pclk through a handshake, so a read returns a coherent snapshot
+a few pclk cycles old. ref_lost is made in the pclk domain and clears lock at
+once. With manual band set, a rail time-out sets cal_fail instead of stepping
+the band.
 
 ## 5. Running it
 
