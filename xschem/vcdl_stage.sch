@@ -101,37 +101,37 @@ C {devices/lab_pin.sym} 1800 -270 0 0 {name=l42 lab=bn2}
 T {as C3} 1820 -360 0 0 0.2 0.2 {}
 
 T {band switches: an on plate is held at vdd, where the tap load returns, so a band step moves it by at most the swing} 800 -140 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -60 0 0 {name=S1 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -60 0 0 {name=S1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 -60 0 0 {name=l100 lab=band0b}
 C {devices/lab_pin.sym} 820 -90 0 0 {name=l101 lab=vdd}
 C {devices/lab_pin.sym} 820 -60 0 0 {name=l102 lab=vdd}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l103 lab=bp0}
-T {about 3 kohm on: 0.16 ns with C1} 840 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -60 0 0 {name=S2 W=2 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+T {3.7 kohm on at tt: 0.2 ns with C1; a wider drain loads every off plate} 840 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -60 0 0 {name=S2 W=1 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 -60 0 0 {name=l104 lab=band1b}
 C {devices/lab_pin.sym} 1020 -90 0 0 {name=l105 lab=vdd}
 C {devices/lab_pin.sym} 1020 -60 0 0 {name=l106 lab=vdd}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l107 lab=bp1}
 T {scaled with its capacitor} 1040 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -60 0 0 {name=S3 W=2 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -60 0 0 {name=S3 W=1 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 -60 0 0 {name=l108 lab=band2b}
 C {devices/lab_pin.sym} 1220 -90 0 0 {name=l109 lab=vdd}
 C {devices/lab_pin.sym} 1220 -60 0 0 {name=l110 lab=vdd}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l111 lab=bp2}
 T {scaled with its capacitor} 1240 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -60 0 0 {name=S4 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -60 0 0 {name=S4 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 -60 0 0 {name=l112 lab=band0b}
 C {devices/lab_pin.sym} 1420 -90 0 0 {name=l113 lab=vdd}
 C {devices/lab_pin.sym} 1420 -60 0 0 {name=l114 lab=vdd}
 C {devices/lab_pin.sym} 1420 -30 0 0 {name=l115 lab=bn0}
 T {as S1} 1440 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -60 0 0 {name=S5 W=2 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -60 0 0 {name=S5 W=1 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 -60 0 0 {name=l116 lab=band1b}
 C {devices/lab_pin.sym} 1620 -90 0 0 {name=l117 lab=vdd}
 C {devices/lab_pin.sym} 1620 -60 0 0 {name=l118 lab=vdd}
 C {devices/lab_pin.sym} 1620 -30 0 0 {name=l119 lab=bn1}
 T {as S2} 1640 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -60 0 0 {name=S6 W=2 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -60 0 0 {name=S6 W=1 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1780 -60 0 0 {name=l120 lab=band2b}
 C {devices/lab_pin.sym} 1820 -90 0 0 {name=l121 lab=vdd}
 C {devices/lab_pin.sym} 1820 -60 0 0 {name=l122 lab=vdd}
@@ -143,7 +143,7 @@ C {devices/lab_pin.sym} 780 140 0 0 {name=l124 lab=band0}
 C {devices/lab_pin.sym} 820 110 0 0 {name=l125 lab=outp}
 C {devices/lab_pin.sym} 820 140 0 0 {name=l126 lab=vdd}
 C {devices/lab_pin.sym} 820 170 0 0 {name=l127 lab=bp0}
-T {minimum device: it only sets the DC level, C1 couples the edge} 840 100 0 0 0.2 0.2 {}
+T {minimum: it sets only the DC level, C1 carries the edge} 840 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 140 0 0 {name=T2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 140 0 0 {name=l128 lab=band1}
 C {devices/lab_pin.sym} 1020 110 0 0 {name=l129 lab=outp}
@@ -155,7 +155,7 @@ C {devices/lab_pin.sym} 1180 140 0 0 {name=l132 lab=band2}
 C {devices/lab_pin.sym} 1220 110 0 0 {name=l133 lab=outp}
 C {devices/lab_pin.sym} 1220 140 0 0 {name=l134 lab=vdd}
 C {devices/lab_pin.sym} 1220 170 0 0 {name=l135 lab=bp2}
-T {as T1, 4 ns with C3} 1240 100 0 0 0.2 0.2 {}
+T {as T1: 10 to 15 kohm, 3 ns with C3} 1240 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 140 0 0 {name=T4 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 140 0 0 {name=l136 lab=band0}
 C {devices/lab_pin.sym} 1420 110 0 0 {name=l137 lab=outn}
