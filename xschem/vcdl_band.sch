@@ -20,7 +20,7 @@ C {devices/lab_pin.sym} -20 -300 0 0 {name=l1 lab=band0}
 C {devices/lab_pin.sym} 20 -330 0 0 {name=l2 lab=vdd}
 C {devices/lab_pin.sym} 20 -300 0 0 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 20 -270 0 0 {name=l4 lab=band0b}
-T {0.4 pF of switch gates on bit 2: edges of about 2 ns, which the line rides through} 40 -360 0 0 0.2 0.2 {}
+T {0.25 pF of switch gates and wire on bit 2: edges of about 1 ns} 40 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=M2 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l5 lab=band0}
 C {devices/lab_pin.sym} 20 -130 0 0 {name=l6 lab=band0b}
