@@ -131,6 +131,9 @@ let delay = vector(56)
 let swing = vector(56)
 let power = vector(56)
 let edge = vector(56)*0
+let node = vector(2)
+let node[0] = -1e3
+let node[1] = 1e3
 
 * state of a point's runs, which must outlive each transient: stop, tries
 * and done
@@ -228,6 +231,18 @@ foreach band 0 1 2 3 4 5 6 7
     let idd = 0
     meas tran idd avg i(vline) from=0.2n to=0.9n
     let power[i] = -idd*vsup
+
+    * bias nodes, operating point included, inside the rails
+    foreach node xrep.pg xrep.vs xrep.rep xrep.rr xrep.rt xrep.rc xrep.at xrep.x xrep.ad1 xrep.ad2 xrep.nd xrep.d1 xrep.ref xrep.d6 vbn vbcas vbp xs5.t xs5.c xs5.bp0 xs5.bp1 xs5.bp2 xs5.bn0 xs5.bn1 xs5.bn2
+      let top = vecmax(v(xline.$node))
+      let bottom = vecmin(v(xline.$node))
+      if top > node[0]
+        let node[0] = top
+      end
+      if bottom < node[1]
+        let node[1] = bottom
+      end
+    end
     destroy all
   end
 end
@@ -348,6 +363,10 @@ echo "power_v1p30_mw = $&pw"
 echo "swing_min_v = $&swmin"
 echo "step_max = $&stepmax"
 echo "failed_points = $&failed"
+let top = node[0]
+let bottom = node[1]
+echo "node_max_v = $&top"
+echo "node_min_v = $&bottom"
 
 set flow = failed
 set fhigh = failed
