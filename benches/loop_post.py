@@ -92,9 +92,9 @@ for name in forces:
     else:
         print(f"{name[7:-1]} never asserted")
 print(f"flags raised in the last {SETTLE_WINDOW} cycles: {', '.join(raised) or 'none'}")
-lock_high = waves["v(lock)"] > vdd / 2
+lock_time = loop.first_assertion(t, waves["v(lock)"], vdd)
 print("lock output of the logic: "
-      + (f"asserted at cycle {t[lock_high.argmax()] / tref:.0f}" if lock_high.any()
+      + (f"asserted at cycle {lock_time / tref:.0f}" if lock_time is not None
          else "not asserted within the run"))
 print(f"locked = {int(holds)}")
 for name in forces:

@@ -4,6 +4,7 @@
 import numpy as np
 
 from tenon.measure import check_values, check_waveform, crossings, duty
+from tenon.tracking import values_at
 
 
 def edge_paths(t, phases, vdd):
@@ -170,13 +171,9 @@ def output_duty(t, clk, vdd, t_from):
     return duty(t, clk, vdd / 2, t_from)
 
 
-def power_mw(t, i_supply, vdd, t_from, period):
-    """Supply power in mW over the whole reference periods after t_from.
-
-    ngspice gives a supply's current as negative while it delivers power, so
-    the magnitude of the mean is taken, whichever way the current was probed.
-    """
-    t, i_supply = check_waveform(t, i_supply)
+def mean_over_periods(t, signal, t_from, period):
+    """Time average of signal over the whole periods after t_from."""
+    t, signal = check_waveform(t, signal)
     cycles = np.floor((t[-1] - t_from) / period)
     if t_from < t[0] or cycles < 1:
         raise ValueError(f"no whole period of {period:g} s between {t_from:g} s "
@@ -185,6 +182,92 @@ def power_mw(t, i_supply, vdd, t_from, period):
     t_to = t_from + cycles * period
     inside = (t > t_from) & (t < t_to)
     span = np.concatenate(([t_from], t[inside], [t_to]))
-    current = np.interp(span, t, i_supply)
-    mean = np.trapezoid(current, span) / (t_to - t_from)
-    return 1e3 * vdd * abs(mean)
+    return float(np.trapezoid(np.interp(span, t, signal), span) / (t_to - t_from))
+
+
+def power_mw(t, i_supply, vdd, t_from, period):
+    """Supply power in mW over the whole reference periods after t_from.
+
+    ngspice gives a supply's current as negative while it delivers power, so
+    the magnitude of the mean is taken, whichever way the current was probed.
+    """
+    return 1e3 * vdd * abs(mean_over_periods(t, i_supply, t_from, period))
+
+
+# ============================================================================
+# Acquisition from reset
+# ============================================================================
+
+def first_assertion(t, signal, vdd):
+    """Time at which signal first reaches vdd/2 (the first sample if it starts high), or None."""
+    t, signal = check_waveform(t, signal)
+    if signal[0] >= vdd / 2:
+        return float(t[0])
+    try:
+        return float(crossings(t, signal, vdd / 2, "rise")[0])
+    except ValueError:
+        return None
+
+
+def band_codes(t, bits, times, vdd):
+    """Band code at each of the given times, from its bits listed LSB first."""
+    if not bits:
+        raise ValueError("no band bits")
+    codes = np.zeros(np.size(times), dtype=int)
+    for weight, bit in enumerate(bits):
+        codes += (values_at(t, bit, times) > vdd / 2).astype(int) << weight
+    return codes
+
+
+def search_steps(codes, preset, steps, step_cycles):
+    """First and last cycle and band code of each step of the first band search.
+
+    codes and preset hold one sample a cycle. The search is taken as the
+    steps x step_cycles cycles before the first release of the preset (high
+    to low), and it must start with a band change and hold one band in each
+    step, or there was no such search.
+    """
+    codes = np.asarray(codes).ravel()
+    preset = np.asarray(preset, dtype=bool).ravel()
+    if codes.size != preset.size:
+        raise ValueError(f"{codes.size} band codes and {preset.size} preset samples")
+    released = np.flatnonzero(preset[:-1] & ~preset[1:])
+    if released.size == 0:
+        raise ValueError("the preset is never released")
+    release = int(released[0]) + 1
+
+    start = release - steps * step_cycles
+    if start < 1:
+        raise ValueError(f"the preset is released at cycle {release}, before a whole search")
+    if codes[start] == codes[start - 1]:
+        raise ValueError(f"the band does not change at cycle {start}, where the search "
+                         f"must start")
+
+    found = []
+    for first in range(start, release, step_cycles):
+        held = codes[first:first + step_cycles]
+        if np.any(held != held[0]):
+            raise ValueError(f"the band changes inside the step from cycle {first}")
+        found.append((first, first + step_cycles - 1, int(held[0])))
+    return found
+
+
+def lock_start(errors, window, spread, limit, quiet_from):
+    """First cycle from which every window of errors to the end passes locked(), or None.
+
+    quiet_from holds, for each cycle, whether every flag stays low from that
+    cycle to the end of the run.
+    """
+    errors = np.asarray(errors, dtype=float).ravel()
+    quiet_from = np.asarray(quiet_from, dtype=bool).ravel()
+    if quiet_from.size != errors.size:
+        raise ValueError(f"{errors.size} errors and {quiet_from.size} flag samples")
+    if not 1 <= window <= errors.size:
+        raise ValueError(f"a window of {window} needs more than {errors.size} errors")
+
+    first = None
+    for row in range(errors.size - window, -1, -1):
+        if not locked(errors[row:row + window], window, spread, limit, quiet_from[row]):
+            break
+        first = row
+    return first

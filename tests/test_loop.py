@@ -4,9 +4,10 @@
 import numpy as np
 import pytest
 
-from tenon.loop import (edge_paths, line_delays, live_tap_delays, locked, output_duty,
-                        phase_errors, power_mw, quiet, settled, static_phase_error,
-                        toggle_delays)
+from tenon.loop import (band_codes, edge_paths, first_assertion, line_delays,
+                        live_tap_delays, lock_start, locked, mean_over_periods, output_duty,
+                        phase_errors, power_mw, quiet, search_steps, settled,
+                        static_phase_error, toggle_delays)
 
 VDD    = 1.8
 TREF   = 12.5e-9
@@ -382,3 +383,143 @@ def test_power_needs_whole_period(t):
     current[10] = np.nan
     with pytest.raises(ValueError, match="NaN"):
         power_mw(t, current, VDD, TREF, TREF)
+
+
+def test_mean_over_periods(t):
+    ramp = 0.2 + 0.5 * t / t[-1]
+    t_from = t[-1] - 4 * TREF
+
+    # a ramp's mean over the last four periods is its value two periods back
+    expected = 0.2 + 0.5 * (t[-1] - 2 * TREF) / t[-1]
+    assert mean_over_periods(t, ramp, t_from, TREF) == pytest.approx(expected, rel=1e-6)
+    assert mean_over_periods(t, ramp, t_from, 2 * TREF) == pytest.approx(expected, rel=1e-6)
+
+
+def test_mean_over_periods_drops_part_cycle(t):
+    level = np.where(t < START + 10 * TREF, 0.4, 0.9)
+
+    # two whole periods from 9.5 Tref, half of one at 0.4 V
+    assert mean_over_periods(t, level, START + 9.5 * TREF, TREF) == pytest.approx(0.775, abs=1e-3)
+    with pytest.raises(ValueError, match="no whole period"):
+        mean_over_periods(t, level, t[-1] - 0.5 * TREF, TREF)
+
+
+# ============================================================================
+# Acquisition from reset
+# ============================================================================
+
+def test_first_assertion(t):
+    lock = flag_wave(t, 70e-9, 2 * t[-1])
+
+    assert first_assertion(t, lock, VDD) == pytest.approx(70e-9, abs=1 * PS)
+    assert first_assertion(t, flag_wave(t, 30e-9, 50e-9) + lock, VDD) == \
+        pytest.approx(30e-9, abs=1 * PS)
+    assert first_assertion(t, np.zeros(t.size), VDD) is None
+    assert first_assertion(t, np.full(t.size, VDD), VDD) == t[0]
+
+
+def test_first_assertion_threshold(t):
+    assert first_assertion(t, 0.45 * VDD * np.ones(t.size), VDD) is None
+    with pytest.raises(ValueError, match="NaN"):
+        first_assertion(t, np.where(t < 20e-9, np.nan, 0.0), VDD)
+    with pytest.raises(ValueError, match="differ in shape"):
+        first_assertion(t, np.zeros(t.size - 1), VDD)
+
+
+def test_band_codes(t):
+    codes = np.array([0, 4, 6, 7, 3, 1, 2, 5, 0, 1, 4])
+    times = START + TREF * (np.arange(codes.size) + 0.5)
+    held = codes[np.clip(((t - START) // TREF).astype(int), 0, codes.size - 1)]
+    bits = [VDD * ((held >> k) & 1) for k in range(3)]
+
+    assert np.array_equal(band_codes(t, bits, times, VDD), codes)
+    assert np.array_equal(band_codes(t, bits[::-1], times, VDD),
+                          [int(f"{code:03b}"[::-1], 2) for code in codes])
+
+
+def test_band_codes_missing_input(t):
+    times = np.array([START + TREF])
+    with pytest.raises(ValueError, match="no band bits"):
+        band_codes(t, [], times, VDD)
+    with pytest.raises(ValueError, match="outside"):
+        band_codes(t, [np.zeros(t.size)] * 3, np.array([2 * t[-1]]), VDD)
+
+
+STEPS      = 3
+STEP_CYCLE = 4
+
+
+def search(first_codes, release_code, wait=3, preset_low_first=0, after=5):
+    """Band codes and preset of a wait, a three-step search and the acquisition after it."""
+    codes = [0] * (preset_low_first + wait)
+    for code in first_codes:
+        codes += [code] * STEP_CYCLE
+    codes += [release_code] * after
+    preset = [False] * preset_low_first + [True] * (wait + STEPS * STEP_CYCLE) + [False] * after
+    return np.array(codes), np.array(preset)
+
+
+@pytest.mark.parametrize("first_codes, release_code", [
+    ((4, 2, 3), 2),
+    ((4, 6, 7), 7),
+])
+def test_search_steps(first_codes, release_code):
+    codes, preset = search(first_codes, release_code)
+
+    assert search_steps(codes, preset, STEPS, STEP_CYCLE) == [
+        (3, 6, first_codes[0]), (7, 10, first_codes[1]), (11, 14, first_codes[2])]
+
+
+def test_search_steps_after_low_start():
+    codes, preset = search((4, 2, 1), 0, preset_low_first=2)
+
+    assert search_steps(codes, preset, STEPS, STEP_CYCLE) == [(5, 8, 4), (9, 12, 2), (13, 16, 1)]
+
+
+def test_search_steps_without_a_search():
+    codes, preset = search((4, 2, 1), 0, wait=6)
+    with pytest.raises(ValueError, match="never released"):
+        search_steps(codes, np.ones(codes.size, dtype=bool), STEPS, STEP_CYCLE)
+    with pytest.raises(ValueError, match="changes inside"):
+        search_steps(np.where(np.arange(codes.size) == 11, 5, codes), preset, STEPS, STEP_CYCLE)
+    with pytest.raises(ValueError, match="does not change"):
+        search_steps(codes, preset, STEPS, STEP_CYCLE + 1)
+    with pytest.raises(ValueError, match="before a whole search"):
+        search_steps(codes, preset, STEPS, 2 * STEP_CYCLE)
+    with pytest.raises(ValueError, match="preset samples"):
+        search_steps(codes, preset[:-1], STEPS, STEP_CYCLE)
+
+
+LOCKING = [900, -500, 300, 100, 50, 30, 20, 10, 5, 5, 5, 5]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_lock_start(sign):
+    errors = sign * np.array(LOCKING) * PS
+
+    assert lock_start(errors, 3, 20 * PS, 60 * PS, np.ones(errors.size)) == 4
+    assert lock_start(errors, 3, 20 * PS, 30 * PS, np.ones(errors.size)) == 5
+    assert lock_start(errors, 3, 50 * PS, 60 * PS, np.ones(errors.size)) == 4
+    assert lock_start(errors, 3, 50 * PS, 120 * PS, np.ones(errors.size)) == 3
+
+
+def test_lock_start_waits_for_the_flags():
+    errors = np.array(LOCKING) * PS
+    quiet_from = np.arange(errors.size) > 6
+
+    assert lock_start(errors, 3, 20 * PS, 60 * PS, quiet_from) == 7
+
+
+@pytest.mark.parametrize("tail", [[5, 5, 70], [5, np.nan, 5], [12505, 12505, 12505]])
+def test_lock_start_lost_at_the_end(tail):
+    errors = np.array(LOCKING[:-3] + tail) * PS
+
+    assert lock_start(errors, 3, 20 * PS, 60 * PS, np.ones(errors.size)) is None
+
+
+def test_lock_start_garbled():
+    errors = np.array(LOCKING) * PS
+    with pytest.raises(ValueError, match="flag samples"):
+        lock_start(errors, 3, 20 * PS, 60 * PS, np.ones(errors.size - 1))
+    with pytest.raises(ValueError, match="window"):
+        lock_start(errors[:2], 3, 20 * PS, 60 * PS, np.ones(2))
