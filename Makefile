@@ -14,7 +14,7 @@ export PATH       := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONPATH := $(CURDIR)
 export TMPDIR     := /tmp
 
-.PHONY: all venv netlist rtl build lock pytest rtl-test test model logic sweep datasheet clean
+.PHONY: all venv netlist rtl build lock acquire pytest rtl-test test model logic sweep datasheet clean
 
 all: build
 
@@ -58,6 +58,15 @@ lock: build
 	signoff sim signoff/dll.toml loop --corner $(CORNER) | tee build/lock.$(CORNER).log
 	@grep -E '^loop ' build/lock.$(CORNER).log | tr ',' '\n' | grep -E 'locked=|spe_ps=' \
 	  || { echo "the loop bench printed no lock figures" >&2; exit 1; }
+
+# ============================================================================
+# Whole acquisition from reset at one corner, outside the sign-off
+# ============================================================================
+acquire: build
+	@case "$(CORNER)" in tt|ss|ff) ;; \
+	  *) echo "unknown corner '$(CORNER)': use one of $(CORNERS)" >&2; exit 2 ;; esac
+	set -o pipefail; signoff sim signoff/dll.toml acquire --corner $(CORNER) --out build/acquire/$(CORNER) \
+	  | tee build/acquire.$(CORNER).log
 
 # ============================================================================
 # Tests and sign-off
