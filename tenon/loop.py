@@ -252,6 +252,41 @@ def search_steps(codes, preset, steps, step_cycles):
     return found
 
 
+def first_change(t, signals, vdd, t_from):
+    """First time after t_from at which any signal crosses vdd/2 either way, or None."""
+    if not signals:
+        raise ValueError("no signals to watch")
+    first = None
+    for signal in signals:
+        t_checked, signal = check_waveform(t, signal)
+        high = signal >= vdd / 2
+        index = np.flatnonzero(high[:-1] != high[1:])
+        slope = (signal[index + 1] - signal[index]) / (t_checked[index + 1] - t_checked[index])
+        times = t_checked[index] + (vdd / 2 - signal[index]) / slope
+        later = times[times > t_from]
+        if later.size and (first is None or later[0] < first):
+            first = float(later[0])
+    return first
+
+
+def comparison_ends(paths, periods):
+    """Time at which each row of edge_paths is decided.
+
+    A whole row is decided when its edge reaches the last tap. A lost edge
+    is decided half a period after the last tap it reached, where
+    edge_paths stops waiting for the next tap.
+    """
+    paths = np.asarray(paths, dtype=float)
+    periods = np.asarray(periods, dtype=float).ravel()
+    if paths.ndim != 2 or paths.shape[0] != periods.size:
+        raise ValueError(f"paths of shape {paths.shape} and {periods.size} periods")
+    if not np.all(np.isfinite(paths[:, 0])):
+        raise ValueError("a row has no launch time")
+    reached = np.isfinite(paths).sum(axis=1) - 1
+    deepest = paths[np.arange(paths.shape[0]), reached]
+    return np.where(np.isfinite(paths[:, -1]), paths[:, -1], deepest + periods / 2)
+
+
 def lock_start(errors, window, spread, limit, quiet_from):
     """First cycle from which every window of errors to the end passes locked(), or None.
 

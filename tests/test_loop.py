@@ -4,7 +4,8 @@
 import numpy as np
 import pytest
 
-from tenon.loop import (band_codes, edge_paths, first_assertion, line_delays,
+from tenon.loop import (band_codes, comparison_ends, edge_paths, first_assertion, first_change,
+                        line_delays,
                         live_tap_delays, lock_start, locked, mean_over_periods, output_duty,
                         phase_errors, power_mw, quiet, search_steps, settled,
                         static_phase_error, toggle_delays)
@@ -523,3 +524,46 @@ def test_lock_start_garbled():
         lock_start(errors, 3, 20 * PS, 60 * PS, np.ones(errors.size - 1))
     with pytest.raises(ValueError, match="window"):
         lock_start(errors[:2], 3, 20 * PS, 60 * PS, np.ones(2))
+
+
+def test_first_change(t):
+    band0 = flag_wave(t, 40e-9, 2 * t[-1])
+    band1 = flag_wave(t, 10e-9, 70e-9)
+
+    assert first_change(t, [band0, band1], VDD, 20e-9) == pytest.approx(40e-9, abs=1 * PS)
+    assert first_change(t, [band1, band0], VDD, 20e-9) == pytest.approx(40e-9, abs=1 * PS)
+    assert first_change(t, [band0, band1], VDD, 50e-9) == pytest.approx(70e-9, abs=1 * PS)
+    assert first_change(t, [band0, band1], VDD, 5e-9) == pytest.approx(10e-9, abs=1 * PS)
+    assert first_change(t, [band0, band1], VDD, 80e-9) is None
+
+
+def test_first_change_missing_input(t):
+    with pytest.raises(ValueError, match="no signals"):
+        first_change(t, [], VDD, 0)
+    with pytest.raises(ValueError, match="differ in shape"):
+        first_change(t, [np.zeros(t.size - 2)], VDD, 0)
+
+
+def test_comparison_ends(t):
+    delays = TREF + np.array([300, 300, 300, 300, 300, 300, 2000, 2000, 2000, 2000, 2000, 2000]) * PS
+    phases = line(t, delays)
+    stop = START + 8.5 * TREF
+    phases[6] = np.where(t < stop, phases[6], VDD)
+    paths, periods = edge_paths(t, phases, VDD)
+    ends = comparison_ends(paths, periods)
+
+    # whole rows end at phi9, lost rows half a period after phi5
+    launch = START + TREF * (np.arange(ends.size) + 1.5)
+    whole = launch + delays[1:1 + ends.size]
+    lost = launch + 5 * delays[1:1 + ends.size] / 9 + TREF / 2
+    expected = np.where(np.isfinite(paths[:, -1]), whole, lost)
+    assert np.isnan(paths[-1, -1])
+    assert ends == pytest.approx(expected, abs=0.1 * PS)
+
+
+def test_comparison_ends_garbled():
+    paths = np.array([[1.0, 2.0], [3.0, np.nan]])
+    with pytest.raises(ValueError, match="periods"):
+        comparison_ends(paths, [10.0])
+    with pytest.raises(ValueError, match="launch"):
+        comparison_ends(np.array([[np.nan, 2.0]]), [10.0])
