@@ -50,7 +50,8 @@ t = waves["time"]
 paths, periods = loop.edge_paths(t, [waves[name] for name in phases], vdd)
 errors = paths[:, -1] - paths[:, 0] - periods
 launch = paths[:, 0]
-cycle = launch / tref
+decided = loop.comparison_ends(paths, periods)
+cycle = np.floor(launch / tref).astype(int)
 
 codes = loop.band_codes(t, [waves[name] for name in bits], launch, vdd)
 preset = np.interp(launch, t, waves["v(xtop.vctl_preset)"]) > vdd / 2
@@ -65,6 +66,19 @@ try:
 except ValueError as error:
     steps = []
     search_error = str(error)
+
+# The error of each step is that of its last comparison decided before the
+# band or the preset changed. A comparison still in the line at the change
+# runs partly in the next band.
+step_rows = []
+for first, last, code in steps:
+    end = loop.first_change(t, [waves[name] for name in bits + ["v(xtop.vctl_preset)"]],
+                            vdd, launch[last])
+    inside = np.flatnonzero(decided[first:last + 1] <= (t[-1] if end is None else end))
+    if inside.size == 0:
+        sys.exit(f"acquire_post: no comparison of the step from cycle {cycle[first]} "
+                 f"was decided before it ended")
+    step_rows.append(first + int(inside[-1]))
 
 # ============================================================================
 # Lock
@@ -91,7 +105,7 @@ if not analysis:
 # ============================================================================
 def error_text(row):
     if np.isfinite(errors[row]):
-        return f"{1e12 * errors[row]:.1f} ps"
+        return f"{1e12 * errors[row]:.1f} ps ({errors[row] / periods[row] + 1:.4f} Tref)"
     reached = int(np.flatnonzero(np.isfinite(paths[row]))[-1])
     return f"edge lost after phi{reached}"
 
@@ -100,8 +114,9 @@ def level(name):
     return int(waves[name][-1] > vdd / 2)
 
 
-print(f"{errors.size} comparisons from cycle {cycle[0]:.0f} to {cycle[-1]:.0f}")
-print("launch cycle: " + " ".join(f"{value:.0f}" for value in cycle))
+print(f"{errors.size} comparisons launched from cycle {cycle[0]} to {cycle[-1]} "
+      f"(cycle n runs from n to n + 1 Tref)")
+print("launch cycle: " + " ".join(str(value) for value in cycle))
 print("band by cycle: " + " ".join(str(code) for code in codes))
 print("phase error by cycle (ps): "
       + " ".join("lost" if np.isnan(e) else f"{1e12 * e:.1f}" for e in errors))
@@ -109,24 +124,26 @@ print("vctl by cycle (V): "
       + " ".join(f"{v:.3f}" for v in np.interp(launch, t, waves["v(xtop.vctl)"])))
 
 changes = np.flatnonzero(np.diff(codes)) + 1
-print("band changes: " + (" ".join(f"{codes[row - 1]} to {codes[row]} at cycle {cycle[row]:.0f}"
-                                   for row in changes) or "none"))
-for number, (first, last, code) in enumerate(steps, 1):
-    print(f"search step {number}: band {code} ({code:03b}) held from cycle {cycle[first]:.0f} "
-          f"to {cycle[last]:.0f}, phase error at cycle {cycle[last]:.0f}: {error_text(last)}")
+print("band changes (first launch in the new band): "
+      + (", ".join(f"{codes[row - 1]} to {codes[row]} at cycle {cycle[row]}" for row in changes)
+         or "none"))
+for number, ((first, last, code), row) in enumerate(zip(steps, step_rows), 1):
+    print(f"search step {number}: band {code} ({code:03b}) from cycle {cycle[first]} to "
+          f"{cycle[last]}, last comparison decided in the step launched at cycle {cycle[row]}: "
+          f"{error_text(row)}")
 if search_error:
     print(f"no band search found: {search_error}")
 else:
     release = steps[-1][1] + 1
-    print(f"preset released at cycle {cycle[release]:.0f} in band {codes[release]}")
+    print(f"preset released for the launch at cycle {cycle[release]} in band {codes[release]}")
 
 if hold is None:
     print(f"one-period lock within {1e12 * LOCK_LIMIT:.0f} ps: not held at the end of the run")
 else:
-    print(f"one-period lock within {1e12 * LOCK_LIMIT:.0f} ps held from cycle {cycle[hold]:.0f} "
+    print(f"one-period lock within {1e12 * LOCK_LIMIT:.0f} ps held from cycle {cycle[hold]} "
           f"(every {SETTLE_WINDOW}-cycle window from there passes the loop bench's test)")
 print("lock output of the logic: "
-      + (f"asserted at cycle {lock_time / tref:.0f}" if lock_time is not None
+      + (f"asserted in cycle {int(lock_time // tref)}" if lock_time is not None
          else "not asserted within the run"))
 print("at the end: band {}, vctl_preset {}, pd_rst {}, ovr {}, force_up {}, force_dn {}, "
       "rail_lo {}, rail_hi {}, cal_fail {}, lock {}".format(
@@ -136,14 +153,16 @@ print(f"vctl over the last {VCTL_CYCLES} cycles: {vctl:.4f} V")
 print("controls at the end: " + ", ".join(f"{name[2:-1]} {waves[name][-1]:.3f} V"
                                           for name in controls))
 
-for number, (first, last, code) in enumerate(steps, 1):
+for number, ((first, last, code), row) in enumerate(zip(steps, step_rows), 1):
     print(f"search_band_{number} = {code}")
+    if np.isfinite(errors[row]):
+        print(f"search_error_{number}_ps = {1e12 * errors[row]:.1f}")
 print(f"final_band = {codes[-1]}")
 print(f"locked = {int(hold is not None)}")
 if hold is not None:
-    print(f"lock_hold_cycle = {cycle[hold]:.0f}")
+    print(f"lock_hold_cycle = {cycle[hold]}")
 if lock_time is not None:
-    print(f"lock_output_cycle = {lock_time / tref:.0f}")
+    print(f"lock_output_cycle = {int(lock_time // tref)}")
 print(f"vctl_lock_v = {vctl:.4f}")
 if spe is None:
     print(f"no static phase error: an edge was lost in the last {SETTLE_WINDOW} cycles")
