@@ -230,6 +230,14 @@ flow script of the logic is not built yet. The targets `make sweep` and `make
 datasheet` are not built yet and stop with an error. They stand in
 `signoff/pending`.
 
+`make acquire CORNER=tt` runs the whole synthesizer on transistors from reset
+for 240 reference cycles, with vctl and the corrector's controls starting at
+0 V, so that the logic runs its whole sequence of wait, band search,
+acquisition and lock count. It prints the band and the phase error of each
+search step, the cycle from which the loop holds one-period lock, the cycle in
+which the lock output asserts, vctl, the static phase error and the power at
+the end. No row of the sign-off uses it.
+
 ## 6. Layout of the repository
 
 | Folder | Contents |
