@@ -12,7 +12,8 @@ tenon-clock: design review
 The plan was reviewed before design work by working concrete cases through it,
 and then fixed. A second reading of the fixed plan added cases C1 to C5, and a
 review of the first loop on transistors added findings L1 to L10, and a
-review of the model, the logic and the corners added M1 to M13. The table
+review of the model, the logic and the corners added M1 to M13, and a
+review after the rounds of CPU cuts added N1 to N11. The table
 below gives each case, its severity, the fix, and the test or run that covers
 it. Every test named here runs in CI, either as a row of ``signoff run
 signoff/dll.toml`` or as a case of ``make test`` (``tests/rtl/run.sh`` and the
@@ -334,3 +335,79 @@ runs and is not met yet and stands there with its figure.
        and step decks is set by their 27 ps step limit, which a coarser
        limit cannot replace within 2 ps (doc/cpu_time.md, section 11).
      - .ci/run prints each run's CPU (open, find_ci_wall_time)
+   * - N1
+     - The sign-off's CPU stopped falling at the deck settings.
+     - degrades margin
+     - The halving stays open after its three recorded rounds. Every change
+       keeps .ci/run within 100 minutes on 8 cores and gives each bench that
+       it adds or changes a pair ratio (doc/cpu_time.md, section 12).
+     - .ci/run prints each run's CPU and the total (open, find_ci_wall_time)
+   * - N2
+     - The off band capacitors' bottom plates float and are pumped below
+       ground, so the line's duty drifts and period_dj misses at ss and
+       40 MHz.
+     - misses period_dj
+     - Each plate held at vdd by a PMOS switch when its bit is 1 and tied
+       to its own tap by a minimum PMOS when it is 0. Measured in a whole
+       sign-off run, where it met period_dj everywhere, and not in the
+       design, because the redrawn mismatch samples miss
+       static_phase_error_mismatch (failure note on the floating plates).
+     - row period_dj (miss); pending, find_plate_ties
+   * - N3
+     - The edges bench reads period_dj on a cycle that has not settled.
+     - hides a miss
+     - A figure only when period_dj_pp and each of the nine periods stay
+       within 2 ps over the last three whole cycles.
+     - rows period_dj and period_dj_mismatch (miss); tests/test_edges.py
+   * - N4
+     - The whole-loop transistor response decays faster than the model.
+     - hides a bandwidth miss
+     - Belongs to the lag in the model; the loop bench prints both decays
+       a cycle and their ratio (doc/model.md).
+     - pending, find_line_bias_lag
+   * - N5
+     - A band step with tied plates stops phi0 as well as phi9.
+     - degrades margin
+     - With the switch on vdd a band step would move a plate only between
+       its tap's level and vdd (N2, not in the design yet).
+     - band-step bench, run outside the sign-off (pending, band_step_rows)
+   * - N6
+     - A settle check over two cycles passes a slow drift.
+     - hides a miss
+     - Three cycles, each period as well as period_dj_pp; the plates' slow
+       state is to be removed in the circuit (N2).
+     - rows period_dj and period_dj_mismatch (miss); the cycle count is not
+       yet set from the mismatch samples (open, find_edges_unsettled)
+   * - N7
+     - N4's extra gain cannot go into the model alone.
+     - misses a row
+     - Belongs to the lag in the model.
+     - pending, find_line_bias_lag
+   * - N8
+     - The loop at 40 MHz is never compared with the transistors.
+     - hides a miss
+     - The loop deck runs at 40 MHz in band 4 from a step, and the bench
+       prints both decays (doc/model.md).
+     - pending, find_loop_gain_40mhz_ff
+   * - N9
+     - The 100-minute bound holds only if every part is budgeted in the
+       slow machine's seconds.
+     - degrades margin
+     - Pair ratios of every changed bench and the CPU of the run that CI
+       made (doc/cpu_time.md, section 12).
+     - .ci/run prints each run's CPU (open, find_edges_cpu)
+   * - N10
+     - A band's delay may depend on the bands before it.
+     - misses a row
+     - Whole acquisitions from reset at tt, with today's line and with the
+       plates of N2, both kept band 1 after bands 4 and 2 and locked near
+       1.0 V, band 1's own lock point (doc/model.md).
+     - acquire and band-step benches, run outside the sign-off (pending,
+       band_step_rows)
+   * - N11
+     - The fit's line grid reads first edges from a DC state, while the
+       loop runs in a periodic steady state.
+     - hides a miss
+     - Belongs to the lag in the model; the grid's delays at vmid and the
+       line's settled delays are tabled in doc/model.md.
+     - pending, find_model_grid_steady_state

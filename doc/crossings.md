@@ -62,6 +62,20 @@ An earlier deck of the override step bench printed 0 for band 0 at 80 MHz at eve
 
 reach_fast_window misses at all four conditions and reach_slow_window at both hot ones. The cause is that of the locked corners, given in the failure note "Band reach inside the monitor's window is short of the drift budget", and the drift bench shows the same at 125 C and 1.71 V at every process. The range and overlap rows are met everywhere, and at (a) the line reaches down to 95 MHz.
 
-## 4. Run time
+## 4. The line with defined band plates
+
+A change that moves the band capacitors' switches to vdd and ties every off plate to its own tap was measured and is not in the design yet (failure note "The off band capacitors' bottom plates floated"). The tuning bench, which holds the line alone, was run with it at the four conditions (design runs xa-tuning, xb-tuning, tune-new-c1 and xc2-tuning, schematic). The results are given in the following table, with the figures of section 2 in parentheses.
+
+| Row | Limit | (a) | (b) | (c1) | (c2) |
+|---|---|---|---|---|---|
+| range_low (MHz) | at most 360 | 95.2 (95.0) | 274.5 (273.8) | **no figure** | 107.2 (107.0) |
+| range_high (MHz) | at least 720 | 924.8 (928.6) | 1034.8 (1036.0) | **no figure** | 960.1 (966.2) |
+| band_overlap (%) | at least 10 | 116.0 (112.7) | 58.1 (56.7) | **no figure** | 101.3 (98.8) |
+| reach_fast_window | at least 1.396 | **1.385** (1.382) | **1.224** (1.223) | **no figure** | **1.354** (1.354) |
+| reach_slow_window | at least 1.41 | 1.720 (1.720) | **1.375** (1.375) | **no figure** | 1.660 (1.657) |
+
+The bench now also prints the highest and lowest voltage of the replica's nodes, the line's bias rails and one stage's tail and plates over every point. They lie within 0 to 1.757 V at (a) and (b) and within 0 to 1.932 V at (c2), where the supply is 1.89 V, so the plates follow their taps about 40 mV above the supply at most. At (c1) six of the eight points at vctl = 0 V gave no delay. The operating point that the solver settled on there has vbn at -0.74 V, with about 1.2 mA in the forward-biased drain junctions of the replica's cascode, and no transient step could be taken from it. The line without the change found the right point at every point of (c1). Node sets on vbn and vbcas, and the deck without noopiter, each still left six points failed. This stands in signoff/pending under find_plate_ties. The corrector and corrector_rails benches, which hold the changed stage as S0 and S1, were not run again at the crossings.
+
+## 5. Run time
 
 The nine benches took 1019 to 1451 s of CPU a condition, 4978 s for all four, measured around each `signoff sim` call on a shared machine with a load average of 6 to 11. The corrector_rails bench was the longest at 282 to 391 s a condition.

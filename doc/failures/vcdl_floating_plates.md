@@ -8,9 +8,9 @@ Each band capacitor was switched at its bottom plate by an NMOS to ground, so th
 
 A floating node between a MIM capacitor and a reverse-biased junction has no DC level. Its level is set by the junction's clamping and leakage, which depend on the tap's history, the band that was on before and the temperature.
 
-## 3. Fix
+## 3. Change measured, not in the design yet
 
-Every plate now has a defined level in both states. An on capacitor's plate is held at vdd by a PMOS (W = 1 um per unit, 3.7 kohm at tt, gate from the band's complement), and an off capacitor's plate is tied to its own tap by a minimum PMOS gated by the band bit. An off capacitor then has no voltage across it in DC, the edge still couples through it to the small parasitic of its plate, and its plate stays inside the tap's own range, so no junction is forward-biased. A band step moves a plate by at most the tap swing (from the tap's level to vdd, or back), and the taps' common mode did not move in the line runs (1.54 V at its lowest, before and after). The switches sit on vdd because the tap's load returns there. The three complements come from one inverter a bit in vcdl_band, shared by the fourteen stages.
+The change below gives every plate a defined level in both states. An on capacitor's plate would be held at vdd by a PMOS (W = 1 um per unit, 3.7 kohm at tt, gate from the band's complement), and an off capacitor's plate tied to its own tap by a minimum PMOS gated by the band bit. An off capacitor then has no voltage across it in DC, the edge still couples through it to the small parasitic of its plate, and its plate stays inside the tap's own range, so no junction is forward-biased. A band step moves a plate by at most the tap swing (from the tap's level to vdd, or back), and the taps' common mode did not move in the line runs (1.54 V at its lowest, before and after). The switches sit on vdd because the tap's load returns there. The three complements come from one inverter a bit in a cell of their own (vcdl_band), shared by the fourteen stages.
 
 The results are given in the following table (design runs, schematic, edges bench at 16 cycles with no mismatch, each new figure settled within 2 ps over its last three cycles). The figures before are those of the ten-cycle deck in the last sign-off and its 14-cycle copies.
 
@@ -24,6 +24,8 @@ At ff and 80 MHz the figure still rises by 0.3 to 0.6 ps a cycle at the end of t
 
 A wider switch (W = 2 um) cut range_high at ss to 819.6 MHz, because in the off state its drain junction is the load that the capacitor couples the tap to.
 
-## 4. Open
+## 4. Why it is not in the design
 
-At the crossing of slow devices with low passives (ss, 1.71 V, 125 C, low resistors and capacitors), six of the tuning bench's eight points at vctl = 0 V give no figure. The operating point that the solver settles on there has vbn at -0.74 V with about 1.2 mA through the forward-biased drain junctions of the replica's cascode, and no transient step can be taken from it (timestep too small at the initial time point). The line before this change found the right operating point at every point there. Node sets on vbn and vbcas, and a run without noopiter, each left six points failed. It stands in signoff/pending (crossing_replica_operating_point).
+A whole sign-off run of the change on a clean clone (schematic) met period_dj at every corner and both frequencies on a settled cycle in a 14-cycle deck (5.43 and 12.67 ps at tt, 21.48 and 67.23 ps at ss, 17.95 and 39.05 ps at ff, at 80 and 40 MHz) and every row met before but one. static_phase_error_mismatch read 72.14 ps in sample 4 against 60 ps (10.1 to 72.14 ps over the ten samples, 2.35 to 53.69 ps before). The tracking run of that sample had settled (-70.1 to -72.5 ps over its last 13 cycles). The added devices draw their own fixed-seed mismatch, which moves the draw of every device after them, and sample 7 went from about -15 ps to +58.3 ps, so the miss is a new draw of the loop's own phase-error spread (detector, pump and shifters) rather than a fault of the plates. That spread must shrink before the change can go in. The edges deck also needs 14 cycles for its settle check, 1.36 to 1.54 times the CPU of today's ten-cycle deck in pairs at 80 MHz.
+
+At the crossing of slow devices with low passives (ss, 1.71 V, 125 C, low resistors and capacitors), six of the tuning bench's eight points at vctl = 0 V give no figure. The operating point that the solver settles on there has vbn at -0.74 V with about 1.2 mA through the forward-biased drain junctions of the replica's cascode, and no transient step can be taken from it (timestep too small at the initial time point). The line without the change found the right operating point at every point there. Node sets on vbn and vbcas, and a run without noopiter, each left six points failed. Both stand in signoff/pending (find_plate_ties).
