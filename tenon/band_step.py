@@ -127,27 +127,25 @@ def excursion(values, before):
     return float(change[np.argmax(np.abs(change))])
 
 
-def return_cycles(strobes, tolerance, still=None):
-    """Cycles until every strobed signal stays within tolerance of its last value.
+def return_cycles(strobes, tolerance, window=5):
+    """Cycles until every strobed signal stays within tolerance of its final value.
 
     strobes holds one array a signal, sampled once a cycle from the cycle
-    after the step (cycle 1) to the end. The last three samples of each
-    must lie within still (tolerance / 4 by default) of the last, or the
-    signal has not settled and the count means nothing. The result is the
-    first cycle from which every signal stays within tolerance, 0 when none
-    ever left it.
+    after the step (cycle 1) to the end. The final value is the mean of the
+    last window samples, which must all lie within half the tolerance of
+    it, or the signal has not come to rest and the count means nothing. The
+    result is the first cycle from which every signal stays within
+    tolerance, 0 when none ever left it.
     """
-    if still is None:
-        still = tolerance / 4
     latest = 0
     for values in strobes:
         values = check_values(values)
-        if values.size < 4:
+        if values.size < 2 * window:
             raise ValueError(f"{values.size} samples cannot show a return")
-        final = values[-1]
-        if np.any(np.abs(values[-3:] - final) > still):
-            raise ValueError(f"a signal still moves by over {still:.3g} in its last three "
-                             f"samples")
+        final = values[-window:].mean()
+        if np.any(np.abs(values[-window:] - final) > tolerance / 2):
+            raise ValueError(f"a signal still moves by over {tolerance / 2:.3g} about its "
+                             f"final value in its last {window} samples")
         outside = np.flatnonzero(np.abs(values - final) > tolerance)
         latest = max(latest, int(outside[-1]) + 2 if outside.size else 0)
     return latest
@@ -157,26 +155,32 @@ def return_cycles(strobes, tolerance, still=None):
 # Line delay by hold
 # ============================================================================
 
-def hold_delays(paths, bounds):
-    """Delay and launch of the last edge wholly inside each hold.
+def hold_delays(paths, bounds, holds=None, last=True):
+    """Delay and launch of the last (or first) edge wholly inside each of the given holds.
 
     bounds holds the start of the first hold, every change and the end of
-    the last hold. The edge is the last one that left phi0 after the hold
-    began and reached the last tap before it ended. A hold without one is
-    an error.
+    the last hold, and holds the indices of the holds to measure (all by
+    default). The edge is the last (or first) one that left phi0 after the
+    hold began and reached the last tap before it ended. A hold without one
+    is an error.
     """
     paths = np.asarray(paths, dtype=float)
     bounds = check_values(bounds)
     if np.any(np.diff(bounds) <= 0):
         raise ValueError("hold bounds do not increase")
+    if holds is None:
+        holds = range(bounds.size - 1)
     launch = paths[:, 0]
     arrive = paths[:, -1]
     delays, launches = [], []
-    for hold, (low, high) in enumerate(zip(bounds[:-1], bounds[1:])):
+    for hold in holds:
+        if not 0 <= hold < bounds.size - 1:
+            raise ValueError(f"no hold {hold} among {bounds.size - 1}")
+        low, high = bounds[hold], bounds[hold + 1]
         inside = np.flatnonzero((launch > low) & np.isfinite(arrive) & (arrive < high))
         if inside.size == 0:
             raise ValueError(f"no edge crossed the line inside hold {hold}")
-        row = inside[-1]
+        row = inside[-1] if last else inside[0]
         delays.append(arrive[row] - launch[row])
         launches.append(launch[row])
     return np.array(delays), np.array(launches)

@@ -144,22 +144,29 @@ def test_excursion_keeps_its_sign():
 
 
 def test_return_takes_the_later_signal_in_either_order():
-    early = np.array([9.0, 5, 1, 0.5, 0, 0, 0, 0, 0])
-    late = np.array([-20.0, -12, -6, -4, -3, -1, 0, 0, 0])
+    early = np.array([9.0, 5, 1, 0.5, 0, 0, 0, 0, 0, 0, 0])
+    late = np.array([-20.0, -12, -6, -4, -3, -1, 0, 0, 0, 0, 0])
     assert return_cycles([early, late], 2.0) == 6
     assert return_cycles([late, early], 2.0) == 6
     assert return_cycles([early], 2.0) == 3
-    assert return_cycles([early], 4.0) == 3
+    assert return_cycles([late], 4.0) == 4
     assert return_cycles([early], 10.0) == 0
+
+
+def test_return_about_a_wandering_final_value():
+    # settles near 865 with +-0.4 of ripple, 2.5 away at cycle 8
+    values = np.array([815, 827, 868, 883, 874, 863, 860, 862.5, 865.3, 865.8,
+                       865.4, 864.8, 865.0, 865.3, 865.6, 865.2, 864.8, 865.2])
+    assert return_cycles([values], 2.0) == 9
 
 
 def test_return_of_a_moving_or_short_signal_fails():
     with pytest.raises(ValueError, match="still moves"):
-        return_cycles([np.array([5.0, 4, 3, 2, 1, 0])], 2.0)
+        return_cycles([np.arange(12.0, 0, -1)], 2.0)
     with pytest.raises(ValueError):
-        return_cycles([np.array([1.0, 0, 0])], 2.0)
+        return_cycles([np.zeros(9)], 2.0)
     with pytest.raises(ValueError):
-        return_cycles([np.array([1.0, np.nan, 0, 0, 0])], 2.0)
+        return_cycles([np.array([1.0, np.nan] + [0] * 10)], 2.0)
 
 
 # ============================================================================
@@ -175,6 +182,24 @@ def test_hold_delays_take_the_last_edge_inside_each_hold():
     delays, launches = hold_delays(paths, bounds)
     assert delays == pytest.approx([11 * NS, 14 * NS])
     assert launches == pytest.approx([launch[10], launch[-1]])
+    assert hold_delays(paths, bounds, [1])[0] == pytest.approx([14 * NS])
+
+    delays, launches = hold_delays(paths, bounds, last=False)
+    assert delays == pytest.approx([11 * NS, 14 * NS])
+    assert launches == pytest.approx([launch[0], launch[12]])
+
+
+def test_hold_delays_pass_over_a_dead_hold_left_out():
+    launch = 6 * NS + TREF * np.arange(24)
+    paths = np.column_stack([launch, launch + 11 * NS])
+    paths[launch < 150 * NS, 1] = np.nan
+    bounds = [0, 150 * NS, launch[-1] + 15 * NS]
+
+    assert hold_delays(paths, bounds, [1])[0] == pytest.approx([11 * NS])
+    with pytest.raises(ValueError, match="inside hold 0"):
+        hold_delays(paths, bounds)
+    with pytest.raises(ValueError, match="no hold 2"):
+        hold_delays(paths, bounds, [2])
 
 
 def test_hold_delays_skip_lost_edges_and_fail_on_an_empty_hold():
