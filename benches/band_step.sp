@@ -308,9 +308,9 @@ foreach name step_0to4 step_3to4 step_0to7 hist40_from0 hist40_from7
     let b = b + 1
   end
 
-  * The run ends a quarter period after the phi0 rise that would end the
-  * last hold, so every edge of the hold has crossed the line.
-  let tstop = t0 + tref/2 + (cycle + 0.25)*tref + lat0 + 0.4e-9*code
+  * The run ends half a period after the expected phi0 rise that ends the
+  * last hold, which leaves the corners' latency room.
+  let tstop = t0 + tref/2 + (cycle + 0.5)*tref + lat0 + 0.4e-9*code
   echo "run $name: $&m holds, $&cycle cycles"
   tran $&tstep $&tstop 0 $&tstep
   wrdata band_step_{$name}.dat v(phi0) v(phi1) v(phi2) v(phi3) v(phi4)

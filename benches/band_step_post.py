@@ -59,7 +59,7 @@ NAMES = PHASES + BANDS + ["v(p0)", "v(n0)", "v(p9)", "v(n9)",
 class Run:
     """One run's waves, band changes, holds and edge paths, checked against its plan."""
 
-    def __init__(self, name, fref_mhz, codes, first, later):
+    def __init__(self, name, fref_mhz, codes, later):
         self.name = name
         self.tref = 1e-6 / fref_mhz
         waves = read_wrdata(run / f"band_step_{name}.dat", NAMES)
@@ -74,16 +74,19 @@ class Run:
             raise ValueError(f"{name}: band codes {seen}, planned {list(codes)}")
         self.lags = band_step.change_lags(self.changes, self.rises, self.tref / 4)
 
-        # The first hold also holds the rise that makes the first change. The
-        # last runs to the end of the record.
-        if len(codes) > 1:
-            cycles = band_step.hold_cycles(self.changes, self.rises, self.t[-1])
-            if cycles[0] != first + 1 or np.any(cycles[1:-1] != later):
-                raise ValueError(f"{name}: phi0 rises by hold {cycles.tolist()}, planned "
-                                 f"{first + 1} and then {later} a hold")
+        # A hold may gain or lose one cycle where phi0 misses a rise, never more.
+        self.spacing = np.round(np.diff(self.changes) / self.tref).astype(int)
+        if np.any(np.abs(self.spacing - later) > 1):
+            raise ValueError(f"{name}: changes {self.spacing.tolist()} cycles apart, "
+                             f"planned {later}")
 
+        # The last hold of a chain ends where its next change would come, or
+        # at the end of the run, a lone hold at the last phi0 rise.
+        end = self.rises[-1]
+        if self.changes.size:
+            end = min(self.changes[-1] + later * self.tref, self.t[-1])
         self.paths, _ = loop.edge_paths(self.t, [waves[name] for name in PHASES], vdd)
-        self.bounds = np.concatenate(([self.t[0]], self.changes, [self.t[-1]]))
+        self.bounds = np.concatenate(([self.t[0]], self.changes, [end]))
 
 
 def fail(message):
@@ -98,7 +101,7 @@ step_rows = []
 for origin, target in STEPS:
     name = f"step_{origin}to{target}"
     try:
-        step = Run(name, 80, [origin, target], SETTLE, AFTER)
+        step = Run(name, 80, [origin, target], AFTER)
     except ValueError as error:
         fail(f"{name}: {error}")
     waves, t, tref = step.waves, step.t, step.tref
@@ -113,6 +116,8 @@ for origin, target in STEPS:
             falls = crossings(t, waves[f"v(phi{tap})"], vdd / 2, "fall")
             row[f"phi{tap}_gap"], missing = band_step.fall_gaps(falls, t_step, t[-1], tref)
             row[f"phi{tap}_missing"] = missing
+        # A step to a slower band also widens phi9's gaps with no edge lost,
+        # so its missing falls are the edges lost in the line.
         row["phi9_missing"] = band_step.lost_edges(step.paths, t_step, tref)
 
         before = step.rises[step.rises <= t_step][-4:]
@@ -125,7 +130,14 @@ for origin, target in STEPS:
             row[f"{control}_mv"] = 1e3 * band_step.excursion(values, level[-1])
             row[f"{control}_drift_mv"] = 1e3 * (level[-1] - level[0])
             strobes.append(1e3 * values)
-        row["return_cycles"] = band_step.return_cycles(strobes, RETURN_MV)
+        # Controls that never come to rest (phi0 losing edges) read as one
+        # cycle past the run.
+        try:
+            row["return_cycles"] = band_step.return_cycles(strobes, RETURN_MV)
+            row["at_rest"] = 1
+        except ValueError:
+            row["return_cycles"] = AFTER + 1
+            row["at_rest"] = 0
 
         last = (t > t_step - tref) & (t <= t_step)
         later = t > t_step
@@ -150,7 +162,7 @@ settled = {}
 drifts = {}
 try:
     for origin, codes in chains.items():
-        chain = Run(f"hist40_from{origin}", 40, codes, HOLD, HOLD)
+        chain = Run(f"hist40_from{origin}", 40, codes, HOLD)
         targets = range(1, len(codes), 2)
         delays, _ = band_step.hold_delays(chain.paths, chain.bounds, targets)
         firsts, _ = band_step.hold_delays(chain.paths, chain.bounds, targets, last=False)
@@ -159,23 +171,23 @@ try:
             first_edges[(40, codes[index], origin)] = first / chain.tref
 
     for band in range(8):
-        alone = Run(f"settled40_b{band}", 40, [band], SETTLED, SETTLED)
+        alone = Run(f"settled40_b{band}", 40, [band], SETTLED)
         delays = band_step.hold_delays(alone.paths, alone.bounds)[0]
-        rows = alone.paths[np.isfinite(alone.paths[:, -1])]
+        rows = alone.paths[alone.paths[:, -1] < alone.bounds[-1]]
         drifts[(40, band)] = band_step.drift(rows[:, -1] - rows[:, 0])
         settled[(40, band)] = delays[-1] / alone.tref
 
     # band 4 may not pass the clock at 80 MHz, so its holds are not read
-    chain = Run("hist80", 80, [4, 0, 1, 0], HOLD, HOLD)
+    chain = Run("hist80", 80, [4, 0, 1, 0], HOLD)
     delays, _ = band_step.hold_delays(chain.paths, chain.bounds, [1, 3])
     firsts, _ = band_step.hold_delays(chain.paths, chain.bounds, [1, 3], last=False)
     for origin, delay, first in zip((4, 1), delays, firsts):
         history[(80, 0, origin)] = delay / chain.tref
         first_edges[(80, 0, origin)] = first / chain.tref
 
-    alone = Run("settled80_b0", 80, [0], SETTLED80, SETTLED80)
+    alone = Run("settled80_b0", 80, [0], SETTLED80)
     delays = band_step.hold_delays(alone.paths, alone.bounds)[0]
-    rows = alone.paths[np.isfinite(alone.paths[:, -1])]
+    rows = alone.paths[alone.paths[:, -1] < alone.bounds[-1]]
     drifts[(80, 0)] = band_step.drift(rows[:, -1] - rows[:, 0])
     settled[(80, 0)] = delays[-1] / alone.tref
 except ValueError as error:
@@ -217,6 +229,7 @@ for row in step_rows:
     for control in ("vctrlp", "vctrln"):
         print(f"{name}_{control}_excursion_mv = {row[f'{control}_mv']:.2f}")
         print(f"{name}_{control}_drift_before_mv = {row[f'{control}_drift_mv']:.2f}")
+    print(f"{name}_dcc_at_rest = {row['at_rest']}")
     print(f"{name}_dcc_return_cycles = {row['return_cycles']}")
     for tap in (0, 9):
         print(f"{name}_cm{tap}_before_v = {row[f'cm{tap}_before']:.4f}")
