@@ -365,3 +365,22 @@ Only the edges deck changed. Its ratio of 0.76 brings the edges bench from 13,42
 
 Decks that did not change took less CPU than in the runs of sections 9 and 10.3 (tracking 5868 s against 6552 s in section 9), because this run was made on another machine, so the pairs above measure the cut and this run only shows where the sign-off stands. It is still over the plan's 60 minutes and over half the CPU of the run on record.
 
+
+## 12. The band capacitors' plates and the edges bench's settle check
+
+The edges bench now gives a figure only when period_dj_pp and each of the nine periods stay within 2 ps over the last three whole cycles. It keeps six periods of record for that check, and its cycle count and step limit are unchanged, so its CPU a run is that of section 11. The tuning bench prints the extremes of its bias and plate nodes at every point, which adds a few lines of control script and no simulation.
+
+A change that defines the off band capacitors' plates (failure note "The off band capacitors' bottom plates floated") was measured and is not in the design yet. Its pairs were each started together with the deck of revision "README and pending list: the last sign-off run's figures and the edges ratios brought in line" at one corner, one ngspice thread each on the shared machine (design runs, schematic, no mismatch samples). The edges deck with the change ran 14 cycles, which its settle check needs, against today's ten. The following table gives the pairs.
+
+| Bench | Change | Pair | Old (s) | New (s) | Ratio |
+|-------|--------|------|---------|---------|-------|
+| edges, 80 MHz | plate ties, 14 cycles | tt | 137.2 | 200.5 | 1.46 |
+| edges, 80 MHz | plate ties, 14 cycles | ss | 126.1 | 194.1 | 1.54 |
+| edges, 80 MHz | plate ties, 14 cycles | ff | 141.1 | 191.9 | 1.36 |
+| tuning | plate ties | tt | 143.0 | 176.3 | 1.23 |
+| tuning | plate ties | ff | 168.0 | 192.6 | 1.15 |
+| corrector, 40% in, 80 MHz | plate ties in S0 and S1 | tt | 21.4 | 23.6 | 1.10 |
+
+In the edges pairs the plate ties cost about 4% a cycle, and the rest is the longer run. A `.ci/run` of the change on a clean clone with an empty HOME (revision "Pending list and failure note: plates defined, edges settled in 14 cycles, the replica's false point at one crossing"), with two to five design runs beside it on this machine, took 3050 s of wall time and 17,240 s of CPU: edges 4351 s (26 runs), tracking 3708 s, loop 2669 s, corrector 1408 s, corrector_rails 806 s, model 786 s, faults 948 s, drift 613 s, override_step 452 s, tuning 436 s, and the short benches 1061 s. This machine ran the same decks about twice as fast as the machine of section 11.6. It ended SIGNOFF FAIL on static_phase_error_mismatch alone (section 4 of the failure note), so the change stays out of the design.
+
+The acquire bench (a whole acquisition from reset, 240 cycles at 80 MHz) and the band_step bench are run outside the sign-off, since no row uses them. The acquisition took 2472.8 s of CPU at tt with today's line and 2360.2 s with the plate ties, and the band_step bench about 920 to 1130 s a corner.

@@ -181,3 +181,21 @@ The following notes record the levers that were tried and not taken.
 | doc/failures/pump_fit_charge_step.md | 40 ps step on the pump's charge runs | the pump gain moves by up to 1.3% |
 
 What is left of the fit's CPU is the grid's transients, which the 200 ps step limit sets, the dead-limit run, and the pump's charge and missing-pulse runs.
+
+## 6. Whole acquisitions from reset
+
+The acquire bench runs the loop deck from reset at tt and 80 MHz for 240 reference cycles, with vctl and the corrector's controls at 0 V and the logic running its whole sequence in Icarus (`make acquire CORNER=tt`). It was run once with today's line and once with the band capacitors' plates defined (failure note "The off band capacitors' bottom plates floated", not in the design), on the schematic. The results are given in the following table. Each search step's error is that of the last comparison decided before the band changed.
+
+| Figure | Today's line | Plates defined |
+|---|---|---|
+| Search step 1, band 4 (cycles 83 to 94) | 5421.8 ps (1.434 Tref), over | 5121.4 ps, over |
+| Search step 2, band 2 (cycles 95 to 106) | 2903.5 ps (1.232 Tref), over | 2699.0 ps, over |
+| Search step 3, band 1 (cycles 107 to 118) | 1273.0 ps (1.102 Tref), kept | 1176.5 ps, kept |
+| One-period lock within 60 ps held from cycle | 134 | 134 |
+| Logic's lock output asserts in cycle | 183 | 183 |
+| vctl at lock, last 20 cycles (V) | 1.0012 | 0.9899 |
+| Static phase error, last 10 comparisons (ps) | 4.75 | 1.82 |
+| Supply power, last 10 cycles (mW) | 6.081 | 6.054 |
+| CPU (s) | 2472.8 | 2360.2 |
+
+In both runs the search kept band 1 (code 001), which reads 1.10 Tref at vmid, only 0.023 Tref under the 9/8 limit, and the loop locked near 1.0 V, which is band 1's own lock point. The loop bench and the tracking bench start tt in band 0 as the band that the search keeps, which these runs do not bear out (find_search_band_tt in signoff/pending). With vctl at 0 V the line is dead, so phi0 runs steadily only from about cycle 22, and the logic's 64-cycle wait, clocked by phi0, ends at cycle 83. vctl reached vmid at about cycle 80. A comparison still in the line when the band changes comes out distorted or lost.
