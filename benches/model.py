@@ -27,7 +27,9 @@ FIT_PARAMS = {"pump": {"charge_points": 7, "gap_step": "80p"}}
 # node voltages inside subcircuits start the analyses of the second run
 FIT_STARTS = {"model_line": 9}
 BANDWIDTH_FREF_MHZ = 80
+NOMINAL_FREF_MHZ = 80
 COMPARE_CYCLES = 20
+DECAY_COMPARISONS = 4
 
 
 # ============================================================================
@@ -108,6 +110,11 @@ def report_fit(loop):
         print(f"fit: band {band} delay {line.delay(band, bias.vref_hi) * 1e9:.2f} / "
               f"{line.delay(band, bias.vmid) * 1e9:.2f} / {line.delay(band, bias.vref_lo) * 1e9:.2f} ns "
               f"at vref_hi / vmid / vref_lo")
+    tref = 1e-6 / NOMINAL_FREF_MHZ
+    for band in range(model.BANDS):
+        delay = line.delay(band, bias.vmid)
+        print(f"fit: band {band} delay at vmid {delay * 1e12:.1f} ps, "
+              f"{delay / tref:.4f} Tref at {NOMINAL_FREF_MHZ} MHz")
 
 
 # ============================================================================
@@ -229,10 +236,26 @@ def compare(loop, band, tref, errors):
     still carries the start at ff, where the edge out of the operating point
     reads about 0.85 ns short."""
     measured = errors[1:1 + COMPARE_CYCLES]
+    lock_point = loop.line.vctl_for(band, tref)
+    print(f"model: band {band} at {1e-6 / tref:.0f} MHz locks at vctl "
+          + ("none" if lock_point is None else f"{lock_point:.4f} V"))
     predicted = loop.phase_step(band, tref, measured[0], len(measured))
     for k, (m, p) in enumerate(zip(measured, predicted)):
         print(f"step response cycle {k + 1}: transistors {m * 1e12:.1f} ps, model {p * 1e12:.1f} ps")
     return model.agreement_pct(predicted, measured), measured, predicted
+
+
+def report_decay(measured, predicted):
+    """Ratio a cycle of the phase error over the first comparisons, both responses."""
+    means = {}
+    for name, errors in (("transistors", measured), ("model", predicted)):
+        ratios, means[name] = model.decay(errors, DECAY_COMPARISONS)
+        print(f"decay over cycles 1 to {DECAY_COMPARISONS + 1}, {name}: "
+              + " ".join(f"{r:.4f}" for r in ratios)
+              + f", geometric mean {means[name]:.4f}")
+    print(f"decay_transistors = {means['transistors']:.4f}")
+    print(f"decay_model = {means['model']:.4f}")
+    print(f"decay_ratio = {means['transistors'] / means['model']:.4f}")
 
 
 def plot_step(path, corner, measured, predicted, agreement):
@@ -321,6 +344,7 @@ def main():
         plot_step(run / "step_response.png", os.environ.get("SIGNOFF_CORNER", "?"),
                   measured, predicted, agreement)
         print(f"agreement_pct = {agreement:.2f}")
+        report_decay(measured, predicted)
 
 
 def cpu_seconds():

@@ -275,6 +275,25 @@ def agreement_pct(model_errors, transistor_errors):
     return 100 * float(np.max(np.abs(model_errors - transistor_errors))) / step
 
 
+def decay(errors, comparisons):
+    """Ratios e[k+1] / e[k] over the first comparisons + 1 errors, and the
+    geometric mean of their magnitudes. A ratio keeps its sign, so an error
+    that crosses zero shows as a negative ratio."""
+    errors = np.asarray(errors, dtype=float)
+    if comparisons < 1:
+        raise ValueError(f"a decay needs at least one ratio, not {comparisons}")
+    if errors.ndim != 1 or errors.size < comparisons + 1:
+        raise ValueError(f"{comparisons} ratios need {comparisons + 1} errors, "
+                         f"not {errors.size}")
+    errors = errors[:comparisons + 1]
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("the errors hold a non-finite value")
+    if np.any(errors == 0):
+        raise ValueError("an error of zero has no ratio")
+    ratios = errors[1:] / errors[:-1]
+    return ratios, float(np.prod(np.abs(ratios)) ** (1 / comparisons))
+
+
 # ============================================================================
 # Fitted loop as a file
 # ============================================================================

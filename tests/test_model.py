@@ -184,6 +184,30 @@ def test_agreement_known_answer_and_bad_input():
         model.agreement_pct([math.nan, 0, 0], measured)
 
 
+def test_decay_known_answers():
+    ratios, mean = model.decay([800e-12, 400e-12, 100e-12, 50e-12, 25e-12, 1e-12], 4)
+    assert ratios == pytest.approx([0.5, 0.25, 0.5, 0.5])
+    assert mean == pytest.approx((25 / 800) ** 0.25)
+    ratios, mean = model.decay([-90e-12, -60e-12, -40e-12], 2)
+    assert ratios == pytest.approx([2 / 3, 2 / 3])
+    assert mean == pytest.approx(2 / 3)
+
+
+def test_decay_keeps_the_sign_of_a_crossing():
+    ratios, mean = model.decay([100e-12, -50e-12, 25e-12], 2)
+    assert ratios == pytest.approx([-0.5, -0.5])
+    assert mean == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("errors", [[100e-12, 50e-12, 25e-12],
+                                    [100e-12, math.nan, 25e-12, 10e-12],
+                                    [100e-12, 0.0, 25e-12, 10e-12],
+                                    [[100e-12, 50e-12], [25e-12, 10e-12]]])
+def test_decay_rejects_a_short_or_garbled_series(errors):
+    with pytest.raises(ValueError):
+        model.decay(errors, 3)
+
+
 # ============================================================================
 # Samplers and lock time
 # ============================================================================
