@@ -16,17 +16,26 @@ loop: whole DLL on transistors locking from a preset phase error
 .param edge     = 100p
 .param tpclk    = 40n
 
-* band kept by the search at vmid, and vctl about 0.1 V below its lock
-* point in it, so the run is a phase step (vdd tells the corners apart)
-.csparam start_band = {vdd > 1.85 ? 1 : 0}
-.param vctl0    = {vdd < 1.75 ? 0.84 : (vdd > 1.85 ? 0.68 : 0.675)}
+* Band and vctl about 0.1 V below the lock point in it, so the run is a
+* phase step (vdd tells the corners apart). At 80 MHz the band is the one
+* that the search keeps at vmid. At 40 MHz the search keeps band 6 at tt and
+* band 7 at ff, so band 4 is used at every corner: it is the search's band
+* at ss, and of bands 3 and 4 the one locking nearest vmid at tt and ff.
+* Its lock points (about 0.67 V at tt, 0.80 V at ss and 0.59 V at ff) are
+* the fit's, moved by the running line's shorter delay in the edges bench.
+.csparam start_band = {fref_mhz > 60 ? (vdd > 1.85 ? 1 : 0) : 4}
+.param vctl0    = {fref_mhz > 60 ? (vdd < 1.75 ? 0.84 : (vdd > 1.85 ? 0.68 : 0.675)) : (vdd < 1.75 ? 0.70 : (vdd > 1.85 ? 0.49 : 0.575))}
 
 * Start as the tracking bench does: reset is released just after the first
 * phi0 rise, where the corrector's settled controls are about equal, so the
 * first comparison is of the second edge and the corrector does not move
 * phi0 while the loop settles. Controls are from 30-cycle tracking runs.
-.param trst     = {vdd < 1.75 ? 1.35 : (vdd > 1.85 ? 1.06 : 1.2)}
-.param vp0      = {vdd < 1.75 ? 0.839 : (vdd > 1.85 ? 0.894 : 0.872)}
+* At 40 MHz phi0 first rises 6.25 ns later, and trst keeps the 80 MHz gap
+* after that rise. The controls are shorted until then, so they start at
+* the mean of the edges bench's settled controls at 40 MHz, and move apart
+* by about 66 mV over the first cycles.
+.param trst     = {fref_mhz > 60 ? (vdd < 1.75 ? 1.35 : (vdd > 1.85 ? 1.06 : 1.2)) : (vdd < 1.75 ? 0.925 : (vdd > 1.85 ? 0.78 : 0.85))}
+.param vp0      = {fref_mhz > 60 ? (vdd < 1.75 ? 0.839 : (vdd > 1.85 ? 0.894 : 0.872)) : (vdd < 1.75 ? 0.836 : (vdd > 1.85 ? 0.894 : 0.871))}
 .param vn0      = {vp0}
 
 * ============================================================================
