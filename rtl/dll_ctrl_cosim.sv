@@ -11,8 +11,11 @@ module dll_ctrl_cosim
     output logic [19:0] digital_out
 );
 
-    logic clk;
-    logic rst_n;
+    logic       clk;
+    logic       rst_n;
+    logic [2:0] band;
+    logic       band_in_reset = 1'b0;
+    int         start_band;
 
     assign clk   = digital_in[0];
     assign rst_n = digital_in[1];
@@ -38,7 +41,7 @@ module dll_ctrl_cosim
         .pd_rst      (digital_out[3]),
         .vctl_preset (digital_out[4]),
         .dcc_preset  (digital_out[5]),
-        .band        (digital_out[8:6]),
+        .band        (band),
         .lock        (digital_out[9]),
         .cal_fail    (digital_out[10]),
         .pready      (digital_out[11]),
@@ -56,23 +59,43 @@ module dll_ctrl_cosim
     // start_band.txt in its run folder before the analysis starts. ngspice
     // reads an = inside a sim_args string as a parameter expression, so the
     // file's name cannot be passed.
-    int start_band;
-    int band_fd;
+    //
+    // A second code of 1 in the file puts the start band on the outputs at
+    // time 0. ngspice solves the operating point before Icarus starts, so
+    // the line still starts from band 0, but the band is in place before the
+    // first edge reaches the line. A band switched when the core starts
+    // reaches the line while the first compared edge is in it, and moves
+    // phi0 through the band load of the first stages.
+    int    band_fd;
+    int    early;
+    int    found;
+    string line;
+    string second;
+
+    assign digital_out[8:6] = band_in_reset ? 3'(start_band) : band;
 
     initial begin
         if ($test$plusargs("start_acquire")) begin
             if ($test$plusargs("band_from_file")) begin
                 band_fd = $fopen("start_band.txt", "r");
                 if (band_fd == 0) $fatal(1, "dll_ctrl_cosim: cannot open start_band.txt");
-                if ($fscanf(band_fd, "%d", start_band) != 1)
-                    $fatal(1, "dll_ctrl_cosim: no band code in start_band.txt");
+                if ($fgets(line, band_fd) == 0)
+                    $fatal(1, "dll_ctrl_cosim: start_band.txt is empty");
                 $fclose(band_fd);
+                found = $sscanf(line, "%d %s", start_band, second);
+                if (found < 1)
+                    $fatal(1, "dll_ctrl_cosim: no band code in start_band.txt");
+                if (found == 1 || second == "0") early = 0;
+                else if (second == "1")         early = 1;
+                else $fatal(1, "dll_ctrl_cosim: second code in start_band.txt is not 0 or 1");
             end else if (!$value$plusargs("band=%d", start_band)) begin
                 start_band = 0;
             end
             if (start_band < 0 || start_band > 7)
                 $fatal(1, "dll_ctrl_cosim: band %0d outside 0 to 7", start_band);
-            $display("dll_ctrl_cosim: start in acquisition, band %0d", start_band);
+            $display("dll_ctrl_cosim: start in acquisition, band %0d%s", start_band,
+                     early ? ", on the outputs from time 0" : "");
+            band_in_reset = early != 0;
 
             @(posedge rst_n);
             @(posedge clk);
@@ -87,6 +110,7 @@ module dll_ctrl_cosim
             core.loop.ovr         = 1'b0;
             core.loop.pd_rst      = 1'b0;
             core.loop.vctl_preset = 1'b0;
+            band_in_reset         = 1'b0;
         end
     end
 

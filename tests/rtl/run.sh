@@ -110,6 +110,20 @@ run_bench tb_dll_cosim      _band6 +start_acquire +band=6
 echo 5 > "$out/start_band.txt"
 cd "$out"
 run_bench tb_dll_cosim      _file +start_acquire +band_from_file +expect_band=5
+echo "3 1" > "$out/start_band.txt"
+run_bench tb_dll_cosim      _file_early +start_acquire +band_from_file +expect_band=3 +expect_early
+
+# a second code other than 0 or 1 stops the wrapper
+echo "3 x" > "$out/start_band.txt"
+vvp -n "$out/tb_dll_cosim.vvp" +start_acquire +band_from_file +expect_band=3 \
+    >"$out/tb_dll_cosim_garbled.log" 2>&1
+if grep -q "second code in start_band.txt is not 0 or 1" "$out/tb_dll_cosim_garbled.log" \
+        && ! grep -q "^tb_dll_cosim: [0-9]* passed" "$out/tb_dll_cosim_garbled.log"; then
+    echo "PASS cosim_start_band_file_garbled: the wrapper stops"
+    passed=$((passed + 1))
+else
+    fail "cosim_start_band_file_garbled: the wrapper went on; see $out/tb_dll_cosim_garbled.log"
+fi
 cd "$root"
 
 # figure of the reset test for the logic bench

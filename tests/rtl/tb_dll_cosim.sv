@@ -45,6 +45,7 @@ module tb_dll_cosim;
 
     initial begin
         bit    start_acquire;
+        bit    early;
         int    start_band;
         string name;
         int    lock_cycles;
@@ -52,16 +53,21 @@ module tb_dll_cosim;
         // with +band_from_file the wrapper reads the band from start_band.txt,
         // and +expect_band tells this bench what the file holds
         start_acquire = $test$plusargs("start_acquire");
+        early         = $test$plusargs("expect_early");
         if ($test$plusargs("band_from_file")) begin
             if (!$value$plusargs("expect_band=%d", start_band)) start_band = -1;
             name = $sformatf("cosim_start_acquire_band_%0d_from_file", start_band);
+            if (early) name = {name, "_early"};
         end else begin
             if (!$value$plusargs("band=%d", start_band)) start_band = 0;
             if (start_acquire) name = $sformatf("cosim_start_acquire_band_%0d", start_band);
             else               name = "cosim_start_reset";
         end
 
+        // the band in reset is 0 unless the file asks for the start band early
         repeat (3) @(posedge clk);
+        report({name, "_in_reset"}, band == (early ? 3'(start_band) : 3'd0),
+               $sformatf("band %0d in reset", band));
         #(PERIOD / 4);
         rst_n = 1'b1;
 
