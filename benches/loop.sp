@@ -25,11 +25,12 @@ loop: whole DLL on transistors locking from a preset phase error
 * the fit's, moved by the running line's shorter delay in the edges bench.
 .csparam start_band = {fref_mhz > 60 ? (vdd > 1.85 ? 1 : 0) : 4}
 
-* At 40 MHz the band is on the logic's outputs from time 0, about 11 ns
-* before phi0 first falls. Switched from band 0 when the logic starts, it
-* reached the line with the first compared edge in flight and moved phi0 by
-* about 2.8 ns, which threw vctl 0.13 to 0.15 V down in one cycle.
-.csparam band_in_reset = {fref_mhz > 60 ? 0 : 1}
+* At 40 MHz the logic's outputs hold the band, and the corrector's preset
+* low, from time 0 (early_start). Switched from band 0 when the logic
+* starts, the band reached the line with the first compared edge in flight
+* and moved phi0 by about 2.8 ns, which threw vctl 0.13 to 0.15 V down in
+* one cycle.
+.csparam early_start = {fref_mhz > 60 ? 0 : 1}
 .param vctl0    = {fref_mhz > 60 ? (vdd < 1.75 ? 0.84 : (vdd > 1.85 ? 0.68 : 0.675)) : (vdd < 1.75 ? 0.70 : (vdd > 1.85 ? 0.49 : 0.575))}
 
 * Start as the tracking bench does: reset is released just after the first
@@ -38,12 +39,11 @@ loop: whole DLL on transistors locking from a preset phase error
 * phi0 while the loop settles. Controls are from 30-cycle tracking runs.
 * At 40 MHz in band 4, phi0 first rises at 0.93 Tref at tt, 0.97 at ss and
 * 0.89 at ff, and trst keeps the 80 MHz gap after that rise. The controls
-* are shorted until then, so they start at the mean of the edges bench's
-* settled controls at 40 MHz, and move apart by about 66 mV over the first
-* cycles.
+* start where the edges bench settles at 40 MHz, about 66 mV apart, because
+* the preset does not short them there.
 .param trst     = {fref_mhz > 60 ? (vdd < 1.75 ? 1.35 : (vdd > 1.85 ? 1.06 : 1.2)) : (vdd < 1.75 ? 1.04 : (vdd > 1.85 ? 0.925 : 0.97))}
-.param vp0      = {fref_mhz > 60 ? (vdd < 1.75 ? 0.839 : (vdd > 1.85 ? 0.894 : 0.872)) : (vdd < 1.75 ? 0.836 : (vdd > 1.85 ? 0.894 : 0.871))}
-.param vn0      = {vp0}
+.param vp0      = {fref_mhz > 60 ? (vdd < 1.75 ? 0.839 : (vdd > 1.85 ? 0.894 : 0.872)) : (vdd < 1.75 ? 0.8712 : (vdd > 1.85 ? 0.9286 : 0.9042))}
+.param vn0      = {fref_mhz > 60 ? vp0 : (vdd < 1.75 ? 0.8009 : (vdd > 1.85 ? 0.8601 : 0.8384))}
 
 * ============================================================================
 * Control logic in Icarus
@@ -52,7 +52,7 @@ loop: whole DLL on transistors locking from a preset phase error
 * band search would take half an hour on transistors. sim_args takes no
 * parameter and an .if block in the deck breaks the kit's model parameters
 * in ngspice 45, so the band reaches the wrapper through start_band.txt,
-* which the control block writes before the run, with band_in_reset after it.
+* which the control block writes before the run, with early_start after it.
 .model dll_ctrl_core d_cosim simulation="ivlng" delay=300p
 + sim_args=["$ROOT/build/rtl/dll_ctrl.vvp" "+start_acquire" "+band_from_file"]
 
@@ -145,7 +145,7 @@ save v(xtop.phi0) v(xtop.phi1) v(xtop.phi2) v(xtop.phi3) v(xtop.phi4)
 + v(xtop.force_up) v(xtop.force_dn) v(xtop.ovr) v(xtop.pd_rst) v(xtop.tail)
 + v(xtop.rail_lo) v(xtop.rail_hi) v(xtop.vctl_preset)
 + v(xtop.pulse_up) v(xtop.pulse_dn)
-echo $&start_band $&band_in_reset > start_band.txt
+echo $&start_band $&early_start > start_band.txt
 run
 rusage time
 wrdata loop.dat v(xtop.phi0) v(xtop.phi1) v(xtop.phi2) v(xtop.phi3) v(xtop.phi4)

@@ -14,7 +14,8 @@ module dll_ctrl_cosim
     logic       clk;
     logic       rst_n;
     logic [2:0] band;
-    logic       band_in_reset = 1'b0;
+    logic       dcc_preset;
+    logic       early_start = 1'b0;
     int         start_band;
 
     assign clk   = digital_in[0];
@@ -40,7 +41,7 @@ module dll_ctrl_cosim
         .ovr         (digital_out[2]),
         .pd_rst      (digital_out[3]),
         .vctl_preset (digital_out[4]),
-        .dcc_preset  (digital_out[5]),
+        .dcc_preset  (dcc_preset),
         .band        (band),
         .lock        (digital_out[9]),
         .cal_fail    (digital_out[10]),
@@ -61,18 +62,23 @@ module dll_ctrl_cosim
     // file's name cannot be passed.
     //
     // A second code of 1 in the file puts the start band on the outputs at
-    // time 0. ngspice solves the operating point before Icarus starts, so
-    // the line still starts from band 0, but the band is in place before the
-    // first edge reaches the line. A band switched when the core starts
-    // reaches the line while the first compared edge is in it, and moves
-    // phi0 through the band load of the first stages.
+    // time 0 and keeps the corrector's preset low through reset, so the
+    // corrector runs from the controls that the deck presets. ngspice solves
+    // the operating point before Icarus starts, so the line still starts
+    // from band 0, but the band is in place before the first edge reaches
+    // the line. A band switched when the core starts reaches the line while
+    // the first compared edge is in it, and moves phi0 through the band load
+    // of the first stages. Controls shorted in reset must move apart by
+    // about 66 mV at 40 MHz once it ends, and move phi0 by up to 1.4 ns a
+    // cycle while they do.
     int    band_fd;
     int    early;
     int    found;
     string line;
     string second;
 
-    assign digital_out[8:6] = band_in_reset ? 3'(start_band) : band;
+    assign digital_out[5]   = early_start ? 1'b0 : dcc_preset;
+    assign digital_out[8:6] = early_start ? 3'(start_band) : band;
 
     initial begin
         if ($test$plusargs("start_acquire")) begin
@@ -94,8 +100,8 @@ module dll_ctrl_cosim
             if (start_band < 0 || start_band > 7)
                 $fatal(1, "dll_ctrl_cosim: band %0d outside 0 to 7", start_band);
             $display("dll_ctrl_cosim: start in acquisition, band %0d%s", start_band,
-                     early ? ", on the outputs from time 0" : "");
-            band_in_reset = early != 0;
+                     early ? ", on the outputs from time 0, corrector preset low" : "");
+            early_start = early != 0;
 
             @(posedge rst_n);
             @(posedge clk);
@@ -110,7 +116,7 @@ module dll_ctrl_cosim
             core.loop.ovr         = 1'b0;
             core.loop.pd_rst      = 1'b0;
             core.loop.vctl_preset = 1'b0;
-            band_in_reset         = 1'b0;
+            early_start           = 1'b0;
         end
     end
 

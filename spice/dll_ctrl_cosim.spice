@@ -13,8 +13,8 @@
 * released. A deck whose band follows the corner gives "+band_from_file" in
 * place of "+band=N" and writes the code into start_band.txt in its run
 * folder before the analysis (echo $&start_band > start_band.txt). A second
-* code of 1 in the file puts that band on the outputs from time 0. This
-* start state is bench-side only.
+* code of 1 in the file puts that band on the outputs from time 0 and holds
+* dcc_preset low through reset. This start state is bench-side only.
 *
 * sky130_fd_sc_hd__buf_2 is the kit's transistor netlist, which signoff
 * supplies and a plain ngspice deck must include. $ROOT must be replaced with

@@ -28,12 +28,14 @@ module tb_dll_cosim;
     logic       force_up;
     logic       pd_rst;
     logic       vctl_preset;
+    logic       dcc_preset;
     logic [2:0] band;
     logic       lock;
 
     assign force_up    = digital_out[0];
     assign pd_rst      = digital_out[3];
     assign vctl_preset = digital_out[4];
+    assign dcc_preset  = digital_out[5];
     assign band        = digital_out[8:6];
     assign lock        = digital_out[9];
 
@@ -64,10 +66,12 @@ module tb_dll_cosim;
             else               name = "cosim_start_reset";
         end
 
-        // the band in reset is 0 unless the file asks for the start band early
+        // band 0 and the corrector preset in reset, unless the file asks for
+        // the early start
         repeat (3) @(posedge clk);
-        report({name, "_in_reset"}, band == (early ? 3'(start_band) : 3'd0),
-               $sformatf("band %0d in reset", band));
+        report({name, "_in_reset"},
+               band == (early ? 3'(start_band) : 3'd0) && dcc_preset == !early,
+               $sformatf("band %0d dcc_preset %b in reset", band, dcc_preset));
         #(PERIOD / 4);
         rst_n = 1'b1;
 
