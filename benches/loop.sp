@@ -21,8 +21,9 @@ loop: whole DLL on transistors locking from a preset phase error
 * that the search keeps at vmid. At 40 MHz the search keeps band 6 at tt and
 * band 7 at ff, so band 4 is used at every corner: it is the search's band
 * at ss, and of bands 3 and 4 the one locking nearest vmid at tt and ff.
-* Its lock points (about 0.67 V at tt, 0.80 V at ss and 0.59 V at ff) are
-* the fit's, moved by the running line's shorter delay in the edges bench.
+* Its lock points were estimated from the fit and the running line's
+* shorter delay in the edges bench. Runs of this deck lock at 0.667 V (tt),
+* 0.803 V (ss) and 0.565 V (ff).
 .csparam start_band = {fref_mhz > 60 ? (vdd > 1.85 ? 1 : 0) : 4}
 
 * At 40 MHz the logic's outputs hold the band, and the corrector's preset

@@ -54,6 +54,8 @@ Lock time is counted from the disturbance to the first cycle after which every c
 
 The loop bench fits the same model, runs the whole loop deck on transistors and steps the model from the transistors' second phase error with the detector released, because the first still carries the bench's start at ff (the edge out of the operating point reads about 0.85 ns short there). agreement_pct is the largest difference of the two responses over the next 20 cycles as a share of that error. The model holds no second pole. The undershoot and creep that the first loop showed came from the loop bench's start, which let the corrector move phi0 for several cycles (failure note "The loop's second pole was the start of the loop bench"). From the present start the transistor loop undershoots by 0.6% of the step.
 
+The loop bench also prints the ratio e[k+1]/e[k] of each response over its first five compared cycles and the geometric mean of their magnitudes (decay_transistors, decay_model), and decay_ratio, the first over the second. A ratio keeps its sign, so a response that crosses zero shows a negative ratio. With `--at fref_mhz=40` the loop deck starts in band 4 at every corner from its own 40 MHz settings. The logic's outputs then hold band 4 and the corrector's preset low from time 0, and the corrector's controls start at their settled 40 MHz values, about 66 mV apart.
+
 ## 4. Results of the design runs
 
 The following table gives the model bench's figures from design runs of `signoff sim signoff/dll.toml model` on the schematic netlists, with the pump at 3 + 8 units. The tt run had the logic of the final design. The ss and ff rows give the fit of a run made before the fast-rail check of the logic, with the lock cases run again in cocotb on the same fit and the final logic, which changed only lock_two_period and the reference steps.
@@ -65,6 +67,21 @@ The following table gives the model bench's figures from design runs of `signoff
 | ff | 2.04 to 7.38 | 0.148 to 0.431 | 21 | 51 | 188 | 12 | 1 | 1.299 to 1.347 |
 
 Lock figures are in reference cycles, worst over 40, 60 and 80 MHz and every band whose window spans the period. Every release of an under override lies between 9/8 and 1.5 Tref, at both 40 and 80 MHz. Design runs of the loop bench (30 cycles, schematic) gave agreement_pct = 8.65% at tt, 6.75% at ss and 17.11% at ff, computed from the second comparison on. The transistors' loop gain is up to about 60% above the model's at ff over the first cycles (0.48 to 0.54 a cycle against 0.29), because the model's delay curve comes from single edges out of a settled line, while the running line's taps never settle within half a period. doc/model_step_tt.png shows the tt comparison. It was drawn by benches/model.py's plot_step from the design run's recorded errors and fit, as the loop bench draws it in every run folder.
+
+### 4.1 Decay a cycle at 80 and 40 MHz
+
+The following table gives the decay figures of design runs of `signoff sim signoff/dll.toml loop --samples 0` on the schematic netlists (30 cycles, runs decay-C-80 and decay-C-40c under /work/runs). The model is stepped from the transistors' first compared error at the run's own period and band. The 80 MHz deck is the sign-off's. A rerun at ff with the final deck and wrapper printed the same log in every line but the CPU and wall times.
+
+| Corner | fref (MHz) | Band | Transistor ratios, cycles 1 to 5 | Transistors | Model | decay_ratio | agreement_pct |
+|--------|------------|------|----------------------------------|-------------|-------|-------------|---------------|
+| tt | 80 | 0 | 0.694, 0.714, 0.724, 0.722 | 0.713 | 0.765 | 0.932 | 8.69 |
+| ss | 80 | 0 | 0.803, 0.849, 0.828, 0.805 | 0.821 | 0.815 | 1.008 | 6.74 |
+| ff | 80 | 1 | 0.485, 0.544, 0.578, 0.539 | 0.535 | 0.672 | 0.796 | 17.11 |
+| tt | 40 | 4 | -1.578, 0.966, 0.517, 0.290 | 0.692 | 0.382 | 1.812 | 199.70 |
+| ss | 40 | 4 | 0.710, 0.610, 0.508, 0.354 | 0.528 | 0.562 | 0.939 | 16.57 |
+| ff | 40 | 4 | 0.795, 0.213, -1.367, 1.049 | 0.702 | 0.220 | 3.185 | 58.41 |
+
+At 80 MHz the model's decay lies within 1% of the transistors' at ss and is 7% and 26% slower at tt and ff. At 40 MHz only the ss run is a clean step (1130 ps falling to an undershoot of 47 ps). Its transistor ratios fall from 0.71 to 0.35 a cycle while the model's stay near 0.56, the shape of the line's lag. At tt and ff the first phi0 periods read 1.05 and 1.47 ns short, because Sc and S0 start from their settled levels, and the pump acts on that error. The compared response then starts near zero at tt (153 ps) and rings at ff, so neither geometric mean measures the loop's decay. The runs locked at vctl = 0.667 V (tt), 0.803 V (ss) and 0.565 V (ff), against the model's 0.739, 0.873 and 0.631 V.
 
 ## 5. Fit run time
 
