@@ -16,18 +16,35 @@ loop: whole DLL on transistors locking from a preset phase error
 .param edge     = 100p
 .param tpclk    = 40n
 
-* band kept by the search at vmid, and vctl about 0.1 V below its lock
-* point in it, so the run is a phase step (vdd tells the corners apart)
-.csparam start_band = {vdd > 1.85 ? 1 : 0}
-.param vctl0    = {vdd < 1.75 ? 0.84 : (vdd > 1.85 ? 0.68 : 0.675)}
+* Band and vctl about 0.1 V below the lock point in it, so the run is a
+* phase step (vdd tells the corners apart). At 80 MHz the band is the one
+* that the search keeps at vmid. At 40 MHz the search keeps band 6 at tt and
+* band 7 at ff, so band 4 is used at every corner: it is the search's band
+* at ss, and of bands 3 and 4 the one locking nearest vmid at tt and ff.
+* Its lock points were estimated from the fit and the running line's
+* shorter delay in the edges bench. Runs of this deck lock at 0.667 V (tt),
+* 0.803 V (ss) and 0.565 V (ff).
+.csparam start_band = {fref_mhz > 60 ? (vdd > 1.85 ? 1 : 0) : 4}
+
+* At 40 MHz the logic's outputs hold the band, and the corrector's preset
+* low, from time 0 (early_start). Switched from band 0 when the logic
+* starts, the band reached the line with the first compared edge in flight
+* and moved phi0 by about 2.8 ns, which threw vctl 0.13 to 0.15 V down in
+* one cycle.
+.csparam early_start = {fref_mhz > 60 ? 0 : 1}
+.param vctl0    = {fref_mhz > 60 ? (vdd < 1.75 ? 0.84 : (vdd > 1.85 ? 0.68 : 0.675)) : (vdd < 1.75 ? 0.70 : (vdd > 1.85 ? 0.49 : 0.575))}
 
 * Start as the tracking bench does: reset is released just after the first
 * phi0 rise, where the corrector's settled controls are about equal, so the
 * first comparison is of the second edge and the corrector does not move
 * phi0 while the loop settles. Controls are from 30-cycle tracking runs.
-.param trst     = {vdd < 1.75 ? 1.35 : (vdd > 1.85 ? 1.06 : 1.2)}
-.param vp0      = {vdd < 1.75 ? 0.839 : (vdd > 1.85 ? 0.894 : 0.872)}
-.param vn0      = {vp0}
+* At 40 MHz in band 4, phi0 first rises at 0.93 Tref at tt, 0.97 at ss and
+* 0.89 at ff, and trst keeps the 80 MHz gap after that rise. The controls
+* start where the edges bench settles at 40 MHz, about 66 mV apart, because
+* the preset does not short them there.
+.param trst     = {fref_mhz > 60 ? (vdd < 1.75 ? 1.35 : (vdd > 1.85 ? 1.06 : 1.2)) : (vdd < 1.75 ? 1.04 : (vdd > 1.85 ? 0.925 : 0.97))}
+.param vp0      = {fref_mhz > 60 ? (vdd < 1.75 ? 0.839 : (vdd > 1.85 ? 0.894 : 0.872)) : (vdd < 1.75 ? 0.8712 : (vdd > 1.85 ? 0.9286 : 0.9042))}
+.param vn0      = {fref_mhz > 60 ? vp0 : (vdd < 1.75 ? 0.8009 : (vdd > 1.85 ? 0.8601 : 0.8384))}
 
 * ============================================================================
 * Control logic in Icarus
@@ -36,7 +53,7 @@ loop: whole DLL on transistors locking from a preset phase error
 * band search would take half an hour on transistors. sim_args takes no
 * parameter and an .if block in the deck breaks the kit's model parameters
 * in ngspice 45, so the band reaches the wrapper through start_band.txt,
-* which the control block writes before the run.
+* which the control block writes before the run, with early_start after it.
 .model dll_ctrl_core d_cosim simulation="ivlng" delay=300p
 + sim_args=["$ROOT/build/rtl/dll_ctrl.vvp" "+start_acquire" "+band_from_file"]
 
@@ -129,7 +146,7 @@ save v(xtop.phi0) v(xtop.phi1) v(xtop.phi2) v(xtop.phi3) v(xtop.phi4)
 + v(xtop.force_up) v(xtop.force_dn) v(xtop.ovr) v(xtop.pd_rst) v(xtop.tail)
 + v(xtop.rail_lo) v(xtop.rail_hi) v(xtop.vctl_preset)
 + v(xtop.pulse_up) v(xtop.pulse_dn)
-echo $&start_band > start_band.txt
+echo $&start_band $&early_start > start_band.txt
 run
 rusage time
 wrdata loop.dat v(xtop.phi0) v(xtop.phi1) v(xtop.phi2) v(xtop.phi3) v(xtop.phi4)

@@ -28,12 +28,14 @@ module tb_dll_cosim;
     logic       force_up;
     logic       pd_rst;
     logic       vctl_preset;
+    logic       dcc_preset;
     logic [2:0] band;
     logic       lock;
 
     assign force_up    = digital_out[0];
     assign pd_rst      = digital_out[3];
     assign vctl_preset = digital_out[4];
+    assign dcc_preset  = digital_out[5];
     assign band        = digital_out[8:6];
     assign lock        = digital_out[9];
 
@@ -45,6 +47,7 @@ module tb_dll_cosim;
 
     initial begin
         bit    start_acquire;
+        bit    early;
         int    start_band;
         string name;
         int    lock_cycles;
@@ -52,16 +55,23 @@ module tb_dll_cosim;
         // with +band_from_file the wrapper reads the band from start_band.txt,
         // and +expect_band tells this bench what the file holds
         start_acquire = $test$plusargs("start_acquire");
+        early         = $test$plusargs("expect_early");
         if ($test$plusargs("band_from_file")) begin
             if (!$value$plusargs("expect_band=%d", start_band)) start_band = -1;
             name = $sformatf("cosim_start_acquire_band_%0d_from_file", start_band);
+            if (early) name = {name, "_early"};
         end else begin
             if (!$value$plusargs("band=%d", start_band)) start_band = 0;
             if (start_acquire) name = $sformatf("cosim_start_acquire_band_%0d", start_band);
             else               name = "cosim_start_reset";
         end
 
+        // band 0 and the corrector preset in reset, unless the file asks for
+        // the early start
         repeat (3) @(posedge clk);
+        report({name, "_in_reset"},
+               band == (early ? 3'(start_band) : 3'd0) && dcc_preset == !early,
+               $sformatf("band %0d dcc_preset %b in reset", band, dcc_preset));
         #(PERIOD / 4);
         rst_n = 1'b1;
 
