@@ -216,3 +216,20 @@ The acquire bench runs the loop deck from reset at tt and 80 MHz for 240 referen
 | CPU (s) | 2472.8 | 2360.2 |
 
 In both runs the search kept band 1 (code 001), which reads 1.10 Tref at vmid, only 0.023 Tref under the 9/8 limit, and the loop locked near 1.0 V, which is band 1's own lock point. The loop bench and the tracking bench start tt in band 0 as the band that the search keeps, which these runs do not bear out (find_search_band_tt in signoff/pending). With vctl at 0 V the line is dead, so phi0 runs steadily only from about cycle 22, and the logic's 64-cycle wait, clocked by phi0, ends at cycle 83. vctl reached vmid at about cycle 80. A comparison still in the line when the band changes comes out distorted or lost.
+
+## 7. Band steps on the line
+
+The band_step bench holds vctl at vmid and changes the band code through kit latches opened by phi0, so each change follows a rise of phi0 by 0.8 to 1.2 ns as a change of the logic's registers would. Part A steps the band at 80 MHz with the corrector in front of the line, and Part B holds each band 12 cycles after 12 cycles in band 0 and in band 7, at 40 MHz where every band passes the clock, and band 0 at 80 MHz after bands 4 and 1. It ran at tt, ss and ff with today's line (design runs bandstep-before-tt, -ss and -ff, schematic, step limit tref/200, which moved band 0's delay by under 0.03% against tref/1200). The results are given in the following table.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Longest phi9 gap after a step (reference periods) | 6.43 | 19.38 | 4.57 |
+| phi9 falls lost after a step, most | 19 | 27 | 6 |
+| Largest corrector control excursion (mV) | 47.6 | 80.8 | 43.3 |
+| Cycles until both controls are back within 2 mV, most | 9 | not at rest in 30 | 6 |
+| Lowest tap common mode after a step (V) | 1.540 | 1.452 | 1.614 |
+| Largest change of a band's delay by the band before it, after 12 cycles (%) | 0.070 | 0.105 | 0.086 |
+| Largest change on the first whole edge after a change (%) | 5.55 | 6.16 | 3.51 |
+| Band 0 delay at vmid, 80 MHz, settled (Tref) | 0.953 | 1.110 | 0.796 |
+
+phi9 falls are lost because bands 4 and 7 do not pass an 80 MHz clock at vmid, which is the dead line that the logic detects, and at ss the line in those bands never passes the clock again within the run. phi0 lost no fall at tt and ff. At ss, in the step from band 0 to band 7, phi0 lost 10 falls and the corrector did not come to rest. After 12 cycles no band's delay depends on the band before it by more than 0.11% at any corner, so the history that whole acquisitions seemed to show is not in the line alone (section 6). The bench took 791 to 1126 s of CPU a corner, 60 to 77% of it in the 40 MHz chains, and has no row yet.
