@@ -46,11 +46,13 @@ ref_in -> DCC -> driver -> S0 -> S1 -> ... -> S9 -> S10 (dummy)     band[2:0], v
 Every figure below is from the schematic netlists (leaf cells from xschem with
 junction areas, estimated wire loads in the SPICE levels); nothing is
 extracted from a layout yet. The figures come from the sign-off run of
-`.ci/run` on a clean clone with an empty HOME of the revision "Pending: fit
-and tracking finds with this round's runs" (`signoff run
-signoff/dll.toml`, every bench at every corner where its row applies), read
-from its table and its run folders. Rows that are not met or not built stand
-in `signoff/pending` with their reasons.
+`.ci/run` on a clean clone with an empty HOME of the revision "Model notes:
+band steps on the line at tt, ss and ff; pending list: band_step rows"
+(`signoff run signoff/dll.toml`, every
+bench at every corner where its row applies), read from its table and its run
+folders. The circuit is that of the sign-off runs before it, so the figures
+of every row but period_dj and period_dj_mismatch are theirs. Rows that are
+not met or not built stand in `signoff/pending` with their reasons.
 
 The specification's rows that have a bench are given in the following table.
 
@@ -66,8 +68,8 @@ The specification's rows that have a bench are given in the following table.
 | corrector_duty (%) | 49.5 to 50.5 | 49.96 to 50.07 | 49.95 to 50.12 | 49.94 to 50.05 | corrector bench, 40 to 60% in, 40 and 80 MHz |
 | corrector_duty_mismatch (%) | 49.5 to 50.5 | 49.79 to 50.10 | | | corrector bench, ten fixed-seed samples at tt, 40 and 60% in, 40 and 80 MHz |
 | logic_reset | 0 | 0 | | | Icarus reset test, every output including prdata and cal_fail |
-| period_dj (ps) | at most 80 | 17.2 (80 MHz), 7.6 (40 MHz) | 72.1, 87.75 (miss) | 7.7, 41.0 | edges bench started near lock, corrector in its loop, last of ten cycles |
-| period_dj_mismatch (ps) | at most 80 | 70 to 172 (80 MHz), 117 to 311 (40 MHz) (miss) | | | edges bench, ten fixed-seed samples at tt; at 80 MHz sample 5 had not settled, so nine gave a figure (sample 6, which ended in an ngspice overflow before the bench took KLU, gave 148.4 ps) |
+| period_dj (ps) | at most 80 | no figure at 80 or 40 MHz (miss) | no figure at 80 or 40 MHz (miss) | no figure at 80 MHz, 40.05 at 40 MHz | edges bench started near lock, corrector in its loop, ten cycles; a figure only when period_dj_pp and every period stay within 2 ps over the last three cycles, which five of the six runs did not (last cycle 16.63 and 9.24 at tt, 72.14 and 86.45 at ss, 7.38 at ff) |
+| period_dj_mismatch (ps) | at most 80 | no figure (miss) | | | edges bench, ten fixed-seed samples at tt at 40 and 80 MHz; none of the twenty runs settled within 2 ps over its last three cycles |
 | static_phase_error_mismatch (ps) | at most 60 | 2.35 to 53.69 | | | tracking bench, whole loop started near lock, 30 cycles, ten samples at tt |
 | lock_rail_low (cycles) | at most 300 | 30 | 31 | 21 | model bench, worst over 40, 60 and 80 MHz and every locking band |
 | lock_rail_high (cycles) | at most 300 | 63 | 60 | 51 | model bench |
