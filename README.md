@@ -127,13 +127,13 @@ row.
 A loop run of 30 cycles at tt took 359 s of CPU with the simulator settings of
 `doc/cpu_time.md` and 426 s without them, measured as a pair on a shared
 machine. `.ci/run` prints the CPU time of every run of the sign-off. The
-last `.ci/run`, on a clean clone with an empty HOME and alone on the machine,
-ended with SIGNOFF OPEN and both faults caught after 4479 s of wall time and
-32,808 s of CPU on 8 cores, against 6880 s and 48,230 s in the run on record
-on another machine. Pairs of runs, which do not depend on the machine, put the
-decks at about 0.76 of the run on record, still over the plan's 60 minutes.
-The edges, tracking and loop benches took 54% of the CPU of that run
-(doc/cpu_time.md, sections 8 to 11).
+last `.ci/run`, on a clean clone with an empty HOME, ended with SIGNOFF OPEN
+and both faults caught after 2243 s of wall time and 16,190 s of CPU on 8
+cores. That machine ran the same decks about twice as fast as the one of the
+run before (4479 s and 32,808 s), so the times measure no cut. Pairs of
+runs, which do not depend on the machine, put the decks at about 0.76 of the
+run on record (6880 s and 48,230 s), still over the plan's 60 minutes
+(doc/cpu_time.md, sections 8 to 12).
 
 ## 3. Sign conventions
 

@@ -384,3 +384,5 @@ A change that defines the off band capacitors' plates (failure note "The off ban
 In the edges pairs the plate ties cost about 4% a cycle, and the rest is the longer run. A `.ci/run` of the change on a clean clone with an empty HOME (revision "Pending list and failure note: plates defined, edges settled in 14 cycles, the replica's false point at one crossing"), with two to five design runs beside it on this machine, took 3050 s of wall time and 17,240 s of CPU: edges 4351 s (26 runs), tracking 3708 s, loop 2669 s, corrector 1408 s, corrector_rails 806 s, model 786 s, faults 948 s, drift 613 s, override_step 452 s, tuning 436 s, and the short benches 1061 s. This machine ran the same decks about twice as fast as the machine of section 11.6. It ended SIGNOFF FAIL on static_phase_error_mismatch alone (section 4 of the failure note), so the change stays out of the design.
 
 The acquire bench (a whole acquisition from reset, 240 cycles at 80 MHz) and the band_step bench are run outside the sign-off, since no row uses them. The acquisition took 2472.8 s of CPU at tt with today's line and 2360.2 s with the plate ties, and the band_step bench about 920 to 1130 s a corner.
+
+The design without the plate ties, with the settle check and the two benches outside the sign-off, passed `.ci/run` on a clean clone with an empty HOME twice on the same machine (the first with two design runs beside it in its first minutes, the second alone): revision "Merge branch 'h-bandstep'" in 1851 s of wall time and 13,018 s of CPU, and revision "Model notes: band steps on the line at tt, ss and ff; pending list: band_step rows", which adds the loop bench's decay figures and its 40 MHz conditions, in 2243 s and 16,190 s. Both ended SIGNOFF OPEN with 35 of 50 items of the specification and both faults caught.
