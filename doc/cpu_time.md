@@ -386,3 +386,15 @@ In the edges pairs the plate ties cost about 4% a cycle, and the rest is the lon
 The acquire bench (a whole acquisition from reset, 240 cycles at 80 MHz) and the band_step bench are run outside the sign-off, since no row uses them. The acquisition took 2472.8 s of CPU at tt with today's line and 2360.2 s with the plate ties, and the band_step bench about 920 to 1130 s a corner.
 
 The design without the plate ties, with the settle check and the two benches outside the sign-off, passed `.ci/run` on a clean clone with an empty HOME twice on the same machine (the first with two design runs beside it in its first minutes, the second alone): revision "Merge branch 'h-bandstep'" in 1851 s of wall time and 13,018 s of CPU, and revision "Model notes: band steps on the line at tt, ss and ff; pending list: band_step rows", which adds the loop bench's decay figures and its 40 MHz conditions, in 2243 s and 16,190 s. Both ended SIGNOFF OPEN with 35 of 50 items of the specification and both faults caught.
+
+The benches that changed in the design were run in pairs against the same earlier revision at tt, started together, one ngspice thread each, on the same machine with nothing else on it (design runs, schematic). The following table gives the pairs.
+
+| Bench | Change | Old (s) | New (s) | Ratio | Figures |
+|-------|--------|---------|---------|-------|---------|
+| edges, 80 MHz | settle check over three cycles, six periods kept | 113.7 | 121.2 | 1.07 | the same deck run; the new post gives no figure, since period 9 moves 11.3 ps over the last three cycles |
+| tuning | node extremes printed | 117.7 | 112.3 | 0.95 | every row equal |
+| loop, phase step | decay figures, 40 MHz conditions beside the 80 MHz ones | 460.5 | 493.3 | 1.07 | lock, spe_ps, duty, power and agreement_pct equal |
+| loop, from vctl = 0.25 V | as above | 412.1 | 402.5 | 0.98 | equal |
+| loop, from vctl = 1.3 V | as above | 361.0 | 365.0 | 1.01 | equal |
+
+The decks of these benches are unchanged at 80 MHz, so the ratios show the spread of a pair on this machine more than a cost.
