@@ -234,4 +234,4 @@ The band_step bench holds vctl at vmid and changes the band code through kit lat
 
 phi9 falls are lost because bands 4 and 7 do not pass an 80 MHz clock at vmid, which is the dead line that the logic detects, and at ss the line in those bands never passes the clock again within the run. phi0 lost no fall at tt and ff. At ss, in the step from band 0 to band 7, phi0 lost 10 falls and the corrector did not come to rest. After 12 cycles no band's delay depends on the band before it by more than 0.11% at any corner, so the history that whole acquisitions seemed to show is not in the line alone (section 6). The bench took 791 to 1126 s of CPU a corner, 60 to 77% of it in the 40 MHz chains, and has no row yet.
 
-Band 0's settled delay at vmid at 80 MHz lies under the fit's grid, which reads first edges out of a DC state (section 4.1): 0.9533 against 0.9738 Tref at tt (2.1% shorter), 1.1098 against 1.1531 Tref at ss (3.8%) and 0.7962 against 0.8068 Tref at ff (1.3%). The other bands were read settled at 40 MHz only, where the grid's periods at 80 MHz do not apply, so they are not compared here (find_model_grid_steady_state).
+Band 0's settled delay at vmid at 80 MHz lies under the fit's grid, which reads first edges out of a DC state (the loop bench's fit at each corner prints the grid's delay at vmid for every band, design runs decay-tt-80, decay-ss-80 and decay-ff-80): 0.9533 against 0.9738 Tref at tt (2.1% shorter), 1.1098 against 1.1531 Tref at ss (3.8%) and 0.7962 against 0.8068 Tref at ff (1.3%). The other bands were read settled at 40 MHz only, where the grid's periods at 80 MHz do not apply, so they are not compared here (find_model_grid_steady_state).
