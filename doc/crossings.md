@@ -74,7 +74,7 @@ A change that moves the band capacitors' switches to vdd and ties every off plat
 | reach_fast_window | at least 1.396 | **1.385** (1.382) | **1.224** (1.223) | **no figure** | **1.354** (1.354) |
 | reach_slow_window | at least 1.41 | 1.720 (1.720) | **1.375** (1.375) | **no figure** | 1.660 (1.657) |
 
-The bench now also prints the highest and lowest voltage of the replica's nodes, the line's bias rails and one stage's tail and plates over every point. They lie within 0 to 1.757 V at (a) and (b) and within 0 to 1.932 V at (c2), where the supply is 1.89 V, so the plates follow their taps about 40 mV above the supply at most. At (c1) six of the eight points at vctl = 0 V gave no delay. The operating point that the solver settled on there has vbn at -0.74 V, with about 1.2 mA in the forward-biased drain junctions of the replica's cascode, and no transient step could be taken from it. The line without the change found the right point at every point of (c1). Node sets on vbn and vbcas, and the deck without noopiter, each still left six points failed. This stands in signoff/pending under find_plate_ties. The corrector and corrector_rails benches, which hold the changed stage as S0 and S1, were not run again at the crossings.
+The bench now also prints the highest and lowest voltage of the replica's nodes, the line's bias rails and one stage's tail and plates over every point. They lie within 0 to 1.757 V at (a) and (b) and within 0 to 1.932 V at (c2), where the supply is 1.89 V, so the highest of them stays within 42 mV of the supply. Which node it is was not read. At (c1) six of the eight points at vctl = 0 V gave no delay. The operating point that the solver settled on there has vbn at -0.74 V, with about 1.2 mA in the forward-biased drain junctions of the replica's cascode, and no transient step could be taken from it. The line without the change found the right point at every point of (c1). Node sets on vbn and vbcas, and the deck without noopiter, each still left six points failed. This stands in signoff/pending under find_plate_ties. The corrector and corrector_rails benches, which hold the changed stage as S0 and S1, were not run again at the crossings.
 
 ## 5. Run time
 

@@ -10,7 +10,7 @@ A floating node between a MIM capacitor and a reverse-biased junction has no DC 
 
 ## 3. Change measured, not in the design yet
 
-The change below gives every plate a defined level in both states. An on capacitor's plate would be held at vdd by a PMOS (W = 1 um per unit, 3.7 kohm at tt, gate from the band's complement), and an off capacitor's plate tied to its own tap by a minimum PMOS gated by the band bit. An off capacitor then has no voltage across it in DC, the edge still couples through it to the small parasitic of its plate, and its plate stays inside the tap's own range, so no junction is forward-biased. A band step moves a plate by at most the tap swing (from the tap's level to vdd, or back), and the taps' common mode did not move in the line runs (1.54 V at its lowest, before and after). The switches sit on vdd because the tap's load returns there. The three complements come from one inverter a bit in a cell of their own (vcdl_band), shared by the fourteen stages. The schematics, the deck changes and the 14-cycle edges deck are kept on the repository's branch plate-ties.
+The change below gives every plate a defined level in both states. An on capacitor's plate would be held at vdd by a PMOS (W = 1 um per unit, 3.7 kohm at tt, gate from the band's complement), and an off capacitor's plate tied to its own tap by a minimum PMOS gated by the band bit. An off capacitor then has no voltage across it in DC, the edge still couples through it to the small parasitic of its plate, and its plate follows the tap. In the tuning runs the highest of the bias, tail and plate nodes that the bench prints was 37 mV over the supply at tt and 42 mV over it at the crossing of fast devices with high passives, so a switch's or tie's drain junction sees at most about 40 mV forward, where it carries no measurable current. Which node reached that level was not read. A band step moves a plate by at most the tap swing (from the tap's level to vdd, or back), and the taps' common mode did not move in the line runs (1.54 V at its lowest, before and after). The switches sit on vdd because the tap's load returns there. The three complements come from one inverter a bit in a cell of their own (vcdl_band), shared by the fourteen stages. The schematics, the deck changes and the 14-cycle edges deck are kept on the repository's branch plate-ties.
 
 The results are given in the following table (design runs, schematic, edges bench at 16 cycles with no mismatch, each new figure settled within 2 ps over its last three cycles). The figures before are those of the ten-cycle deck in the last sign-off and its 14-cycle copies.
 
