@@ -401,7 +401,7 @@ runs and is not met yet and stands there with its figure.
      - misses a row
      - Whole acquisitions from reset at tt, with today's line and with the
        plates of N2, both kept band 1 after bands 4 and 2 and locked near
-       1.0 V, within 11 mV of each other (doc/model.md).
+       1.0 V (1.0012 and 0.9899 V, doc/model.md).
      - acquire and band-step benches, run outside the sign-off (pending,
        band_step_rows)
    * - N11

@@ -215,7 +215,7 @@ The acquire bench runs the loop deck from reset at tt and 80 MHz for 240 referen
 | Supply power, last 10 cycles (mW) | 6.081 | 6.054 |
 | CPU (s) | 2472.8 | 2360.2 |
 
-In both runs the search kept band 1 (code 001), which reads 1.10 Tref at vmid, only 0.023 Tref under the 9/8 limit, and the loop locked in band 1 near 1.0 V in both, with no band before it changing that point by more than 11 mV. The loop bench and the tracking bench start tt in band 0 as the band that the search keeps, which these runs do not bear out (find_search_band_tt in signoff/pending). With vctl at 0 V the line is dead, so phi0 runs steadily only from about cycle 22, and the logic's 64-cycle wait, clocked by phi0, ends at cycle 83. vctl reached vmid at about cycle 80. A comparison still in the line when the band changes comes out distorted or lost.
+In both runs the search kept band 1 (code 001), which reads 1.10 Tref at vmid, only 0.023 Tref under the 9/8 limit, and the loop locked in band 1 near 1.0 V in both runs (1.0012 and 0.9899 V). The loop bench and the tracking bench start tt in band 0 as the band that the search keeps, which these runs do not bear out (find_search_band_tt in signoff/pending). With vctl at 0 V the line is dead, so phi0 runs steadily only from about cycle 22, and the logic's 64-cycle wait, clocked by phi0, ends at cycle 83. vctl reached vmid at about cycle 80. A comparison still in the line when the band changes comes out distorted or lost.
 
 ## 7. Band steps on the line
 
