@@ -67,8 +67,9 @@ xdcc  vdd_dcc 0 ref_in dcc_out phi0 ib_dcc preset dcc
 
 xrep  vdd 0 vctl ib_rep vbn vbcas vbp vcdl_replica
 xdrv  vdd 0 dcc_out d_p d_n vbn vbcas vbp vcdl_driver
-xs0   vdd 0 d_p d_n p0 n0 vbn vbcas vbp band0 band1 band2 vcdl_stage
-xs1   vdd 0 p0 n0 p1 n1 vbn vbcas vbp band0 band1 band2 vcdl_stage
+xband vdd 0 band0 band1 band2 band0b band1b band2b vcdl_band
+xs0   vdd 0 d_p d_n p0 n0 vbn vbcas vbp band0 band1 band2 band0b band1b band2b vcdl_stage
+xs1   vdd 0 p0 n0 p1 n1 vbn vbcas vbp band0 band1 band2 band0b band1b band2b vcdl_stage
 xls0  vdd 0 p0 n0 phi0 vbn_ls level_shift
 
 * Bias rails carry the gates of the nine stages left out (two loads, one

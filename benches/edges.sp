@@ -10,7 +10,10 @@ edges: output periods of the line and combiner started near lock
 * ============================================================================
 .param fref_mhz = 80
 .param tref     = {1u / fref_mhz}
-.param cycles   = 10
+* Fourteen cycles: the slowest conditions (tt and ss at 40 MHz, ff at 80 MHz)
+* bring period_dj_pp and every period within 2 ps over the last three cycles
+* from cycle 11 or 12, while the corrector answers the start.
+.param cycles   = 14
 .param keep     = 6
 .param edge     = 100p
 

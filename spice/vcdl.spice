@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * vcdl.spice             nine-stage delay line with replica bias
 * ----------------------------------------------------------------------------
-* Needs the netlists of vcdl_stage, vcdl_replica and vcdl_driver.
+* Needs the netlists of vcdl_stage, vcdl_replica, vcdl_driver and vcdl_band.
 
 .subckt vcdl vdd vss in vctl ib band0 band1 band2
 + p0 n0 p1 n1 p2 n2 p3 n3 p4 n4 p5 n5 p6 n6 p7 n7 p8 n8 p9 n9
@@ -11,30 +11,31 @@
 * ============================================================================
 xrep  vdd vss vctl ib vbn vbcas vbp vcdl_replica
 xdrv  vdd vss in dp dn vbn vbcas vbp vcdl_driver
+xband vdd vss band0 band1 band2 band0b band1b band2b vcdl_band
 
 * Sc gives S0 the edges of a stage, so S1 sees the same input as every later
 * stage. Without it S1 was 3 ps slow at 80 MHz and 10 to 13 ps at 40 MHz.
-xsc   vdd vss dp dn cp cn vbn vbcas vbp band0 band1 band2 vcdl_stage
+xsc   vdd vss dp dn cp cn vbn vbcas vbp band0 band1 band2 band0b band1b band2b vcdl_stage
 
 * ============================================================================
 * Stages
 * ============================================================================
-xs0   vdd vss cp cn p0 n0 vbn vbcas vbp band0 band1 band2 vcdl_stage
-xs1   vdd vss p0 n0 p1 n1 vbn vbcas vbp band0 band1 band2 vcdl_stage
-xs2   vdd vss p1 n1 p2 n2 vbn vbcas vbp band0 band1 band2 vcdl_stage
-xs3   vdd vss p2 n2 p3 n3 vbn vbcas vbp band0 band1 band2 vcdl_stage
-xs4   vdd vss p3 n3 p4 n4 vbn vbcas vbp band0 band1 band2 vcdl_stage
-xs5   vdd vss p4 n4 p5 n5 vbn vbcas vbp band0 band1 band2 vcdl_stage
-xs6   vdd vss p5 n5 p6 n6 vbn vbcas vbp band0 band1 band2 vcdl_stage
-xs7   vdd vss p6 n6 p7 n7 vbn vbcas vbp band0 band1 band2 vcdl_stage
-xs8   vdd vss p7 n7 p8 n8 vbn vbcas vbp band0 band1 band2 vcdl_stage
-xs9   vdd vss p8 n8 p9 n9 vbn vbcas vbp band0 band1 band2 vcdl_stage
+xs0   vdd vss cp cn p0 n0 vbn vbcas vbp band0 band1 band2 band0b band1b band2b vcdl_stage
+xs1   vdd vss p0 n0 p1 n1 vbn vbcas vbp band0 band1 band2 band0b band1b band2b vcdl_stage
+xs2   vdd vss p1 n1 p2 n2 vbn vbcas vbp band0 band1 band2 band0b band1b band2b vcdl_stage
+xs3   vdd vss p2 n2 p3 n3 vbn vbcas vbp band0 band1 band2 band0b band1b band2b vcdl_stage
+xs4   vdd vss p3 n3 p4 n4 vbn vbcas vbp band0 band1 band2 band0b band1b band2b vcdl_stage
+xs5   vdd vss p4 n4 p5 n5 vbn vbcas vbp band0 band1 band2 band0b band1b band2b vcdl_stage
+xs6   vdd vss p5 n5 p6 n6 vbn vbcas vbp band0 band1 band2 band0b band1b band2b vcdl_stage
+xs7   vdd vss p6 n6 p7 n7 vbn vbcas vbp band0 band1 band2 band0b band1b band2b vcdl_stage
+xs8   vdd vss p7 n7 p8 n8 vbn vbcas vbp band0 band1 band2 band0b band1b band2b vcdl_stage
+xs9   vdd vss p8 n8 p9 n9 vbn vbcas vbp band0 band1 band2 band0b band1b band2b vcdl_stage
 
 * S10 and S11 are dummies. S10 gives S9 the load of every other stage, and
 * S11 loads S10 as a stage is loaded, because the Miller charge of S10's pair
 * follows its output edge; with S10 unloaded S9 was 12 ps slow.
-xs10  vdd vss p9 n9 p10 n10 vbn vbcas vbp band0 band1 band2 vcdl_stage
-xs11  vdd vss p10 n10 p11 n11 vbn vbcas vbp band0 band1 band2 vcdl_stage
+xs10  vdd vss p9 n9 p10 n10 vbn vbcas vbp band0 band1 band2 band0b band1b band2b vcdl_stage
+xs11  vdd vss p10 n10 p11 n11 vbn vbcas vbp band0 band1 band2 band0b band1b band2b vcdl_stage
 
 * ============================================================================
 * Wires
@@ -75,4 +76,12 @@ cw_n11  n11  vss  4f
 cw_vbn    vbn    vss  47f
 cw_vbcas  vbcas  vss  47f
 cw_vbp    vbp    vss  47f
+
+* estimated wire: band lines and their complements along fourteen stages
+cw_band0   band0   vss  47f
+cw_band1   band1   vss  47f
+cw_band2   band2   vss  47f
+cw_band0b  band0b  vss  47f
+cw_band1b  band1b  vss  47f
+cw_band2b  band2b  vss  47f
 .ends vcdl

@@ -18,6 +18,9 @@ C {devices/ipin.sym} -600 -120 0 0 {name=p9 lab=vbp}
 C {devices/ipin.sym} -600 -80 0 0 {name=p10 lab=band0}
 C {devices/ipin.sym} -600 -40 0 0 {name=p11 lab=band1}
 C {devices/ipin.sym} -600 0 0 0 {name=p12 lab=band2}
+C {devices/ipin.sym} -600 40 0 0 {name=p13 lab=band0b}
+C {devices/ipin.sym} -600 80 0 0 {name=p14 lab=band1b}
+C {devices/ipin.sym} -600 120 0 0 {name=p15 lab=band2b}
 
 T {loads} 0 -420 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=M3 W=2.8 L=3 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
@@ -97,40 +100,77 @@ C {devices/lab_pin.sym} 1800 -330 0 0 {name=l41 lab=outn}
 C {devices/lab_pin.sym} 1800 -270 0 0 {name=l42 lab=bn2}
 T {as C3} 1820 -360 0 0 0.2 0.2 {}
 
-T {band switches at the bottom plate, so their gates see the full supply} 800 -140 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -60 0 0 {name=S1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 780 -60 0 0 {name=l43 lab=band0}
-C {devices/lab_pin.sym} 820 -90 0 0 {name=l44 lab=bp0}
-C {devices/lab_pin.sym} 820 -60 0 0 {name=l45 lab=vss}
-C {devices/lab_pin.sym} 820 -30 0 0 {name=l46 lab=vss}
-T {2 kohm on: 0.1 ns with C1} 840 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -60 0 0 {name=S2 W=1 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 980 -60 0 0 {name=l47 lab=band1}
-C {devices/lab_pin.sym} 1020 -90 0 0 {name=l48 lab=bp1}
-C {devices/lab_pin.sym} 1020 -60 0 0 {name=l49 lab=vss}
-C {devices/lab_pin.sym} 1020 -30 0 0 {name=l50 lab=vss}
+T {band switches: an on plate is held at vdd, where the tap load returns, so a band step moves it by at most the swing} 800 -140 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -60 0 0 {name=S1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 780 -60 0 0 {name=l100 lab=band0b}
+C {devices/lab_pin.sym} 820 -90 0 0 {name=l101 lab=vdd}
+C {devices/lab_pin.sym} 820 -60 0 0 {name=l102 lab=vdd}
+C {devices/lab_pin.sym} 820 -30 0 0 {name=l103 lab=bp0}
+T {3.7 kohm on at tt: 0.2 ns with C1; a wider drain loads every off plate} 840 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -60 0 0 {name=S2 W=1 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 -60 0 0 {name=l104 lab=band1b}
+C {devices/lab_pin.sym} 1020 -90 0 0 {name=l105 lab=vdd}
+C {devices/lab_pin.sym} 1020 -60 0 0 {name=l106 lab=vdd}
+C {devices/lab_pin.sym} 1020 -30 0 0 {name=l107 lab=bp1}
 T {scaled with its capacitor} 1040 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -60 0 0 {name=S3 W=1 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1180 -60 0 0 {name=l51 lab=band2}
-C {devices/lab_pin.sym} 1220 -90 0 0 {name=l52 lab=bp2}
-C {devices/lab_pin.sym} 1220 -60 0 0 {name=l53 lab=vss}
-C {devices/lab_pin.sym} 1220 -30 0 0 {name=l54 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -60 0 0 {name=S3 W=1 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 -60 0 0 {name=l108 lab=band2b}
+C {devices/lab_pin.sym} 1220 -90 0 0 {name=l109 lab=vdd}
+C {devices/lab_pin.sym} 1220 -60 0 0 {name=l110 lab=vdd}
+C {devices/lab_pin.sym} 1220 -30 0 0 {name=l111 lab=bp2}
 T {scaled with its capacitor} 1240 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -60 0 0 {name=S4 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1380 -60 0 0 {name=l55 lab=band0}
-C {devices/lab_pin.sym} 1420 -90 0 0 {name=l56 lab=bn0}
-C {devices/lab_pin.sym} 1420 -60 0 0 {name=l57 lab=vss}
-C {devices/lab_pin.sym} 1420 -30 0 0 {name=l58 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -60 0 0 {name=S4 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1380 -60 0 0 {name=l112 lab=band0b}
+C {devices/lab_pin.sym} 1420 -90 0 0 {name=l113 lab=vdd}
+C {devices/lab_pin.sym} 1420 -60 0 0 {name=l114 lab=vdd}
+C {devices/lab_pin.sym} 1420 -30 0 0 {name=l115 lab=bn0}
 T {as S1} 1440 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -60 0 0 {name=S5 W=1 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1580 -60 0 0 {name=l59 lab=band1}
-C {devices/lab_pin.sym} 1620 -90 0 0 {name=l60 lab=bn1}
-C {devices/lab_pin.sym} 1620 -60 0 0 {name=l61 lab=vss}
-C {devices/lab_pin.sym} 1620 -30 0 0 {name=l62 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -60 0 0 {name=S5 W=1 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 -60 0 0 {name=l116 lab=band1b}
+C {devices/lab_pin.sym} 1620 -90 0 0 {name=l117 lab=vdd}
+C {devices/lab_pin.sym} 1620 -60 0 0 {name=l118 lab=vdd}
+C {devices/lab_pin.sym} 1620 -30 0 0 {name=l119 lab=bn1}
 T {as S2} 1640 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -60 0 0 {name=S6 W=1 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1780 -60 0 0 {name=l63 lab=band2}
-C {devices/lab_pin.sym} 1820 -90 0 0 {name=l64 lab=bn2}
-C {devices/lab_pin.sym} 1820 -60 0 0 {name=l65 lab=vss}
-C {devices/lab_pin.sym} 1820 -30 0 0 {name=l66 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -60 0 0 {name=S6 W=1 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1780 -60 0 0 {name=l120 lab=band2b}
+C {devices/lab_pin.sym} 1820 -90 0 0 {name=l121 lab=vdd}
+C {devices/lab_pin.sym} 1820 -60 0 0 {name=l122 lab=vdd}
+C {devices/lab_pin.sym} 1820 -30 0 0 {name=l123 lab=bn2}
 T {as S3} 1840 -110 0 0 0.2 0.2 {}
+T {plate ties: an off plate is held at its own tap, so it carries no charge from the band before and never leaves the tap range} 800 60 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 140 0 0 {name=T1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 780 140 0 0 {name=l124 lab=band0}
+C {devices/lab_pin.sym} 820 110 0 0 {name=l125 lab=outp}
+C {devices/lab_pin.sym} 820 140 0 0 {name=l126 lab=vdd}
+C {devices/lab_pin.sym} 820 170 0 0 {name=l127 lab=bp0}
+T {minimum: it sets only the DC level, C1 carries the edge} 840 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 140 0 0 {name=T2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 140 0 0 {name=l128 lab=band1}
+C {devices/lab_pin.sym} 1020 110 0 0 {name=l129 lab=outp}
+C {devices/lab_pin.sym} 1020 140 0 0 {name=l130 lab=vdd}
+C {devices/lab_pin.sym} 1020 170 0 0 {name=l131 lab=bp1}
+T {as T1} 1040 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 140 0 0 {name=T3 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 140 0 0 {name=l132 lab=band2}
+C {devices/lab_pin.sym} 1220 110 0 0 {name=l133 lab=outp}
+C {devices/lab_pin.sym} 1220 140 0 0 {name=l134 lab=vdd}
+C {devices/lab_pin.sym} 1220 170 0 0 {name=l135 lab=bp2}
+T {as T1: 10 to 15 kohm, 3 ns with C3} 1240 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 140 0 0 {name=T4 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1380 140 0 0 {name=l136 lab=band0}
+C {devices/lab_pin.sym} 1420 110 0 0 {name=l137 lab=outn}
+C {devices/lab_pin.sym} 1420 140 0 0 {name=l138 lab=vdd}
+C {devices/lab_pin.sym} 1420 170 0 0 {name=l139 lab=bn0}
+T {as T1} 1440 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 140 0 0 {name=T5 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 140 0 0 {name=l140 lab=band1}
+C {devices/lab_pin.sym} 1620 110 0 0 {name=l141 lab=outn}
+C {devices/lab_pin.sym} 1620 140 0 0 {name=l142 lab=vdd}
+C {devices/lab_pin.sym} 1620 170 0 0 {name=l143 lab=bn1}
+T {as T1} 1640 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 140 0 0 {name=T6 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1780 140 0 0 {name=l144 lab=band2}
+C {devices/lab_pin.sym} 1820 110 0 0 {name=l145 lab=outn}
+C {devices/lab_pin.sym} 1820 140 0 0 {name=l146 lab=vdd}
+C {devices/lab_pin.sym} 1820 170 0 0 {name=l147 lab=bn2}
+T {as T1} 1840 100 0 0 0.2 0.2 {}
