@@ -33,13 +33,13 @@ C {devices/lab_pin.sym} 280 -900 0 0 {name=l1b lab=ibp}
 C {devices/lab_pin.sym} 320 -870 0 0 {name=l1c lab=rn}
 C {devices/lab_pin.sym} 320 -900 0 0 {name=l1d lab=vss}
 T {cascode unit, one of M9} 340 -860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -900 0 0 {name=M2 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -900 0 0 {name=M2 W=8 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -930 0 0 {name=l2a lab=rn}
 C {devices/lab_pin.sym} 580 -900 0 0 {name=l2b lab=vbn}
 C {devices/lab_pin.sym} 620 -870 0 0 {name=l2c lab=vss}
 C {devices/lab_pin.sym} 620 -900 0 0 {name=l2d lab=vss}
-T {W=4 L=0.5: 10 uA unit, about 0.1 V overdrive} 640 -860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -900 0 0 {name=M3 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W=8 L=1: 10 uA unit; its area sets how well up and down currents match} 640 -860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -900 0 0 {name=M3 W=8 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -930 0 0 {name=l3a lab=nb1}
 C {devices/lab_pin.sym} 880 -900 0 0 {name=l3b lab=vbn}
 C {devices/lab_pin.sym} 920 -870 0 0 {name=l3c lab=vss}
@@ -62,21 +62,21 @@ C {devices/lab_pin.sym} 1780 -900 0 0 {name=l5b lab=vcp}
 C {devices/lab_pin.sym} 1820 -870 0 0 {name=l5c lab=vbp}
 C {devices/lab_pin.sym} 1820 -900 0 0 {name=l5d lab=vdd}
 T {cascode unit, one of M14} 1840 -860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -900 0 0 {name=M6 W=12 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -900 0 0 {name=M6 W=24 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 -930 0 0 {name=l6a lab=vdd}
 C {devices/lab_pin.sym} 2080 -900 0 0 {name=l6b lab=vbp}
 C {devices/lab_pin.sym} 2120 -870 0 0 {name=l6c lab=rp}
 C {devices/lab_pin.sym} 2120 -900 0 0 {name=l6d lab=vdd}
-T {W=12 L=0.5: 10 uA pmos unit} 2140 -860 0 0 0.2 0.2 {}
+T {W=24 L=1: 10 uA pmos unit, area for matching as the nmos unit} 2140 -860 0 0 0.2 0.2 {}
 
 T {sink and source: 3 + 8 units each, cascode, steering pair to vctl or the dummy node x} -40 -700 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -550 0 0 {name=M7 W=4 L=0.5 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -550 0 0 {name=M7 W=8 L=1 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -580 0 0 {name=l7a lab=ns}
 C {devices/lab_pin.sym} -20 -550 0 0 {name=l7b lab=vbn}
 C {devices/lab_pin.sym} 20 -520 0 0 {name=l7c lab=vss}
 C {devices/lab_pin.sym} 20 -550 0 0 {name=l7d lab=vss}
 T {3 override units, always on} 40 -510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -550 0 0 {name=M8 W=4 L=0.5 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -550 0 0 {name=M8 W=8 L=1 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -580 0 0 {name=l8a lab=ns}
 C {devices/lab_pin.sym} 280 -550 0 0 {name=l8b lab=gn12}
 C {devices/lab_pin.sym} 320 -520 0 0 {name=l8c lab=vss}
@@ -100,13 +100,13 @@ C {devices/lab_pin.sym} 1180 -550 0 0 {name=l11b lab=dnb}
 C {devices/lab_pin.sym} 1220 -520 0 0 {name=l11c lab=sn}
 C {devices/lab_pin.sym} 1220 -550 0 0 {name=l11d lab=vss}
 T {dummy side, equal to M10} 1240 -510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -550 0 0 {name=M12 W=12 L=0.5 nf=1 mult=3 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -550 0 0 {name=M12 W=24 L=1 nf=1 mult=3 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -580 0 0 {name=l12a lab=vdd}
 C {devices/lab_pin.sym} 1480 -550 0 0 {name=l12b lab=vbp}
 C {devices/lab_pin.sym} 1520 -520 0 0 {name=l12c lab=ps}
 C {devices/lab_pin.sym} 1520 -550 0 0 {name=l12d lab=vdd}
 T {3 override units, always on} 1540 -510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -550 0 0 {name=M13 W=12 L=0.5 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -550 0 0 {name=M13 W=24 L=1 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -580 0 0 {name=l13a lab=vdd}
 C {devices/lab_pin.sym} 1780 -550 0 0 {name=l13b lab=gp12}
 C {devices/lab_pin.sym} 1820 -520 0 0 {name=l13c lab=ps}
@@ -207,7 +207,7 @@ C {devices/lab_pin.sym} 880 150 0 0 {name=l28b lab=oa}
 C {devices/lab_pin.sym} 920 180 0 0 {name=l28c lab=x}
 C {devices/lab_pin.sym} 920 150 0 0 {name=l28d lab=vdd}
 T {mirror load} 940 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 150 0 0 {name=M29 W=4 L=0.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 150 0 0 {name=M29 W=8 L=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 120 0 0 {name=l29a lab=ot}
 C {devices/lab_pin.sym} 1180 150 0 0 {name=l29b lab=vbn}
 C {devices/lab_pin.sym} 1220 180 0 0 {name=l29c lab=vss}
@@ -237,7 +237,7 @@ C {devices/lab_pin.sym} 2380 150 0 0 {name=l33b lab=ob}
 C {devices/lab_pin.sym} 2420 180 0 0 {name=l33c lab=vss}
 C {devices/lab_pin.sym} 2420 150 0 0 {name=l33d lab=vss}
 T {mirror load} 2440 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 150 0 0 {name=M34 W=12 L=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 150 0 0 {name=M34 W=24 L=1 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2720 120 0 0 {name=l34a lab=vdd}
 C {devices/lab_pin.sym} 2680 150 0 0 {name=l34b lab=vbp}
 C {devices/lab_pin.sym} 2720 180 0 0 {name=l34c lab=pt}

@@ -45,12 +45,12 @@ T {W=0.84} 940 -960 0 0 0.2 0.2 {}
 T {timer: two units of the pump's sink mirror discharge the MIM capacitor from vdd} -20 -820 0 0 0.25 0.25 {}
 T {The width is C (vdd - Vm) / 2 Iunit and the pump's override current is 3 Iunit, so the charge a pulse does not depend on the bias current.} -20 -790 0 0 0.2 0.2 {}
 T {The sink is steered to vdd as soon as the pulse ends. Left on the timer, it would pull the node to ground, collapse the cascode and kick vbn, which the pump's sink shares.} -20 -770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -650 0 0 {name=M5 W=4 L=0.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -650 0 0 {name=M5 W=8 L=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -680 0 0 {name=l5a lab=nc}
 C {devices/lab_pin.sym} -20 -650 0 0 {name=l5b lab=vbn_f}
 C {devices/lab_pin.sym} 20 -620 0 0 {name=l5c lab=vss}
 C {devices/lab_pin.sym} 20 -650 0 0 {name=l5d lab=vss}
-T {W=4 L=0.5: two pump units, 20 uA at 27 C} 40 -610 0 0 0.2 0.2 {}
+T {W=8 L=1: two pump units, 20 uA at 27 C} 40 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -650 0 0 {name=M6 W=3 L=0.25 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -680 0 0 {name=l6a lab=nd}
 C {devices/lab_pin.sym} 280 -650 0 0 {name=l6b lab=vcas_f}
