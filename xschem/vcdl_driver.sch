@@ -95,17 +95,18 @@ T {as the stage} 40 260 0 0 0.2 0.2 {}
 
 T {bias filters} 800 -140 0 0 0.25 0.25 {}
 T {The inverters switch both pair gates rail to rail with a skew, so the tail node jumps at every edge. Without these filters the jump reached the shared rails and moved the stage that was switching then by 8 ps.} 800 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 800 60 0 0 {name=R3 L=17.5 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 60 0 0 {name=R3 L=128 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 30 0 0 {name=l47 lab=vbn}
 C {devices/lab_pin.sym} 800 90 0 0 {name=l48 lab=vbn_f}
 C {devices/lab_pin.sym} 780 60 0 0 {name=l49 lab=vss}
-T {100k: 20 ns with C1, far longer than an edge} 820 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1000 60 0 0 {name=R4 L=17.5 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {128k: 26 ns with C1, far longer than an edge} 820 0 0 0 0.2 0.2 {}
+T {high_po, not xhigh_po. An xhigh_po body turns negative above about 200 V across it, and with only a gate and C1 on vbn_f the operating point search at ss with low passives ran vbn_f to 1e15 V and vbn below ground.} 800 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1000 60 0 0 {name=R4 L=128 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1000 30 0 0 {name=l50 lab=vbcas}
 C {devices/lab_pin.sym} 1000 90 0 0 {name=l51 lab=vbcas_f}
 C {devices/lab_pin.sym} 980 60 0 0 {name=l52 lab=vss}
 T {as R3} 1020 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1200 60 0 0 {name=R5 L=17.5 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 60 0 0 {name=R5 L=128 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l53 lab=vbp}
 C {devices/lab_pin.sym} 1200 90 0 0 {name=l54 lab=vbp_f}
 C {devices/lab_pin.sym} 1180 60 0 0 {name=l55 lab=vss}
