@@ -233,7 +233,7 @@ foreach band 0 1 2 3 4 5 6 7
     let power[i] = -idd*vsup
 
     * bias nodes, operating point included, inside the rails
-    foreach node xrep.pg xrep.vs xrep.rep xrep.rr xrep.rt xrep.rc xrep.at xrep.x xrep.ad1 xrep.ad2 xrep.nd xrep.d1 xrep.ref xrep.d6 vbn vbcas vbp xs5.t xs5.c xs5.bp0 xs5.bp1 xs5.bp2 xs5.bn0 xs5.bn1 xs5.bn2
+    foreach node xrep.pg xrep.vs xrep.rep xrep.rr xrep.rt xrep.rc xrep.at xrep.x xrep.ad1 xrep.ad2 xrep.nd xrep.d1 xrep.ref xrep.d6 vbn vbcas vbp xdrv.vbn_f xdrv.vbcas_f xdrv.vbp_f xs5.t xs5.c xs5.bp0 xs5.bp1 xs5.bp2 xs5.bn0 xs5.bn1 xs5.bn2
       let top = vecmax(v(xline.$node))
       let bottom = vecmin(v(xline.$node))
       if top > node[0]
