@@ -27,24 +27,35 @@ tracking: whole DLL on transistors started near lock, settled phase error
 * point, reads 0.6 to 1.1 ns long at tt and ss and 0.85 ns short at ff,
 * because every stage starts from its settled levels, and its comparison
 * kicked vctl by 16 to 29 mV. Reset is therefore released trst reference
-* periods in, just after the first phi0 rise, where the corrector's settled
-* controls are about equal, and the logic starts on the second rise, so the
-* first comparison is of the second edge. Until then the corrector's
-* controls are shorted and vctl is pulled toward vmid by 10 to 17 mV. vctl0
-* sits that pull away from the lock value, and at tt 5 mV further down,
-* where a 15-cycle run comes closest to the 30-cycle figure. Lock values
-* (0.777, 0.956 and 0.795 V) and controls are from 30-cycle runs of this
-* bench at each corner.
+* periods in, just after the first phi0 rise, and the logic starts on the
+* second rise, so the first comparison is of the second edge. Until then
+* vctl is pulled toward vmid, by 14, 20 and 24 mV at tt, ss and ff. vctl0
+* sits that pull away from the lock value, and also the net kick of the
+* first comparisons, which the corrector's release makes large (about
+* 330 ps at tt, and 130, -220 and -170 ps at ss), so vctl is within about
+* 1 mV of lock once they have passed.
+*
+* At tt and ss the corrector's controls are shorted in reset, and trst puts
+* their release where their settled values are about equal. At ff the
+* start band is on the logic's outputs and the corrector's preset is held
+* low from time 0 (early_start), because band 1, switched in as reset
+* ended, reached the line with the first compared edge in flight and made
+* that comparison -1.6 ns. The controls there start 50 mV apart, which
+* leaves them 11 mV from their settled difference at the first comparison.
+* Lock values (0.783, 0.961 and 0.792 V) and controls are from 30-cycle
+* runs of this bench at each corner.
 .param trst  = {vdd < 1.75 ? 1.35 : (vdd > 1.85 ? 1.06 : 1.2)}
-.param vctl0 = {vdd < 1.75 ? 0.970 : (vdd > 1.85 ? 0.774 : 0.751)}
-.param vp0   = {vdd < 1.75 ? 0.839 : (vdd > 1.85 ? 0.894 : 0.872)}
-.param vn0   = {vp0}
+.param vctl0 = {vdd < 1.75 ? 0.986 : (vdd > 1.85 ? 0.770 : 0.761)}
+.csparam early_start = {vdd > 1.85 ? 1 : 0}
+.param vp0   = {vdd < 1.75 ? 0.837 : (vdd > 1.85 ? 0.920 : 0.871)}
+.param vn0   = {vdd > 1.85 ? 0.870 : vp0}
 
 * ============================================================================
 * Control logic in Icarus
 * ============================================================================
 * Started acquiring in start_band with the detector released, as in the loop
-* bench. The band reaches the wrapper through start_band.txt.
+* bench. The band, and early_start after it, reach the wrapper through
+* start_band.txt.
 .model dll_ctrl_core d_cosim simulation="ivlng" delay=300p
 + sim_args=["$ROOT/build/rtl/dll_ctrl.vvp" "+start_acquire" "+band_from_file"]
 
@@ -138,7 +149,7 @@ save v(xtop.phi0) v(xtop.phi1) v(xtop.phi2) v(xtop.phi3) v(xtop.phi4)
 + v(lock) v(xtop.vctl) v(xtop.xdcc.vctrlp) v(xtop.xdcc.vctrln)
 + v(xtop.force_up) v(xtop.force_dn) v(xtop.rail_lo) v(xtop.rail_hi)
 + v(xtop.vctl_preset) v(xtop.dcc_preset)
-echo $&start_band > start_band.txt
+echo $&start_band $&early_start > start_band.txt
 run
 rusage time
 wrdata tracking.dat v(xtop.phi0) v(xtop.phi1) v(xtop.phi2) v(xtop.phi3) v(xtop.phi4)
