@@ -64,17 +64,17 @@ reach_fast_window misses at all four conditions and reach_slow_window at both ho
 
 ## 4. The line with defined band plates
 
-A change that moves the band capacitors' switches to vdd and ties every off plate to its own tap was measured and is not in the design yet (failure note "The off band capacitors' bottom plates floated"). The tuning bench, which holds the line alone, was run with it at the four conditions (design runs xa-tuning, xb-tuning, tune-new-c1 and xc2-tuning, schematic). The results are given in the following table, with the figures of section 2 in parentheses.
+The band capacitors' switches sit on vdd and every off plate is tied to its own tap (failure note "The off band capacitors' bottom plates floated"). The tuning bench, which holds the line alone, was run with it at the four conditions, first with the driver's bias filter on res_xhigh_po (design runs xa-tuning, xb-tuning, tune-new-c1 and xc2-tuning) and then with that filter on res_high_po (design runs fix-a, fix-b, fix-c1 and fix-c2 under c1-runs, schematic, with the pump's larger mirror units). The results are given in the following table, the second set of runs first and the figures of section 2 in parentheses.
 
 | Row | Limit | (a) | (b) | (c1) | (c2) |
 |---|---|---|---|---|---|
-| range_low (MHz) | at most 360 | 95.2 (95.0) | 274.5 (273.8) | **no figure** | 107.2 (107.0) |
-| range_high (MHz) | at least 720 | 924.8 (928.6) | 1034.8 (1036.0) | **no figure** | 960.1 (966.2) |
-| band_overlap (%) | at least 10 | 116.0 (112.7) | 58.1 (56.7) | **no figure** | 101.3 (98.8) |
-| reach_fast_window | at least 1.396 | **1.385** (1.382) | **1.224** (1.223) | **no figure** | **1.354** (1.354) |
-| reach_slow_window | at least 1.41 | 1.720 (1.720) | **1.375** (1.375) | **no figure** | 1.660 (1.657) |
+| range_low (MHz) | at most 360 | 95.2 (95.0) | 274.5 (273.8) | 254.6 (no figure with res_xhigh_po) | 107.2 (107.0) |
+| range_high (MHz) | at least 720 | 924.9 (928.6) | 1034.8 (1036.0) | 948.8 | 960.2 (966.2) |
+| band_overlap (%) | at least 10 | 115.9 (112.7) | 58.1 (56.7) | 51.5 | 101.4 (98.8) |
+| reach_fast_window | at least 1.396 | **1.384** (1.382) | **1.224** (1.223) | **1.190** | **1.355** (1.354) |
+| reach_slow_window | at least 1.41 | 1.720 (1.720) | **1.375** (1.375) | **1.366** | 1.660 (1.657) |
 
-The bench now also prints the highest and lowest voltage of the replica's nodes, the line's bias rails and one stage's tail and plates over every point. They lie within 0 to 1.757 V at (a) and (b) and within 0 to 1.932 V at (c2), where the supply is 1.89 V, so the highest of them stays within 42 mV of the supply. Which node it is was not read. At (c1) six of the eight points at vctl = 0 V gave no delay. The operating point that the solver settled on there has vbn at -0.74 V, with about 1.2 mA in the forward-biased drain junctions of the replica's cascode, and no transient step could be taken from it. The line without the change found the right point at every point of (c1). Node sets on vbn and vbcas, and the deck without noopiter, each still left six points failed. This stands in signoff/pending under find_plate_ties. The corrector and corrector_rails benches, which hold the changed stage as S0 and S1, were not run again at the crossings.
+With res_xhigh_po in the filter, six of the eight points at vctl = 0 V at (c1) gave no delay (seven with the larger pump units), because the solver settled on a false point of the filter (failure note "The line's bias settled on a false point at ss with low passives"). With res_high_po every point gave a delay, and no figure at the other conditions moved by more than 0.2%. The bench also prints the highest and lowest voltage of the replica's nodes, the line's bias rails and filters, and one stage's tail and plates over every point. At (c1) they lie within -0.040 and 1.780 V against a 1.71 V supply. The highest is the on plate of S5 in band 1 at vctl = vdd, 70 mV over the supply on the edge that couples into it, and it is the same without the filter change. The lowest is the filtered vbp, which drives gates, a MIM capacitor and a poly resistor only. The corrector and corrector_rails benches, which hold the changed stage as S0 and S1, were not run again at the crossings.
 
 ## 5. Run time
 

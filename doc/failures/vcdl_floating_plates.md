@@ -8,9 +8,9 @@ Each band capacitor was switched at its bottom plate by an NMOS to ground, so th
 
 A floating node between a MIM capacitor and a reverse-biased junction has no DC level. Its level is set by the junction's clamping and leakage, which depend on the tap's history, the band that was on before and the temperature.
 
-## 3. Change measured, not in the design yet
+## 3. Fix
 
-The change below gives every plate a defined level in both states. An on capacitor's plate would be held at vdd by a PMOS (W = 1 um per unit, 3.7 kohm at tt, gate from the band's complement), and an off capacitor's plate tied to its own tap by a minimum PMOS gated by the band bit. An off capacitor then has no voltage across it in DC, the edge still couples through it to the small parasitic of its plate, and its plate follows the tap. In the tuning runs the highest of the bias, tail and plate nodes that the bench prints was 37 mV over the supply at tt and 42 mV over it at the crossing of fast devices with high passives, so a switch's or tie's drain junction sees at most about 40 mV forward, where it carries no measurable current. Which node reached that level was not read. A band step moves a plate by at most the tap swing (from the tap's level to vdd, or back), and the taps' common mode did not move in the line runs (1.54 V at its lowest, before and after). The switches sit on vdd because the tap's load returns there. The three complements come from one inverter a bit in a cell of their own (vcdl_band), shared by the fourteen stages. The schematics, the deck changes and the 14-cycle edges deck are kept on the repository's branch plate-ties.
+Every plate has a defined level in both states. An on capacitor's plate is held at vdd by a PMOS (W = 1 um per unit, 3.7 kohm at tt, gate from the band's complement), and an off capacitor's plate is tied to its own tap by a minimum PMOS gated by the band bit. An off capacitor then has no voltage across it in DC, the edge still couples through it to the small parasitic of its plate, and its plate follows the tap. In the tuning runs the highest of the bias, tail and plate nodes that the bench prints was 37 mV over the supply at tt and 42 mV over it at the crossing of fast devices with high passives, so a switch's or tie's drain junction sees at most about 40 mV forward, where it carries no measurable current. Which node reached that level was not read. A band step moves a plate by at most the tap swing (from the tap's level to vdd, or back), and the taps' common mode did not move in the line runs (1.54 V at its lowest, before and after). The switches sit on vdd because the tap's load returns there. The three complements come from one inverter a bit in a cell of their own (vcdl_band), shared by the fourteen stages.
 
 The results are given in the following table (design runs, schematic, edges bench at 16 cycles with no mismatch, each new figure settled within 2 ps over its last three cycles). The figures before are those of the ten-cycle deck in the last sign-off and its 14-cycle copies.
 
@@ -24,8 +24,10 @@ At ff and 80 MHz the figure still rises by 0.3 to 0.6 ps a cycle at the end of t
 
 A wider switch (W = 2 um) cut range_high at ss to 819.6 MHz, because in the off state its drain junction is the load that the capacitor couples the tap to.
 
-## 4. Why it is not in the design
+## 4. First sign-off run and what it needed
 
-A whole sign-off run of the change on a clean clone (schematic) met period_dj at every corner and both frequencies on a settled cycle in a 14-cycle deck (5.43 and 12.67 ps at tt, 21.48 and 67.23 ps at ss, 17.95 and 39.05 ps at ff, at 80 and 40 MHz) and every row met before but one. static_phase_error_mismatch read 72.14 ps in sample 4 against 60 ps (10.1 to 72.14 ps over the ten samples, 2.35 to 53.69 ps before). The tracking run of that sample had settled (-70.1 to -72.5 ps over its last 13 cycles). The added devices draw their own fixed-seed mismatch, which moves the draw of every device after them, and sample 7 went from about -15 ps to +58.3 ps, so the miss is a new draw of the loop's own phase-error spread (detector, pump and shifters) rather than a fault of the plates. That spread must shrink before the change can go in. The edges deck also needs 14 cycles for its settle check, 1.36 to 1.54 times the CPU of today's ten-cycle deck in pairs at 80 MHz.
+A whole sign-off run of the change alone on a clean clone (schematic) met period_dj at every corner and both frequencies on a settled cycle in a 14-cycle deck (5.43 and 12.67 ps at tt, 21.48 and 67.23 ps at ss, 17.95 and 39.05 ps at ff, at 80 and 40 MHz) and every row met before but one. static_phase_error_mismatch read 72.14 ps in sample 4 against 60 ps (10.1 to 72.14 ps over the ten samples, 2.35 to 53.69 ps before). The added devices draw their own fixed-seed mismatch, which moves the draw of every device after them, so the miss was a new draw of the loop's own phase-error spread, which the pump's mirror units set (failure note "The pump's mirror units set the static phase error under mismatch"). The change went in with those units at four times the area.
 
-At the crossing of slow devices with low passives (ss, 1.71 V, 125 C, low resistors and capacitors), six of the tuning bench's eight points at vctl = 0 V give no figure. The operating point that the solver settles on there has vbn at -0.74 V with about 1.2 mA through the forward-biased drain junctions of the replica's cascode, and no transient step can be taken from it (timestep too small at the initial time point). The line without the change found the right operating point at every point there. Node sets on vbn and vbcas, and a run without noopiter, each left six points failed. Both stand in signoff/pending (find_plate_ties).
+At the crossing of slow devices with low passives (ss, 1.71 V, 125 C, low resistors and capacitors) six of the tuning bench's eight points at vctl = 0 V gave no figure (seven with the larger pump units), because the ties led the solver to a false point of the driver's bias filter (failure note "The line's bias settled on a false point at ss with low passives"). The driver's filter resistors were changed for it.
+
+The edges deck needs more cycles for its settle check than the ten of the deck with floating plates, and the corrector's control capacitors went to 0.7 pF so that the corrector's own settling shortens the run (doc/cpu_time.md, section 13).
