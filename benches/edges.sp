@@ -10,10 +10,12 @@ edges: output periods of the line and combiner started near lock
 * ============================================================================
 .param fref_mhz = 80
 .param tref     = {1u / fref_mhz}
-* Fourteen cycles: the slowest conditions (tt and ss at 40 MHz, ff at 80 MHz)
-* bring period_dj_pp and every period within 2 ps over the last three cycles
-* from cycle 11 or 12, while the corrector answers the start.
-.param cycles   = 14
+* Sixteen cycles: while the corrector answers the start, the slowest
+* condition (ff at 40 MHz) brings period_dj_pp and every period within 2 ps
+* over the last three cycles only from cycle 15, and ss at 80 MHz from
+* cycle 14. The cycle after that is margin, since at cycle 15 period 9 still
+* moves 1.4 ps at ff and 40 MHz.
+.param cycles   = 16
 .param keep     = 6
 .param edge     = 100p
 
@@ -203,17 +205,18 @@ cw_comb_out comb_out 0 5f
 * driver, Sc, S0 and LS0, longer than half a period at 80 MHz. The longer
 * first low phase of the reference balances the high time, but the edges
 * that cross the corrector meanwhile still see controls that no steady
-* cycle has. From its settled controls the corrector leaves phi0 at 46.4%
-* in the first cycle and needs about nine cycles to come within 0.02% of
-* its settled duty, so the run is ten cycles long and the last whole cycle
-* is measured. A step limit of 1/1200 reference period keeps every period at
-* tt and 40 MHz within 0.9 ps of the limits of 1/2400 and 1/3600, which
-* agree within 0.1 ps, where 1/900 moves a period by up to 2.4 ps. At 1/1800
-* the periods at reltol = 1e-3 with these tolerances agree with
-* reltol = 1e-4 within 0.1 ps. The limit holds from the start, because a
-* coarser step in the settling cycles leaves the corrector's controls a
-* tenth of a mV or more off at the measured cycle, and the wrap period moves
-* by about 35 ps a mV (doc/failures/edges_bench_coarse_settling.md).
+* cycle has. From its settled controls the corrector leaves phi0 at 39 to
+* 48.5% in the first cycle and needs up to eight cycles to come within
+* 0.02% of its settled duty, and the periods settle later than the duty
+* (see the count at the run settings). The last whole cycle is measured.
+* A step limit of 1/1200 reference period keeps every period at tt and
+* 40 MHz within 0.9 ps of the limits of 1/2400 and 1/3600, which agree
+* within 0.1 ps, where 1/900 moves a period by up to 2.4 ps. At 1/1800 the
+* periods at reltol = 1e-3 with these tolerances agree with reltol = 1e-4
+* within 0.1 ps. The limit holds from the start, because a coarser step in
+* the settling cycles leaves the corrector's controls a tenth of a mV or
+* more off at the measured cycle, and the wrap period moves by about 35 ps
+* a mV (doc/failures/edges_bench_coarse_settling.md).
 .options method=trap reltol=1e-3 chgtol=1e-13 vntol=1e-4 klu
 .tran {tstep} {tstop} {tfrom} {tstep}
 
