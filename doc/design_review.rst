@@ -348,11 +348,15 @@ runs and is not met yet and stands there with its figure.
        40 MHz.
      - misses period_dj
      - Each plate held at vdd by a PMOS switch when its bit is 1 and tied
-       to its own tap by a minimum PMOS when it is 0. Measured in a whole
-       sign-off run, where it met period_dj everywhere, and not in the
-       design, because the redrawn mismatch samples miss
-       static_phase_error_mismatch (failure note on the floating plates).
-     - row period_dj (miss); pending, find_plate_ties
+       to its own tap by a minimum PMOS when it is 0 (failure note on the
+       floating plates). It went in with the pump's mirror units at four
+       times the area, because the redrawn mismatch samples of the change
+       alone missed static_phase_error_mismatch (failure note on the pump's
+       mirror units), and with the driver's bias filter on res_high_po,
+       because the ties led the solver to a false point at the crossing of
+       slow devices with low passives.
+     - rows period_dj, static_phase_error_mismatch, range_high; tuning at
+       the crossings (doc/crossings.md, section 4)
    * - N3
      - The edges bench reads period_dj on a cycle that has not settled.
      - hides a miss
@@ -368,8 +372,10 @@ runs and is not met yet and stands there with its figure.
    * - N5
      - A band step with tied plates stops phi0 as well as phi9.
      - degrades margin
-     - With the switch on vdd a band step would move a plate only between
-       its tap's level and vdd (N2, not in the design yet).
+     - With the switch on vdd a band step moves a plate only between its
+       tap's level and vdd. In the band-step runs phi0 lost one fall at ss
+       in the step from band 0 to band 7, against ten with floating plates,
+       and none at tt and ff (doc/model.md, section 7).
      - band-step bench, run outside the sign-off (pending, band_step_rows)
    * - N6
      - A settle check over two cycles passes a slow drift.
@@ -399,11 +405,14 @@ runs and is not met yet and stands there with its figure.
    * - N10
      - A band's delay may depend on the bands before it.
      - misses a row
-     - Whole acquisitions from reset at tt, with today's line and with the
-       plates of N2, both kept band 1 after bands 4 and 2 and locked near
-       1.0 V (1.0012 and 0.9899 V, doc/model.md).
+     - After a 12-cycle hold no band's delay depends on the band before it
+       by more than 0.11% at any corner, with floating or defined plates
+       (doc/model.md, section 7). Whole acquisitions from reset at tt keep
+       band 1 after bands 4 and 2, which reads 1.10 Tref at vmid, under
+       9/8 Tref, so the search's choice follows its rule (doc/model.md,
+       section 6).
      - acquire and band-step benches, run outside the sign-off (pending,
-       band_step_rows)
+       band_step_rows, find_search_band_tt)
    * - N11
      - The fit's line grid reads first edges from a DC state, while the
        loop runs in a periodic steady state.

@@ -155,16 +155,29 @@ module tb_dll_seq;
     int late_every = 0;
     int toggles    = 0;
 
+    // After a band change the line passes no edge for stall_cycles cycles,
+    // as the band-step runs show on transistors, so the samplers keep their
+    // word and tail stands still.
+    int         stall_cycles = 0;
+    int         stall_left   = 0;
+    logic [2:0] band_seen    = 3'd0;
+
     always @(negedge clk) begin
         real step;
         bit  late;
+        bit  stalled;
+
+        if (band != band_seen) stall_left = stall_cycles;
+        band_seen = band;
+        stalled   = stall_left > 0;
+        if (stalled) stall_left = stall_left - 1;
 
         if (vctl_preset)   vctl = vctl + 0.2 * (VMID - vctl);
         else if (force_up) vctl = vctl + FORCE_STEP;
         else if (force_dn) vctl = vctl - FORCE_STEP;
         else if (!pd_rst) begin
-            if (alive) step = limit(GAIN * (delay - paired), -0.1, 0.1);
-            else       step = -GUARD_STEP;
+            if (alive && !stalled) step = limit(GAIN * (delay - paired), -0.1, 0.1);
+            else                   step = -GUARD_STEP;
             vctl = vctl + step;
         end
         vctl = limit(vctl, 0.0, VDD);
@@ -172,12 +185,12 @@ module tb_dll_seq;
 
         rail_lo <= vctl < VREF_LO;
         rail_hi <= vctl > VREF_HI;
-        smp     <= alive ? sample_word(delay) : 9'h1ff;
+        if (!stalled) smp <= alive ? sample_word(delay) : 9'h1ff;
 
         // Tail toggles at the phi9 fall that this phi0 fall launches. Every
         // late_every-th toggle is held past the next rising edge, as a sampler
         // resolving late at the edge would see it.
-        if (alive) begin
+        if (alive && !stalled) begin
             toggles = toggles + 1;
             late    = late_every > 0 && toggles % late_every == 0;
             fork
@@ -444,6 +457,41 @@ module tb_dll_seq;
         report("kept_band_short_of_period", settled() && band == 3'd2 && searches == 1
                                             && rail_steps == 1 && override_timeouts == 0,
                summary());
+    endtask
+
+    // ========================================================================
+    // Search and rail step on a line that stops after a band change
+    // ========================================================================
+
+    // The band-step runs on transistors lost at most three phi9 falls, in a
+    // gap of up to 4.1 periods, after a step into a band that still passes
+    // the clock. Five stopped cycles after every change must keep the bands
+    // of the cases without a stop.
+    localparam int STALL_CYCLES = 5;
+
+    task automatic check_stalled_search;
+        stall_cycles = STALL_CYCLES;
+        setup_line(12.5, 0.6, 1.13, 1.45, 0.0);
+        power_up;
+        run_until_lock(500);
+        run_cycles(20);
+        report("search_with_stopped_line", settled() && band == 3'd3 && searches == 1
+                                           && first_lock <= 300 && override_timeouts == 0
+                                           && rail_steps == 0,
+               summary());
+        stall_cycles = 0;
+    endtask
+
+    task automatic check_stalled_rail_step;
+        stall_cycles = STALL_CYCLES;
+        setup_line(12.5, 1.124 / $pow(1.2, 3), 1.10, 1.45, VMID);
+        power_up;
+        run_until_lock(800);
+        run_cycles(20);
+        report("rail_step_with_stopped_line", settled() && band == 3'd2 && searches == 1
+                                              && rail_steps == 1 && override_timeouts == 0,
+               summary());
+        stall_cycles = 0;
     endtask
 
     // ========================================================================
@@ -782,6 +830,8 @@ module tb_dll_seq;
         check_power_up("power_up_from_rail_lo", 0.0);
         check_power_up("power_up_from_rail_hi", VDD);
         check_band_short;
+        check_stalled_search;
+        check_stalled_rail_step;
         check_timeout_research;
         check_step_up;
         check_dead_line;
