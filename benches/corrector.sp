@@ -11,7 +11,7 @@ corrector: duty-cycle corrector closed through the line's input stage
 .param duty_in  = 0.5
 .param tref     = {1u / fref_mhz}
 .param edge     = 100p
-.param cycles   = 34
+.param cycles   = 50
 .param released = 10
 .param band     = {fref_mhz > 60 ? 1 : 7}
 .param vctl     = 0.85

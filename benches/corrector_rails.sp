@@ -11,7 +11,7 @@ corrector_rails: duty-cycle corrector started from each rail of its controls
 .param duty_in  = 0.4
 .param tref     = {1u / fref_mhz}
 .param edge     = 100p
-.param cycles   = 68
+.param cycles   = 80
 .param band     = {fref_mhz > 60 ? 1 : 7}
 .param vctl     = 0.85
 

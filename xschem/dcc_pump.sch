@@ -190,11 +190,11 @@ C {devices/lab_pin.sym} 2020 210 0 0 {name=l100 lab=xn}
 T {same as M18} 2040 130 0 0 0.2 0.2 {}
 
 T {control capacitors} 2380 -420 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -300 0 0 {name=C1 model=cap_mim_m3_1 W=15.6 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -300 0 0 {name=C1 model=cap_mim_m3_1 W=22.6 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 -330 0 0 {name=l101 lab=vctrlp}
 C {devices/lab_pin.sym} 2400 -270 0 0 {name=l102 lab=vss}
-T {0.7 pF: the controls settle a start or band step in fewer cycles; with 2 pF they took over 64 cycles to leave a rail at ss} 2420 -350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -140 0 0 {name=C2 model=cap_mim_m3_1 W=15.6 L=22 MF=1 spiceprefix=X}
+T {1 pF: about 0.4 of the duty error corrected a cycle; with 2 pF the controls took over 64 cycles to leave a rail at ss} 2420 -350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -140 0 0 {name=C2 model=cap_mim_m3_1 W=22.6 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 -170 0 0 {name=l103 lab=vctrln}
 C {devices/lab_pin.sym} 2400 -110 0 0 {name=l104 lab=vss}
 T {same as C1} 2420 -190 0 0 0.2 0.2 {}
