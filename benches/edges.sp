@@ -10,12 +10,10 @@ edges: output periods of the line and combiner started near lock
 * ============================================================================
 .param fref_mhz = 80
 .param tref     = {1u / fref_mhz}
-* Fourteen cycles: from the settled controls below, ss at 80 MHz brings
-* period_dj_pp and every period within 2 ps over the last three cycles only
-* from cycle 14, ff at 40 MHz from cycle 13 and the others by cycle 11.
-* Period 9 is the last to settle, because the line's offset still moves for
-* some cycles after the corrector's controls have settled. The worst spread
-* at cycle 14 is 0.34 ps, so no cycle is added as margin.
+* Fourteen cycles: with the band plates defined, period_dj_pp and every
+* period stay within 1.2 ps over the last three cycles at every corner and
+* frequency. Period 9 settles last, because the line's offset still moves
+* for some cycles after the corrector's controls have settled.
 .param cycles   = 14
 .param keep     = 6
 .param edge     = 100p
@@ -28,10 +26,9 @@ edges: output periods of the line and combiner started near lock
 .param vctl0 = {fref_mhz > 60 ? (vdd < 1.75 ? 0.96 : (vdd > 1.85 ? 0.818 : 0.785)) : (vdd < 1.75 ? 0.80 : (vdd > 1.85 ? 0.762 : 0.87))}
 
 * Corrector controls where the corrector settles at each corner and
-* frequency, read at the last rise of phi0 in a 16-cycle run of this bench
-* (schematic, no mismatch, 0.7 pF control capacitors, defined band plates)
-.param vp0 = {fref_mhz > 60 ? (vdd < 1.75 ? 0.8463 : (vdd > 1.85 ? 0.8997 : 0.8768)) : (vdd < 1.75 ? 0.8878 : (vdd > 1.85 ? 0.9463 : 0.9205))}
-.param vn0 = {fref_mhz > 60 ? (vdd < 1.75 ? 0.8267 : (vdd > 1.85 ? 0.8802 : 0.8628)) : (vdd < 1.75 ? 0.7833 : (vdd > 1.85 ? 0.8419 : 0.8215))}
+* frequency, read at a rise of phi0 in a run of this bench
+.param vp0 = {fref_mhz > 60 ? (vdd < 1.75 ? 0.8444 : (vdd > 1.85 ? 0.9013 : 0.8695)) : (vdd < 1.75 ? 0.8712 : (vdd > 1.85 ? 0.9286 : 0.9042))}
+.param vn0 = {fref_mhz > 60 ? (vdd < 1.75 ? 0.8332 : (vdd > 1.85 ? 0.8892 : 0.8673)) : (vdd < 1.75 ? 0.8009 : (vdd > 1.85 ? 0.8601 : 0.8384))}
 
 * The reference starts high, so phi0 starts high as it does at a rise. It
 * falls at tfirst and then runs at 50% from t0 on: its first low phase is
