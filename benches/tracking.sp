@@ -32,18 +32,17 @@ tracking: whole DLL on transistors started near lock, settled phase error
 * vctl is pulled toward vmid, by 14, 20 and 24 mV at tt, ss and ff. vctl0
 * sits that pull away from the lock value, and also the net kick of the
 * first comparisons, which the corrector's release makes large (about
-* 330 ps at tt, and 130, -220 and -170 ps at ss), so vctl is within about
-* 1 mV of lock once they have passed.
+* 320 ps at tt, and 76, -112 and -109 ps at ss), so vctl is within 1 to 7
+* mV of lock by the fourth comparison.
 *
 * At tt and ss the corrector's controls are shorted in reset, and trst puts
 * their release where their settled values are about equal. At ff the
 * start band is on the logic's outputs and the corrector's preset is held
 * low from time 0 (early_start), because band 1, switched in as reset
 * ended, reached the line with the first compared edge in flight and made
-* that comparison -1.6 ns. The controls there start 50 mV apart, which
-* leaves them 11 mV from their settled difference at the first comparison.
-* Lock values (0.783, 0.961 and 0.792 V) and controls are from 30-cycle
-* runs of this bench at each corner.
+* that comparison -1.6 ns (in a run with 0.7 pF corrector capacitors). The
+* controls there start 50 mV apart. Lock values (0.783, 0.961 and 0.793 V)
+* and controls are from 30-cycle runs of this bench at each corner.
 .param trst  = {vdd < 1.75 ? 1.35 : (vdd > 1.85 ? 1.06 : 1.2)}
 .param vctl0 = {vdd < 1.75 ? 0.986 : (vdd > 1.85 ? 0.770 : 0.761)}
 .csparam early_start = {vdd > 1.85 ? 1 : 0}

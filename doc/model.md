@@ -201,9 +201,9 @@ What is left of the fit's CPU is the grid's transients, which the 200 ps step li
 
 ## 6. Whole acquisitions from reset
 
-The acquire bench runs the loop deck from reset at tt and 80 MHz for 240 reference cycles, with vctl and the corrector's controls at 0 V and the logic running its whole sequence in Icarus (`make acquire CORNER=tt`). It was run with the line with floating plates, with the band capacitors' plates defined alone, and with the design as it now stands (plates defined, the pump's larger mirror units and the corrector's 0.7 pF capacitors, design run acquire_tt), on the schematic. The results are given in the following table. Each search step's error is that of the last comparison decided before the band changed.
+The acquire bench runs the loop deck from reset at tt and 80 MHz for 240 reference cycles, with vctl and the corrector's controls at 0 V and the logic running its whole sequence in Icarus (`make acquire CORNER=tt`). It was run with the line with floating plates, with the band capacitors' plates defined alone, and with the plates defined, the pump's larger mirror units and the corrector's control capacitors at 0.7 pF (design run acquire_tt), on the schematic. The design keeps 1 pF capacitors (failure note "The corrector's 0.7 pF control capacitors"), so the third column is of a corrector that answers faster than the design's. The results are given in the following table. Each search step's error is that of the last comparison decided before the band changed.
 
-| Figure | Floating plates | Plates defined alone | Design |
+| Figure | Floating plates | Plates defined alone | Plates, pump units, 0.7 pF |
 |---|---|---|---|
 | Search step 1, band 4 | cycles 83 to 94, 5421.8 ps (1.434 Tref), over | cycles 83 to 94, 5121.4 ps, over | cycles 79 to 90, 5265.7 ps (1.422 Tref), over |
 | Search step 2, band 2 | cycles 95 to 106, 2903.5 ps (1.232 Tref), over | 2699.0 ps, over | cycles 91 to 102, 2696.8 ps (1.216 Tref), over |
@@ -219,7 +219,7 @@ In every run the search kept band 1 (code 001), which reads 1.09 to 1.10 Tref at
 
 ## 7. Band steps on the line
 
-The band_step bench holds vctl at vmid and changes the band code through kit latches opened by phi0, so each change follows a rise of phi0 by 0.8 to 1.2 ns as a change of the logic's registers would. Part A steps the band at 80 MHz with the corrector in front of the line, and Part B holds each band 12 cycles after 12 cycles in band 0 and in band 7, at 40 MHz where every band passes the clock, and band 0 at 80 MHz after bands 4 and 1. It ran at tt, ss and ff on the line with floating plates (design runs bandstep-before-tt, -ss and -ff) and on the line with defined plates, the pump's larger mirror units and the corrector's 0.7 pF capacitors (design runs bandstep_tt, _ss and _ff of the revision that put them in), schematic, step limit tref/200, which moved band 0's delay by under 0.03% against tref/1200. The results are given in the following table, with the floating plates' figure first.
+The band_step bench holds vctl at vmid and changes the band code through kit latches opened by phi0, so each change follows a rise of phi0 by 0.8 to 1.2 ns as a change of the logic's registers would. Part A steps the band at 80 MHz with the corrector in front of the line, and Part B holds each band 12 cycles after 12 cycles in band 0 and in band 7, at 40 MHz where every band passes the clock, and band 0 at 80 MHz after bands 4 and 1. It ran at tt, ss and ff on the line with floating plates (design runs bandstep-before-tt, -ss and -ff) and on the line with defined plates, with the corrector's control capacitors at 0.7 pF instead of the design's 1 pF (design runs bandstep_tt, _ss and _ff), schematic, step limit tref/200, which moved band 0's delay by under 0.03% against tref/1200. The results are given in the following table, with the floating plates' figure first.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

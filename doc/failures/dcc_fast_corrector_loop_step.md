@@ -10,4 +10,4 @@ The line's falling-edge delay moves by about -51 ps for each percent of its inpu
 
 ## 3. Decision
 
-The capacitors stay at 1 pF. The faster corrector did not shorten the edges run, whose settle check needs 14 cycles with either capacitor once the corrector starts at its settled controls (doc/cpu_time.md, section 13), nor the tracking start, which needed a new start of its own at ff. The corrector and corrector_rails benches keep 50 and 80 cycles.
+The capacitors stay at 1 pF. The faster corrector did not shorten the edges run, whose settle check needs 14 cycles with 1 pF from the deck's start values and 14 with 0.7 pF only once the corrector starts at its own settled controls (doc/cpu_time.md, section 13), and the ten tracking samples at tt settled with a standard deviation of 23.3 ps against 9.9 ps with 1 pF (failure note "The pump's mirror units set the static phase error under mismatch"). The corrector and corrector_rails benches keep 50 and 80 cycles.

@@ -20,4 +20,6 @@ The three largest samples were run again with the devices of one cell free of mi
 
 Every mirror unit of the pump is four times the area at the same W/L (W = 8 um, L = 1 um for the NMOS, W = 24 um, L = 1 um for the PMOS), which halves the Vt sigma of each unit. The detector's guard unit (M143) and the override timer's two units (M5 of ovr_pulse) take the same unit, so their currents stay a fixed ratio of the pump's. The pump bench at tt, ss and ff moved by under 0.4% in its nominal current (107.3 against 107.6 uA at tt), and the guard rows stayed met (7.88 to 8.53 ns, design runs pump-units, schematic).
 
-With the larger units, the band plates defined and the corrector's control capacitors at 0.7 pF, the ten tracking samples at tt (design run s10_tt, schematic, the tracking start chosen again for these changes) settled at 3.50, -31.36, 14.16, -44.61, -0.71, -12.23, 26.31, -22.62, 23.25 and -7.53 ps, every one locked. Their sample standard deviation is 23.3 ps against 31.3 ps before, and not the half that the pump's share alone would give. Sample 4 with the pump's devices free of mismatch in the same way read -20.68 ps (-20.45 ps with its low-Vt devices free as well), so in that draw about 24 ps still comes from the pump and about 20 ps from the other blocks, which were not split further.
+With the larger units and the band plates defined, the ten tracking samples at tt (design run track_mm, schematic) settled at 8.51, -19.51, 4.28, 14.98, 4.00, 0.07, 1.10, -3.75, -6.14 and 12.04 ps, every one locked. Their sample standard deviation is 9.9 ps against 31.3 ps before.
+
+With the corrector's control capacitors at 0.7 pF as well (design run s10_tt, the tracking start chosen for that corrector), the same samples settled at 3.50, -31.36, 14.16, -44.61, -0.71, -12.23, 26.31, -22.62, 23.25 and -7.53 ps, a standard deviation of 23.3 ps. Sample 4 of that run with the pump's devices free of mismatch read -20.68 ps (-20.45 ps with its low-Vt devices free as well). Why the smaller capacitors widen the settled spread was not found, and they are not in the design (failure note "The corrector's 0.7 pF control capacitors").

@@ -30,4 +30,4 @@ A whole sign-off run of the change alone on a clean clone (schematic) met period
 
 At the crossing of slow devices with low passives (ss, 1.71 V, 125 C, low resistors and capacitors) six of the tuning bench's eight points at vctl = 0 V gave no figure (seven with the larger pump units), because the ties led the solver to a false point of the driver's bias filter (failure note "The line's bias settled on a false point at ss with low passives"). The driver's filter resistors were changed for it.
 
-The edges deck needs more cycles for its settle check than the ten of the deck with floating plates, and the corrector's control capacitors went to 0.7 pF so that the corrector's own settling shortens the run (doc/cpu_time.md, section 13).
+The edges deck needs 14 cycles for its settle check, against the ten of the deck with floating plates. A corrector with 0.7 pF control capacitors did not shorten it (failure note "The corrector's 0.7 pF control capacitors", doc/cpu_time.md, section 13).
