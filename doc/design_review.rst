@@ -380,10 +380,11 @@ runs and is not met yet and stands there with its figure.
    * - N6
      - A settle check over two cycles passes a slow drift.
      - hides a miss
-     - Three cycles, each period as well as period_dj_pp; the plates' slow
-       state is to be removed in the circuit (N2).
-     - rows period_dj and period_dj_mismatch (miss); the cycle count is not
-       yet set from the mismatch samples (open, find_edges_unsettled)
+     - Three cycles, each period as well as period_dj_pp, and the plates'
+       slow state removed in the circuit (N2), so every nominal run settles
+       within 1.2 ps over its last three of 14 cycles.
+     - rows period_dj and period_dj_mismatch (miss); the count on every
+       mismatch sample (open, find_edges_unsettled)
    * - N7
      - N4's extra gain cannot go into the model alone.
      - misses a row
@@ -400,7 +401,8 @@ runs and is not met yet and stands there with its figure.
        slow machine's seconds.
      - degrades margin
      - Pair ratios of every changed bench and the CPU of the run that CI
-       made (doc/cpu_time.md, section 12).
+       made (doc/cpu_time.md, sections 12 and 13). The edges run costs 1.4
+       to 1.5 times its former CPU after three attempts to shorten it.
      - .ci/run prints each run's CPU (open, find_edges_cpu)
    * - N10
      - A band's delay may depend on the bands before it.
