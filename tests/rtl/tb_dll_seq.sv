@@ -432,7 +432,8 @@ module tb_dll_seq;
     // Power-up from each rail
     // ========================================================================
 
-    task automatic check_power_up(input string name, input real v);
+    task automatic check_power_up(input string name, input real v, input int stall);
+        stall_cycles = stall;
         setup_line(12.5, 0.6, 1.13, 1.45, v);
         power_up;
         run_until_lock(500);
@@ -440,6 +441,7 @@ module tb_dll_seq;
         report(name, settled() && band == 3'd3 && searches == 1 && first_lock <= 300
                      && override_timeouts == 0 && rail_steps == 0 && edge_faults == 0,
                summary());
+        stall_cycles = 0;
     endtask
 
     // ========================================================================
@@ -449,47 +451,14 @@ module tb_dll_seq;
     // Band 3 reads 1.124 T at vmid and reaches only x1.10 inside the window,
     // so the detector holds vctl past vref_hi with no flag. One step to the
     // faster band must follow, with no second search.
-    task automatic check_band_short;
+    task automatic check_band_short(input string name, input int stall);
+        stall_cycles = stall;
         setup_line(12.5, 1.124 / $pow(1.2, 3), 1.10, 1.45, VMID);
         power_up;
         run_until_lock(800);
         run_cycles(20);
-        report("kept_band_short_of_period", settled() && band == 3'd2 && searches == 1
-                                            && rail_steps == 1 && override_timeouts == 0,
-               summary());
-    endtask
-
-    // ========================================================================
-    // Search and rail step on a line that stops after a band change
-    // ========================================================================
-
-    // The band-step runs on transistors lost at most three phi9 falls, in a
-    // gap of up to 4.1 periods, after a step into a band that still passes
-    // the clock. Five stopped cycles after every change must keep the bands
-    // of the cases without a stop.
-    localparam int STALL_CYCLES = 5;
-
-    task automatic check_stalled_search;
-        stall_cycles = STALL_CYCLES;
-        setup_line(12.5, 0.6, 1.13, 1.45, 0.0);
-        power_up;
-        run_until_lock(500);
-        run_cycles(20);
-        report("search_with_stopped_line", settled() && band == 3'd3 && searches == 1
-                                           && first_lock <= 300 && override_timeouts == 0
-                                           && rail_steps == 0,
-               summary());
-        stall_cycles = 0;
-    endtask
-
-    task automatic check_stalled_rail_step;
-        stall_cycles = STALL_CYCLES;
-        setup_line(12.5, 1.124 / $pow(1.2, 3), 1.10, 1.45, VMID);
-        power_up;
-        run_until_lock(800);
-        run_cycles(20);
-        report("rail_step_with_stopped_line", settled() && band == 3'd2 && searches == 1
-                                              && rail_steps == 1 && override_timeouts == 0,
+        report(name, settled() && band == 3'd2 && searches == 1 && rail_steps == 1
+                     && override_timeouts == 0,
                summary());
         stall_cycles = 0;
     endtask
@@ -827,11 +796,16 @@ module tb_dll_seq;
         clear_monitors;
         last_step = STEP_WAIT;
 
-        check_power_up("power_up_from_rail_lo", 0.0);
-        check_power_up("power_up_from_rail_hi", VDD);
-        check_band_short;
-        check_stalled_search;
-        check_stalled_rail_step;
+        check_power_up("power_up_from_rail_lo", 0.0, 0);
+        check_power_up("power_up_from_rail_hi", VDD, 0);
+        check_band_short("kept_band_short_of_period", 0);
+
+        // The band-step runs on transistors lost at most three phi9 falls,
+        // in a gap of up to 4.1 periods, after a step into a band that still
+        // passes the clock.
+        check_power_up("search_with_stopped_line", 0.0, 5);
+        check_band_short("rail_step_with_stopped_line", 5);
+
         check_timeout_research;
         check_step_up;
         check_dead_line;
