@@ -17,7 +17,10 @@ SystemVerilog under `rtl/`, and the benches are plain ngspice decks under
 
 The reference passes the corrector (DCC) and a CMOS-to-differential driver into
 the input stage S0 and nine delay stages S1 to S9 (S10 is a dummy load). Ten
-level shifters make the CMOS phases phi0 to phi9. The detector compares the
+level shifters make the CMOS phases phi0 to phi9. Each stage carries three
+binary-weighted MIM band capacitors on each output, and band[2:0] switches
+their bottom plates to vdd or ties them to the stage's own output, so no
+plate floats. The detector compares the
 falling edges of phi0 and phi9, and the pump integrates its output on the MIM
 filter capacitor. Nine samplers latch phi1 to phi9 on the falling edge of phi0,
 and a toggle flop clocked by phi9 (tail) tells the logic whether the line still
