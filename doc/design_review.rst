@@ -373,9 +373,9 @@ runs and is not met yet and stands there with its figure.
      - A band step with tied plates stops phi0 as well as phi9.
      - degrades margin
      - With the switch on vdd a band step moves a plate only between its
-       tap's level and vdd. In the band-step runs phi0 lost one fall at ss
-       in the step from band 0 to band 7, against ten with floating plates,
-       and none at tt and ff (doc/model.md, section 7).
+       tap's level and vdd. In the band-step runs phi0 lost no fall at any
+       corner, against ten at ss in the step from band 0 to band 7 with
+       floating plates (doc/model.md, section 7).
      - band-step bench, run outside the sign-off (pending, band_step_rows)
    * - N6
      - A settle check over two cycles passes a slow drift.

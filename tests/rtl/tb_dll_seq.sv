@@ -800,9 +800,9 @@ module tb_dll_seq;
         check_power_up("power_up_from_rail_hi", VDD, 0);
         check_band_short("kept_band_short_of_period", 0);
 
-        // The band-step runs on transistors lost at most three phi9 falls,
-        // in a gap of up to 4.1 periods, after a step into a band that still
-        // passes the clock.
+        // The band-step runs on transistors lost at most four phi9 falls,
+        // in a gap of up to 4.15 periods, after a step into a band that
+        // still passes the clock.
         check_power_up("search_with_stopped_line", 0.0, 5);
         check_band_short("rail_step_with_stopped_line", 5);
 

@@ -74,4 +74,4 @@ The cocotb bench runs as the logic bench of the sign-off (`benches/model.py logi
 
 tb_dll_seq closes the loop around a behavioural line. The delay rises by 1.2 a band code and falls exponentially with vctl, reaching x1.13 faster at vref_hi (1.25 V) and x1.45 slower at vref_lo (0.45 V) from vmid (0.9 V). Above 1.75 Tref (stages of 2.43 ns at 80 MHz) the line is dead, so tail stops and the word reads all ones. The pump moves vctl by 40 mV a cycle under force, by 0.6 V a period of error from the detector, and by the guard's 20 mV dn pulse on a dead line. The preset pulls vctl a fifth of the way to vmid each cycle.
 
-After a band change the stand-in can also stop the line for a set number of cycles, with the samplers holding their word and tail standing still. The band-step runs on transistors lost at most three phi9 falls, in a gap of up to 4.1 periods, after a step into a band that still passes the clock (doc/model.md, section 7), and the search and a rail step are run with five stopped cycles after every change (cases search_with_stopped_line and rail_step_with_stopped_line). With the count changed by hand and not committed, both cases kept their bands up to seven stopped cycles and failed from eight, where a search step's last comparisons read a dead line.
+After a band change the stand-in can also stop the line for a set number of cycles, with the samplers holding their word and tail standing still. The band-step runs on transistors lost at most four phi9 falls, in a gap of up to 4.15 periods, after a step into a band that still passes the clock (doc/model.md, section 7), and the search and a rail step are run with five stopped cycles after every change (cases search_with_stopped_line and rail_step_with_stopped_line). With the count changed by hand and not committed, both cases kept their bands up to seven stopped cycles and failed from eight, where a search step's last comparisons read a dead line.

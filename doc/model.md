@@ -219,20 +219,20 @@ In every run the search kept band 1 (code 001), which reads 1.09 to 1.10 Tref at
 
 ## 7. Band steps on the line
 
-The band_step bench holds vctl at vmid and changes the band code through kit latches opened by phi0, so each change follows a rise of phi0 by 0.8 to 1.2 ns as a change of the logic's registers would. Part A steps the band at 80 MHz with the corrector in front of the line, and Part B holds each band 12 cycles after 12 cycles in band 0 and in band 7, at 40 MHz where every band passes the clock, and band 0 at 80 MHz after bands 4 and 1. It ran at tt, ss and ff on the line with floating plates (design runs bandstep-before-tt, -ss and -ff) and on the line with defined plates, with the corrector's control capacitors at 0.7 pF instead of the design's 1 pF (design runs bandstep_tt, _ss and _ff), schematic, step limit tref/200, which moved band 0's delay by under 0.03% against tref/1200. The results are given in the following table, with the floating plates' figure first.
+The band_step bench holds vctl at vmid and changes the band code through kit latches opened by phi0, so each change follows a rise of phi0 by 0.8 to 1.2 ns as a change of the logic's registers would. Part A steps the band at 80 MHz with the corrector in front of the line, and Part B holds each band 12 cycles after 12 cycles in band 0 and in band 7, at 40 MHz where every band passes the clock, and band 0 at 80 MHz after bands 4 and 1. It ran at tt, ss and ff on the line with floating plates (design runs bandstep-before-tt, -ss and -ff) and on the design with the plates defined (design runs bandstep_tt, _ss and _ff under v1), schematic, step limit tref/200, which moved band 0's delay by under 0.03% against tref/1200. The results are given in the following table, with the floating plates' figure first.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Longest phi9 gap after a step (reference periods) | 6.43, 5.65 | 19.38, 21.37 | 4.57, 2.79 |
-| phi9 falls lost after a step, most | 19, 18 | 27, 25 | 6, 3 |
-| phi0 falls lost in the step from band 0 to band 7 | 0, 0 | 10, 1 | 0, 0 |
-| Largest corrector control excursion (mV) | 47.6, 17.7 | 80.8, 90.3 | 43.3, 23.0 |
-| Cycles until both controls are back within 2 mV, most | 9, 9 | not at rest in 30, not at rest in 30 (0 to 7) | 6, 6 |
-| Lowest tap common mode after a step (V) | 1.540, 1.544 | 1.452, 1.460 | 1.614, 1.632 |
+| Longest phi9 gap after a step (reference periods) | 6.43, 6.70 | 19.38, 23.38 | 4.57, 3.75 |
+| phi9 falls lost after a step, most | 19, 16 | 27, 27 | 6, 4 |
+| phi0 falls lost in the step from band 0 to band 7 | 0, 0 | 10, 0 | 0, 0 |
+| Largest corrector control excursion (mV) | 47.6, 13.4 | 80.8, 19.6 | 43.3, 18.8 |
+| Cycles until both controls are back within 2 mV, most | 9, 5 | not at rest in 30, 16 | 6, 5 |
+| Lowest tap common mode after a step (V) | 1.540, 1.544 | 1.452, 1.459 | 1.614, 1.632 |
 | Largest change of a band's delay by the band before it, after 12 cycles (%) | 0.070, 0.030 | 0.105, 0.071 | 0.086, 0.082 |
 | Largest change on the first whole edge after a change (%) | 5.55, 6.87 | 6.16, 6.82 | 3.51, 4.75 |
 | Band 0 delay at vmid, 80 MHz, settled (Tref) | 0.953, 0.958 | 1.110, 1.112 | 0.796, 0.802 |
 
-phi9 falls are lost because bands 4 and 7 do not pass an 80 MHz clock at vmid, which is the dead line that the logic detects, and at ss the line in those bands never passes the clock again within the run. With the plates defined phi0 lost one fall at ss in the step from band 0 to band 7, against ten, and none elsewhere, and the corrector's controls moved less at tt and ff. At ss the 0 to 7 step still leaves the controls moving after 30 cycles (90 mV at most), while the 0 to 4 and 3 to 4 steps of the search and the rails settle in 6 and 14 cycles. After 12 cycles no band's delay depends on the band before it by more than 0.11% at any corner with either line, so the history that whole acquisitions seemed to show is not in the line alone (section 6). The bench took 791 to 1126 s of CPU a corner with floating plates and 1121 to 1324 s with defined plates, 60 to 91% of it in the 40 MHz chains, and has no row yet.
+phi9 falls are lost because bands 4 and 7 do not pass an 80 MHz clock at vmid, which is the dead line that the logic detects, and at ss the line in those bands never passes the clock again within the run. With the plates defined phi0 lost no fall at any corner, against ten at ss in the step from band 0 to band 7, and the corrector's controls moved by at most 19.6 mV and were back within 2 mV in at most 16 cycles. In the steps into a band that still passes the clock, phi9 lost at most four falls in a gap of at most 4.15 periods (tt, band 3 to 4, and ff, band 0 to 7). After 12 cycles no band's delay depends on the band before it by more than 0.11% at any corner with either line, so the history that whole acquisitions seemed to show is not in the line alone (section 6). The bench took 791 to 1126 s of CPU a corner with floating plates and 1096 to 1389 s with defined plates, with other runs on the machine, and has no row yet. A run of the plates with the corrector's control capacitors at 0.7 pF, which are not in the design, lost one phi0 fall at ss and left the controls moving after 30 cycles there (90.3 mV at most).
 
 Band 0's settled delay at vmid at 80 MHz lies under the fit's grid, which reads first edges out of a DC state (the loop bench's fit at each corner prints the grid's delay at vmid for every band, design runs decay-tt-80, decay-ss-80 and decay-ff-80): 0.9533 against 0.9738 Tref at tt (2.1% shorter), 1.1098 against 1.1531 Tref at ss (3.8%) and 0.7962 against 0.8068 Tref at ff (1.3%). The other bands were read settled at 40 MHz only, where the grid's periods at 80 MHz do not apply, so they are not compared here (find_model_grid_steady_state).
