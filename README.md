@@ -49,56 +49,56 @@ ref_in -> DCC -> driver -> S0 -> S1 -> ... -> S9 -> S10 (dummy)     band[2:0], v
 Every figure below is from the schematic netlists (leaf cells from xschem with
 junction areas, estimated wire loads in the SPICE levels); nothing is
 extracted from a layout yet. The figures come from the sign-off run of
-`.ci/run` on a clean clone with an empty HOME of the revision "Model notes:
-band steps on the line at tt, ss and ff; pending list: band_step rows"
-(`signoff run signoff/dll.toml`, every
-bench at every corner where its row applies), read from its table and its run
-folders. The circuit is that of the sign-off runs before it, so the figures
-of every row but period_dj and period_dj_mismatch are theirs. Rows that are
-not met or not built stand in `signoff/pending` with their reasons.
+`.ci/run` on a clean clone with an empty HOME of the revision "Band steps of
+the design with 1 pF corrector capacitors: notes, review row, pending list
+and the logic case's comment" (`signoff run signoff/dll.toml`, every bench at
+every corner where its row applies), read from its table and its run folders.
+Its design has the band capacitors' plates defined, the pump's mirror units
+at four times the area and the driver's bias filter on res_high_po. Rows that
+are not met or not built stand in `signoff/pending` with their reasons.
 
 The specification's rows that have a bench are given in the following table.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | lock_typical, lock_corners | 1 | 1 | 1 | 1 | loop bench, whole loop on transistors from about +0.1 Tref, 30 cycles |
-| static_phase_error (ps) | at most 60 | 3.05 | 3.65 | 10.58 | loop bench, mean of the last 10 comparisons |
-| output_duty (%) | 45.5 to 54.5 | 51.4 | 53.3 | 49.6 | loop bench, last 10 cycles |
-| power (mW) | at most 12 | 5.55 | | | loop bench, tt only (the same runs print 5.74 at ss and 6.07 at ff) |
+| static_phase_error (ps) | at most 60 | 3.11 | 0.42 | 3.95 | loop bench, mean of the last 10 comparisons |
+| output_duty (%) | 45.5 to 54.5 | 50.63 | 52.11 | 49.22 | loop bench, last 10 cycles |
+| power (mW) | at most 12 | 5.567 | | | loop bench, tt only (the same runs print 5.754 at ss and 6.061 at ff) |
 | range_low (MHz) | at most 360 | 165 | 165 | 176 | tuning bench |
-| range_high (MHz) | at least 720 | 996 | 832 | 1194 | tuning bench |
-| band_overlap (%) | at least 10 | 79 | 57 | 102 | tuning bench |
-| corrector_duty (%) | 49.5 to 50.5 | 49.96 to 50.07 | 49.95 to 50.12 | 49.94 to 50.05 | corrector bench, 40 to 60% in, 40 and 80 MHz |
-| corrector_duty_mismatch (%) | 49.5 to 50.5 | 49.79 to 50.10 | | | corrector bench, ten fixed-seed samples at tt, 40 and 60% in, 40 and 80 MHz |
+| range_high (MHz) | at least 720 | 992 | 831 | 1186 | tuning bench |
+| band_overlap (%) | at least 10 | 81 | 58 | 105 | tuning bench |
+| corrector_duty (%) | 49.5 to 50.5 | 49.96 to 50.06 | 49.95 to 50.12 | 49.93 to 50.05 | corrector bench, 40 to 60% in, 40 and 80 MHz |
+| corrector_duty_mismatch (%) | 49.5 to 50.5 | 49.80 to 50.09 | | | corrector bench, ten fixed-seed samples at tt, 40 and 60% in, 40 and 80 MHz |
 | logic_reset | 0 | 0 | | | Icarus reset test, every output including prdata and cal_fail |
-| period_dj (ps) | at most 80 | no figure at 80 or 40 MHz (miss) | no figure at 80 or 40 MHz (miss) | no figure at 80 MHz, 40.05 at 40 MHz | edges bench started near lock, corrector in its loop, ten cycles; a figure only when period_dj_pp and every period stay within 2 ps over the last three cycles, which five of the six runs did not (last cycle 16.63 and 9.24 at tt, 72.14 and 86.45 at ss, 7.38 at ff) |
-| period_dj_mismatch (ps) | at most 80 | no figure (miss) | | | edges bench, ten fixed-seed samples at tt at 40 and 80 MHz; none of the twenty runs settled within 2 ps over its last three cycles |
-| static_phase_error_mismatch (ps) | at most 60 | 2.35 to 53.69 | | | tracking bench, whole loop started near lock, 30 cycles, ten samples at tt |
-| lock_rail_low (cycles) | at most 300 | 30 | 31 | 21 | model bench, worst over 40, 60 and 80 MHz and every locking band |
-| lock_rail_high (cycles) | at most 300 | 63 | 60 | 51 | model bench |
-| lock_two_period (cycles) | at most 300 | 147 | 186 | 188 | model bench, every band that holds two periods |
-| lock_missing_pulses (cycles) | at most 300 | 16 | 18 | 12 | model bench, four pulses held high and held low |
+| period_dj (ps) | at most 80 | 5.46 at 80 MHz, 12.65 at 40 MHz | 21.47, 67.21 | 17.92, 39.10 | edges bench started near lock, corrector in its loop, 14 cycles; a figure only when period_dj_pp and every period stay within 2 ps over the last three cycles, which every run did within 1.2 ps |
+| period_dj_mismatch (ps) | at most 80 | 44.9 to 164.0 at 80 MHz, 59.3 to 266.7 at 40 MHz (miss) | | | edges bench, ten fixed-seed samples at tt at 40 and 80 MHz; 16 of the twenty runs settled, four moved 2.03 to 4.02 ps over their last three cycles and gave no figure |
+| static_phase_error_mismatch (ps) | at most 60 | 0.07 to 19.51 | | | tracking bench, whole loop started near lock, 30 cycles, ten samples at tt |
+| lock_rail_low (cycles) | at most 300 | 24 | 30 | 22 | model bench, worst over 40, 60 and 80 MHz and every locking band |
+| lock_rail_high (cycles) | at most 300 | 63 | 59 | 51 | model bench |
+| lock_two_period (cycles) | at most 300 | 180 | 186 | 188 | model bench, every band that holds two periods |
+| lock_missing_pulses (cycles) | at most 300 | 16 | 19 | 12 | model bench, four pulses held high and held low |
 | relock_reference_step | 1 | 1 | 1 | 1 | model bench, 80 to 72, 80 to 64, 60 to 80, 40 to 80 and 80 to 40 MHz |
-| bandwidth_low, bandwidth_high (MHz) | 1.5 to 8 | 2.09 to 4.57 | 1.64 to 3.03 | 2.04 to 7.38 | model bench, every band locking at 80 MHz, lock point at vref_lo, at lock and at vref_hi (first-order model) |
-| model_agreement (%) | at most 20 | 8.69 | 6.74 | 17.11 | loop bench, model stepped from the transistors' second comparison |
+| bandwidth_low, bandwidth_high (MHz) | 1.5 to 8 | 2.10 to 4.45 | 1.64 to 3.16 | 2.10 to 7.31 | model bench, every band locking at 80 MHz, lock point at vref_lo, at lock and at vref_hi (first-order model) |
+| model_agreement (%) | at most 20 | 7.59 | 5.54 | 8.32 | loop bench, model stepped from the transistors' second comparison |
 | logic_unreachable_reference | 1 | 1 | | | cocotb logic bench around the model, references 1.05 and 1.4 times beyond each end band |
-| logic_bench (failures) | 0 | 3 (miss) | | | cocotb logic bench; the listed misses stand in signoff/pending |
+| logic_bench (failures) | 0 | 2 (miss) | | | cocotb logic bench; the listed misses stand in signoff/pending |
 
 The project's own rows are given in the following table.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| override_from_over | 1 | 1 | | | loop bench from vctl = 0.25 V in band 0 (about 1.8 Tref, dead line), 40 cycles; no override ran, the detector settled the delay in about 16 cycles |
-| override_from_under | 1 | 1 | | | loop bench from vctl = 1.3 V in band 0 (0.72 Tref), 40 cycles; no override ran, the detector brought the delay from 0.733 Tref to one period in 14 cycles |
-| step_window | 1 | 0 (pending) | | | step bench, line at its 40 MHz lock point clocked at 80 MHz: the delay fell from 2.27 to 1.15 Tref in 12 cycles, but force_up never asserted |
+| override_from_over | 1 | 1 | | | loop bench from vctl = 0.25 V in band 0 (about 1.8 Tref, dead line), 40 cycles; no override ran, the detector settled the delay within 0.001 Tref in about 15 cycles |
+| override_from_under | 1 | 1 | | | loop bench from vctl = 1.3 V in band 0 (0.72 Tref), 40 cycles; no override ran, the detector brought the delay from 0.729 Tref to within 0.001 Tref of one period in about 21 cycles |
+| step_window | 1 | 0 (pending) | | | step bench, line at its 40 MHz lock point clocked at 80 MHz: the delay read 1.63 to 2.12 Tref over the first eight cycles and 1.17 Tref by the 18th, but force_up never asserted |
 | dead_line_flop (misses) | 0 | 0 | 0 | 0 | tail bench, phi9 running, stopped low and stopped high |
-| pfd_guard_low, pfd_guard_high (ns) | 7.1 to 10 | 8.51 to 8.55 | 7.90 to 7.95 | 8.34 to 8.37 | pump bench, first unpaired pulse of a four-period gap |
-| gap_vctl_change (V) | at most 0.3 | 0.180 | 0.195 | 0.156 | pump bench, four periods missing, held high and low, 40 and 80 MHz |
+| pfd_guard_low, pfd_guard_high (ns) | 7.1 to 10 | 8.49 to 8.53 | 7.88 to 7.93 | 8.32 to 8.35 | pump bench, first unpaired pulse of a four-period gap |
+| gap_vctl_change (V) | at most 0.3 | 0.181 | 0.196 | 0.157 | pump bench, four periods missing, held high and low, 40 and 80 MHz |
 | pfd_charge_sign (misses) | 0 | 0 | 0 | 0 | pfd_sign bench, errors inside the detector's range at 40 and 80 MHz |
-| override_step_low, override_step_high (Tref) | 0.015 to 0.035 | 0.0188 to 0.0222 | 0.0160 to 0.0228 | 0.0201 to 0.0321 | override_step bench at 1.25 Tref, fastest and slowest locking bands, 40 and 80 MHz |
-| reach_fast_window | at least 1.396 | 1.308 | 1.268 | 1.345 | tuning bench (pending) |
-| reach_slow_window | at least 1.41 | 1.482 | 1.367 | 1.612 | tuning bench (pending at ss) |
-| band_drift_reach | at least 1 | 0.915 | 0.876 | 0.933 | drift bench, one band code over -40 and 125 C and 1.71 and 1.89 V (miss, band 7 at 125 C and 1.71 V) |
+| override_step_low, override_step_high (Tref) | 0.015 to 0.035 | 0.0188 to 0.0225 | 0.0158 to 0.0229 | 0.0202 to 0.0330 | override_step bench at 1.25 Tref, fastest and slowest locking bands, 40 and 80 MHz |
+| reach_fast_window | at least 1.396 | 1.308 | 1.269 | 1.346 | tuning bench (pending) |
+| reach_slow_window | at least 1.41 | 1.483 | 1.369 | 1.615 | tuning bench (pending at ss) |
+| band_drift_reach | at least 1 | 0.917 | 0.878 | 0.934 | drift bench, one band code over -40 and 125 C and 1.71 and 1.89 V (miss, band 7 at 125 C and 1.71 V) |
 | window_low_trip (V) | at least 0.4 | 0.442 | 0.419 | 0.465 | bias bench |
 | window_high_headroom (V) | at least 0.41 | 0.548 | 0.519 | 0.576 | bias bench |
 | bias_ptat (ppm/K) | at least 2460 | 2866 | 2932 | 2798 | bias bench |
@@ -130,13 +130,14 @@ row.
 A loop run of 30 cycles at tt took 359 s of CPU with the simulator settings of
 `doc/cpu_time.md` and 426 s without them, measured as a pair on a shared
 machine. `.ci/run` prints the CPU time of every run of the sign-off. The
-last `.ci/run`, on a clean clone with an empty HOME, ended with SIGNOFF OPEN
-and both faults caught after 2243 s of wall time and 16,190 s of CPU on 8
-cores. That machine ran the same decks about twice as fast as the one of the
-run before (4479 s and 32,808 s), so the times measure no cut. Pairs of
-runs, which do not depend on the machine, put the decks at about 0.76 of the
-run on record (6880 s and 48,230 s), still over the plan's 60 minutes
-(doc/cpu_time.md, sections 8 to 12).
+`.ci/run` of the revision above, on a clean clone with an empty HOME, ended
+with SIGNOFF OPEN and both faults caught after 2983 s of wall time and
+17,558 s of CPU on 8 cores, with an acquire run beside it. That machine runs
+the same decks about twice as fast as the one of the run on record (6880 s
+and 48,230 s), so the times measure no cut. The edges bench, at 14 cycles
+since the band plates were defined, costs about 1.4 to 1.5 times its former
+CPU in pairs, and the plan's 60 minutes and half the CPU stay open
+(doc/cpu_time.md, sections 8 to 13).
 
 ## 3. Sign conventions
 

@@ -412,3 +412,5 @@ The band capacitors' plates are now defined in the design, with the pump's mirro
 The first counts that pass the settle check by condition, read from whole-wave copies of the deck cut at each count, were 11, 12, 14, 11, 11 and 15 (tt, ss and ff at 80 and 40 MHz) with 0.7 pF and the deck's start, and 11, 9, 14, 10, 9 and 13 with the corrector started at its settled controls. In every case the last periods to settle are those of period 9, through the line's offset, which still moves for some cycles after the corrector's controls have settled. The design keeps the 1 pF corrector (failure note "The corrector's 0.7 pF control capacitors"), whose deck is that of the first row, so the edges run costs about 1.4 to 1.5 times its former CPU, and the half of the sign-off's CPU stays open (find_ci_wall_time, find_edges_cpu). The design deck's six nominal runs took 128.4 to 164.6 s at 14 cycles with three runs on the machine (design run edges_oldstart), and every period stayed within 1.2 ps over its last three cycles.
 
 The corrector and corrector_rails benches keep 50 and 80 cycles. With 0.7 pF they held every row at 34 and 68 cycles, and in pairs at tt the two benches took 0.81 to 1.03 and 0.97 times their CPU, which did not pay for the edges run. The tuning bench with the driver's filter changed took 165.7, 119.9 and 181.9 s at tt, ss and ff against 228.2, 138.7 and 169.4 s without the change, in runs of the same hour that were not started as pairs. The band_step bench, run outside the sign-off, took 1096 to 1389 s a corner with the plates defined, with the sign-off run on the machine beside it.
+
+The design of this section passed `.ci/run` on a clean clone with an empty HOME (revision "Band steps of the design with 1 pF corrector capacitors: notes, review row, pending list and the logic case's comment") in 2983 s of wall time and 17,558 s of CPU on 8 cores, with one acquire run beside it and three band_step runs in its first half hour. It ended SIGNOFF OPEN with 36 of 50 items of the specification and both faults caught. The CPU by bench was: edges 4671 s (26 runs), tracking 3524 s, loop 2606 s, corrector 1430 s, faults 923 s, corrector_rails 781 s, model 724 s, drift 646 s, override_step 533 s, tuning 472 s, and the short benches 1248 s. The tracking deck with its new start, in a pair at tt against the deck and design of revision "Model notes and review table: the two lock points by value" started together, took 232.2 against 202.7 s (1.15), with the settled error at 6.61 against 3.33 ps (design runs pair_track_new and pair_track_main).

@@ -201,21 +201,21 @@ What is left of the fit's CPU is the grid's transients, which the 200 ps step li
 
 ## 6. Whole acquisitions from reset
 
-The acquire bench runs the loop deck from reset at tt and 80 MHz for 240 reference cycles, with vctl and the corrector's controls at 0 V and the logic running its whole sequence in Icarus (`make acquire CORNER=tt`). It was run with the line with floating plates, with the band capacitors' plates defined alone, and with the plates defined, the pump's larger mirror units and the corrector's control capacitors at 0.7 pF (design run acquire_tt), on the schematic. The design keeps 1 pF capacitors (failure note "The corrector's 0.7 pF control capacitors"), so the third column is of a corrector that answers faster than the design's. The results are given in the following table. Each search step's error is that of the last comparison decided before the band changed.
+The acquire bench runs the loop deck from reset at tt and 80 MHz for 240 reference cycles, with vctl and the corrector's controls at 0 V and the logic running its whole sequence in Icarus (`make acquire CORNER=tt`). It was run with the line with floating plates, with the band capacitors' plates defined alone, and with the design (plates defined and the pump's larger mirror units, design run acquire_tt under v1), on the schematic. The results are given in the following table. Each search step's error is that of the last comparison decided before the band changed.
 
-| Figure | Floating plates | Plates defined alone | Plates, pump units, 0.7 pF |
+| Figure | Floating plates | Plates defined alone | Design |
 |---|---|---|---|
-| Search step 1, band 4 | cycles 83 to 94, 5421.8 ps (1.434 Tref), over | cycles 83 to 94, 5121.4 ps, over | cycles 79 to 90, 5265.7 ps (1.422 Tref), over |
-| Search step 2, band 2 | cycles 95 to 106, 2903.5 ps (1.232 Tref), over | 2699.0 ps, over | cycles 91 to 102, 2696.8 ps (1.216 Tref), over |
-| Search step 3, band 1 | cycles 107 to 118, 1273.0 ps (1.102 Tref), kept | 1176.5 ps, kept | cycles 103 to 114, 1176.9 ps (1.094 Tref), kept |
-| One-period lock within 60 ps held from cycle | 134 | 134 | 130 |
-| Logic's lock output asserts in cycle | 183 | 183 | 179 |
-| vctl at lock, last 20 cycles (V) | 1.0012 | 0.9899 | 0.9900 |
-| Static phase error, last 10 comparisons (ps) | 4.75 | 1.82 | 4.25 |
-| Supply power, last 10 cycles (mW) | 6.081 | 6.054 | 6.056 |
-| CPU (s) | 2472.8 | 2360.2 | 1894.5 |
+| Search step 1, band 4 (cycles 83 to 94) | 5421.8 ps (1.434 Tref), over | 5121.4 ps, over | 5121.5 ps (1.410 Tref), over |
+| Search step 2, band 2 (cycles 95 to 106) | 2903.5 ps (1.232 Tref), over | 2699.0 ps, over | 2699.1 ps (1.216 Tref), over |
+| Search step 3, band 1 (cycles 107 to 118) | 1273.0 ps (1.102 Tref), kept | 1176.5 ps, kept | 1176.5 ps (1.094 Tref), kept |
+| One-period lock within 60 ps held from cycle | 134 | 134 | 134 |
+| Logic's lock output asserts in cycle | 183 | 183 | 183 |
+| vctl at lock, last 20 cycles (V) | 1.0012 | 0.9899 | 0.9899 |
+| Static phase error, last 10 comparisons (ps) | 4.75 | 1.82 | 1.66 |
+| Supply power, last 10 cycles (mW) | 6.081 | 6.054 | 6.055 |
+| CPU (s) | 2472.8 | 2360.2 | 2309.3 |
 
-In every run the search kept band 1 (code 001), which reads 1.09 to 1.10 Tref at vmid, under the 9/8 limit, and the loop locked in band 1 near 1.0 V. The loop bench and the tracking bench start tt in band 0 as the band that the search keeps, which these runs do not bear out (find_search_band_tt in signoff/pending). With vctl at 0 V the line is dead, so phi0 runs steadily only from about cycle 22, and the logic's 64-cycle wait, clocked by phi0, ends at cycle 79 to 83. vctl reached vmid at about cycle 80. A comparison still in the line when the band changes comes out distorted or lost.
+In every run the search kept band 1 (code 001), which reads 1.09 to 1.10 Tref at vmid, under the 9/8 limit, and the loop locked in band 1 near 1.0 V. The loop bench and the tracking bench start tt in band 0 as the band that the search keeps, which these runs do not bear out (find_search_band_tt in signoff/pending). With vctl at 0 V the line is dead, so phi0 runs steadily only from about cycle 22, and the logic's 64-cycle wait, clocked by phi0, ends at cycle 83. vctl reached vmid at about cycle 80. A comparison still in the line when the band changes comes out distorted or lost. A run with the corrector's control capacitors at 0.7 pF, which are not in the design, kept the same bands four cycles earlier and locked at 0.990 V.
 
 ## 7. Band steps on the line
 
