@@ -28,13 +28,12 @@ corrector_rails: duty-cycle corrector started from each rail of its controls
 vsupply vdd 0 {vdd}
 vmeter  vdd vdd_dcc 0
 
-* bench reference into a kit PMOS mirror, as the bias block sources it
-iref  pbias 0 10u
-xpref pbias  pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
-xpdcc ib_dcc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
-xprep ib_rep pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
-xpls  vbn_ls pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
-xnls  vbn_ls vbn_ls 0 0    sky130_fd_pr__nfet_01v8 w=2 l=1
+* bias block as in dll_top, so the corrector sees the spread of its currents;
+* the pump and monitor references are stood in for by their input diodes
+xbias  vdd 0 vdd ib_cp ib_dcc ib_rep ib_mon vbn_ls vmid vref_lo vref_hi bias
+xncp   ib_cp  ib_cp  0 0 sky130_fd_pr__nfet_01v8 w=3 l=1
+xnmon  ib_mon ib_mon 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+cw_vmid vmid 0 5f
 
 * line control near vmid, and the band that the search keeps at tt
 vvctl  vctl  0 {vctl}

@@ -13,7 +13,8 @@ The plan was reviewed before design work by working concrete cases through it,
 and then fixed. A second reading of the fixed plan added cases C1 to C5, and a
 review of the first loop on transistors added findings L1 to L10, and a
 review of the model, the logic and the corners added M1 to M13, and a
-review after the rounds of CPU cuts added N1 to N11. The table
+review after the rounds of CPU cuts added N1 to N11, and a crossing run
+added N12. The table
 below gives each case, its severity, the fix, and the test or run that covers
 it. Every test named here runs in CI, either as a row of ``signoff run
 signoff/dll.toml`` or as a case of ``make test`` (``tests/rtl/run.sh`` and the
@@ -422,3 +423,10 @@ runs and is not met yet and stands there with its figure.
      - Belongs to the lag in the model; the grid's delays at vmid and the
        line's settled delays are tabled in doc/model.md.
      - pending, find_model_grid_steady_state
+   * - N12
+     - At ss, 1.71 V, 125 C and low passives ib_dcc is 15.4 uA and the
+       corrector passes one edge in six.
+     - blocks lock
+     - Pump source switches at W = 1, M8 at W = 64.
+     - rows corrector_crossing_duty and corrector_crossing_edges, outside
+       CI (benches/crossings.toml)

@@ -90,6 +90,45 @@ def edge_delay(t, a, b, level, edge_a, edge_b):
     return to_edges[following[paired]] - from_edges[paired]
 
 
+def unpaired_cycles(reference, output, t_from, t_end):
+    """Reference cycles from t_from whose window holds no output edge, or two.
+
+    Each window is one reference period wide and centred where the output
+    edge is due, at the median delay from a reference edge to the output
+    edge after it, so any steady delay pairs every edge. Only windows that
+    close before t_end count. An empty output misses every cycle.
+    """
+    reference = check_values(reference)
+    output = np.asarray(output, dtype=float).ravel()
+    if output.size and not np.all(np.isfinite(output)):
+        raise ValueError("output edges hold NaN or infinite entries")
+    if np.any(np.diff(reference) <= 0) or np.any(np.diff(output) <= 0):
+        raise ValueError("edge times do not increase")
+    if t_end <= t_from:
+        raise ValueError("the window ends before it starts")
+
+    cycles = reference[(reference >= t_from) & (reference < t_end)]
+    if cycles.size < 2:
+        raise ValueError(f"fewer than two reference edges from {t_from:.4g} s")
+    period = float(np.median(np.diff(cycles)))
+    if output.size == 0:
+        return int(np.count_nonzero(cycles + period <= t_end))
+
+    # delay to the output edge that each reference edge launches
+    following = np.searchsorted(output, cycles, side="left")
+    paired = following < output.size
+    if not np.any(paired):
+        return int(np.count_nonzero(cycles + period <= t_end))
+    delay = float(np.median(output[following[paired]] - cycles[paired]))
+
+    opens = cycles + delay - period / 2
+    closes = opens + period
+    judged = closes <= t_end
+    counts = (np.searchsorted(output, closes[judged], side="left")
+              - np.searchsorted(output, opens[judged], side="left"))
+    return int(np.count_nonzero(counts != 1))
+
+
 # ============================================================================
 # Statistics
 # ============================================================================

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from tenon.measure import (crossings, duty, edge_delay, peak_to_peak, periods,
-                           worst)
+                           unpaired_cycles, worst)
 
 VDD    = 1.8
 LEVEL  = VDD / 2
@@ -107,6 +107,61 @@ def test_edge_delay_drops_unpaired_edges(t):
 
     assert edge_delay(t, a, b, LEVEL, "rise", "rise").size == CYCLES
     assert edge_delay(t, b, a, LEVEL, "rise", "rise").size == CYCLES - 1
+
+
+# ============================================================================
+# Reference edges passed
+# ============================================================================
+
+TREF = 12.5e-9
+REFERENCE = TREF * np.arange(40.0)
+
+
+@pytest.mark.parametrize("delay", [1.3e-9, 0.5 * TREF, 13.8e-9])
+def test_every_edge_passed_at_any_steady_delay(delay):
+    assert unpaired_cycles(REFERENCE, REFERENCE + delay, 10 * TREF, 40 * TREF) == 0
+
+
+def test_lost_edges_counted():
+    output = np.delete(REFERENCE + 1.3e-9, [14, 20, 21])
+    assert unpaired_cycles(output=output, reference=REFERENCE,
+                           t_from=10 * TREF, t_end=40 * TREF) == 3
+
+
+def test_extra_edge_counted():
+    output = np.sort(np.append(REFERENCE + 1.3e-9, 25 * TREF + 7e-9))
+    assert unpaired_cycles(REFERENCE, output, 10 * TREF, 40 * TREF) == 1
+
+
+def test_half_rate_output_loses_every_other_cycle():
+    output = REFERENCE[::2] + 1.3e-9
+    assert unpaired_cycles(REFERENCE, output, 10 * TREF, 40 * TREF) == 15
+
+
+def test_one_edge_in_six_as_in_a_relaxation_cycle():
+    output = REFERENCE[::6] + 1.3e-9
+    assert unpaired_cycles(REFERENCE, output, 12 * TREF, 36 * TREF) == 19
+
+
+def test_silent_output_loses_every_cycle():
+    assert unpaired_cycles(REFERENCE, [], 10 * TREF, 40 * TREF) == 30
+
+
+def test_only_windows_closed_by_the_end_count():
+    output = np.delete(REFERENCE + 1.3e-9, [39])
+    assert unpaired_cycles(REFERENCE, output, 10 * TREF, 39.5 * TREF) == 0
+
+
+@pytest.mark.parametrize("reference, output", [
+    (REFERENCE[::-1], REFERENCE + 1.3e-9),
+    (REFERENCE, (REFERENCE + 1.3e-9)[::-1]),
+    (REFERENCE, np.append(REFERENCE, np.nan)),
+    ([], REFERENCE),
+    (REFERENCE[:12], REFERENCE[:12] + 1.3e-9),
+])
+def test_unpaired_cycles_rejects_garbled_edges(reference, output):
+    with pytest.raises(ValueError):
+        unpaired_cycles(reference, output, 11.5 * TREF, 40 * TREF)
 
 
 # ============================================================================

@@ -69,24 +69,24 @@ C {devices/lab_pin.sym} 620 20 0 0 {name=l114 lab=vss}
 C {devices/lab_pin.sym} 620 50 0 0 {name=l115 lab=ntailb}
 T {same as M4} 640 -30 0 0 0.2 0.2 {}
 T {One pair per control, each against vref. The pairs are odd, so the antiphase ripple of the controls cancels in pcm while the common mode sits near vref.} 380 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 180 0 0 {name=M7 W=8 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 180 0 0 {name=M7 W=16 L=2 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 180 0 0 {name=l25 lab=pcm}
 C {devices/lab_pin.sym} 420 150 0 0 {name=l26 lab=vdd}
 C {devices/lab_pin.sym} 420 180 0 0 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} 420 210 0 0 {name=l28 lab=pcm}
 T {diode, 1:4 to M8; L=2 keeps the ratio with M8 at 0.3 V} 440 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 340 0 0 {name=M8 W=32 L=2 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 340 0 0 {name=M8 W=64 L=2 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 340 0 0 {name=l29 lab=pcm}
 C {devices/lab_pin.sym} 420 310 0 0 {name=l30 lab=vdd}
 C {devices/lab_pin.sym} 420 340 0 0 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} 420 370 0 0 {name=l32 lab=nsrc}
-T {source, 10 uA at balance, 0 to 20 uA from the rails; W=32: saturated at 0.3 V} 440 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 500 0 0 {name=M9 W=8 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {source, ib at balance, 0 to 2 ib from the rails; W=64: saturated with 0.2 V at 15 uA, the bias block's largest current at 1.71 V} 440 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 500 0 0 {name=M9 W=4 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 500 0 0 {name=l33 lab=pcm}
 C {devices/lab_pin.sym} 420 470 0 0 {name=l34 lab=vdd}
 C {devices/lab_pin.sym} 420 500 0 0 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 420 530 0 0 {name=l36 lab=vdd}
-T {gate capacitor, about 0.5 pF: keeps what is left of the control ripple out of the source current} 440 450 0 0 0.2 0.2 {}
+T {gate capacitor, about 0.27 pF: with the gates of M7 and M8, about 1.2 pF on pcm, which keeps what is left of the control ripple out of the source current; a larger one slowed the start from a rail} 440 450 0 0 0.2 0.2 {}
 
 T {reference} 780 -420 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -300 0 0 {name=M10 W=2.5 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
@@ -138,13 +138,13 @@ C {devices/lab_pin.sym} 1220 210 0 0 {name=l68 lab=vss}
 T {see M22} 1240 130 0 0 0.2 0.2 {}
 
 T {source steering} 1580 -420 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -300 0 0 {name=M12 W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -300 0 0 {name=M12 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 -300 0 0 {name=l69 lab=ckd}
 C {devices/lab_pin.sym} 1620 -330 0 0 {name=l70 lab=nsrc}
 C {devices/lab_pin.sym} 1620 -300 0 0 {name=l71 lab=vdd}
 C {devices/lab_pin.sym} 1620 -270 0 0 {name=l72 lab=yp}
-T {small switch: little charge at each edge} 1640 -350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -140 0 0 {name=M13 W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {W=1: about 80 mV at 15 uA; wider switches inject enough charge to move the duty} 1640 -350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -140 0 0 {name=M13 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 -140 0 0 {name=l73 lab=ckb}
 C {devices/lab_pin.sym} 1620 -170 0 0 {name=l74 lab=nsrc}
 C {devices/lab_pin.sym} 1620 -140 0 0 {name=l75 lab=vdd}

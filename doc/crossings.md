@@ -1,6 +1,6 @@
 # Crossing corners
 
-The locked corners move the devices, the supply, the temperature and the passives together, pairing slow devices with 1.71 V, 125 C and high resistors and capacitors, and fast devices with 1.89 V, -40 C and low ones. The crossing runs break those pairings. Each block's shortest bench was run once at four crossing conditions, on the schematic netlists and without mismatch samples, outside the sign-off. Three blocks miss rows there. The corrector stops passing the reference when slow and cold, the detector's pulse guard leaves its 7.1 to 10 ns window at every crossing, and the line's window reach misses as it does at the locked corners. The override step bench once lost one of its measurements at every condition; it now sets each stop time from a measured phi9 edge and measures every case (section 3.3).
+The locked corners move the devices, the supply, the temperature and the passives together, pairing slow devices with 1.71 V, 125 C and high resistors and capacitors, and fast devices with 1.89 V, -40 C and low ones. The crossing runs break those pairings. Each block's shortest bench was run once at four crossing conditions, on the schematic netlists and without mismatch samples, outside the sign-off. Three blocks miss rows there. The corrector still loses the reference at 80 MHz when slow and cold, the detector's pulse guard leaves its 7.1 to 10 ns window at every crossing, and the line's window reach misses as it does at the locked corners. With its bias taken from the bias block, the corrector also stopped passing the reference with slow devices and low passives, and its pump was mended for that case (section 3.5). The override step bench once lost one of its measurements at every condition; it now sets each stop time from a measured phi9 edge and measures every case (section 3.3).
 
 ## 1. Conditions
 
@@ -15,9 +15,9 @@ The four conditions are given in the following table.
 
 `--at` changes only the deck's supply parameter and temperature, so (a) and (b) keep the passives of their locked corner. The resistor and capacitor corners cannot be set by `--at`, so (c1) and (c2) are corners of their own in benches/crossings.toml, which includes the sign-off configuration and adds the two corners. It sits outside signoff/, so `make test` never runs it. The first lines of every run's deck were read to confirm the device, resistor and capacitor model files, the `.temp` line and the supply.
 
-Each bench ran as its own `signoff sim` call with one ngspice process. The corrector bench runs its row's six cases (40, 50 and 60% input at 40 and 80 MHz) and corrector_rails its four (40 and 60% input at 40 and 80 MHz). The loop, step and override rows of the loop bench were not run.
+Each bench ran as its own `signoff sim` call with one ngspice process. The corrector bench runs its row's six cases (40, 50 and 60% input at 40 and 80 MHz) and corrector_rails its four (40 and 60% input at 40 and 80 MHz). Both take ib_dcc, ib_rep and vbn_ls from the bias block, as dll_top does. At (c1) two rows of the project's own in benches/crossings.toml judge the corrector bench, corrector_crossing_duty (49.5 to 50.5%) and corrector_crossing_edges (no reference cycle after the preset's release without exactly one phi0 rise). The loop, step and override rows of the loop bench were not run.
 
-The netlists changed twice while these runs were made. The delay line gained a conditioning stage ahead of S0, a second dummy stage and a filtered load gate in its driver, and the pump's normal current went from 12 to 8 units. Each bench that holds one of these cells was run again on the changed netlists, so every figure below comes from one set: the line with the conditioning stage and the pump with 3 + 8 units.
+The netlists changed twice while these runs were made. The delay line gained a conditioning stage ahead of S0, a second dummy stage and a filtered load gate in its driver, and the pump's normal current went from 12 to 8 units. Each bench that holds one of these cells was run again on the changed netlists, so every figure below comes from one set: the line with the conditioning stage and the pump with 3 + 8 units. The corrector and corrector_rails figures come from a later set, with the corrector's pump of section 3.5, the band plates of section 4 and both benches biased from the bias block (design runs F_cor_a, F_cor_b, F_cor_c1, F_cor_c2 and F_rails_a, F_rails_b, F_rails_c1, F_rails_c2, schematic).
 
 ## 2. Results
 
@@ -40,15 +40,16 @@ The figures of every row at the four conditions are given in the following table
 | tuning | band_overlap (%) | at least 10 | 112.7 | 56.7 | 49.8 | 98.8 |
 | tuning | reach_fast_window | at least 1.396 | **1.382** | **1.223** | **1.188** | **1.354** |
 | tuning | reach_slow_window | at least 1.41 | 1.720 | **1.375** | **1.365** | 1.657 |
-| corrector | corrector_duty (%) | 49.5 to 50.5 | **no figure** | 49.90 to 50.16 | 49.94 to 50.13 | 49.94 to 50.02 |
-| corrector_rails | corrector_from_rails (cycles) | at most 64 | **no figure** | 18.5 to 36.8 | 21.5 to 42.9 | 22.5 to 42.8 |
+| corrector | corrector_duty (%) | 49.5 to 50.5 | **no figure** at 40% and 80 MHz, 49.86 to 50.20 in five cases | 49.92 to 50.15 | 49.96 to 50.09 | 49.93 to 50.12 |
+| corrector | reference cycles lost after the release | 0 | **22** at 40% and 80 MHz, 0 in five cases | 0 | 0 | 0 |
+| corrector_rails | corrector_from_rails (cycles) | at most 64 | **no figure** at 80 MHz, 41.9 to 43.8 at 40 MHz | 14.5 to 28.7 | 22.5 to 47.8 | 31.5 to 58.8 |
 | tail | dead_line_flop (misses) | 0 | 0 | 0 | 0 | 0 |
 
 ## 3. Misses
 
 ### 3.1 Corrector at slow and cold
 
-At (a) none of the corrector's ten runs gave a figure. With ss devices at 1.71 V and -40 C, the source side of the corrector's pump has too little headroom, so during the preset its controls sit at 0.15 V, far below the stages' balance point, and the first stage swallows every reference pulse. After the release phi0 rises about once in 18 reference cycles and the controls swing slowly between about 0 and 0.75 V without settling. The failure note "Corrector swallows the reference at ss, -40 C and 1.71 V" gives the operating point. The corrector works at the other three conditions, whose duty and settling lie within the rows.
+At (a) the pump now has headroom, and in the preset its controls sit at 0.71 V, but the corrector still loses the reference at 80 MHz. With a 40% input 22 of the 39 reference cycles after the release reach no phi0 rise, and corrector_rails gives no figure at 80 MHz from either input duty. The stages' lvt devices are near their cold thresholds, so the two stages pass a 40% pulse at 80 MHz only near vctrlp = 0.8 V with vctrln at 0.7 to 0.8 V, and the loop falls into a limit cycle. The failure note "Corrector swallows the reference at ss, -40 C and 1.71 V" gives the operating points and the stages' range. The case stands in signoff/pending (crossing_corrector_slow_cold).
 
 ### 3.2 Detector pulse guard
 
@@ -62,6 +63,10 @@ An earlier deck of the override step bench printed 0 for band 0 at 80 MHz at eve
 
 reach_fast_window misses at all four conditions and reach_slow_window at both hot ones. The cause is that of the locked corners, given in the failure note "Band reach inside the monitor's window is short of the drift budget", and the drift bench shows the same at 125 C and 1.71 V at every process. The range and overlap rows are met everywhere, and at (a) the line reaches down to 95 MHz.
 
+### 3.5 Corrector with slow devices and low passives
+
+The bias block's current rises as res_xhigh_po falls, and at (c1) it gives ib_dcc = 15.4 uA at 1.71 V. The corrector bench of section 2's first set fed ib_dcc from an ideal 10 uA reference and passed there. With its bias from the bias block and the former pump, none of its six cases gave a duty, and 25 to 32 of the 39 reference cycles after the release reached no phi0 rise (design run base_c1, schematic), because the pump's source mirror ran out of headroom. With the mended pump both rows of the project's own at (c1) are met, at 49.96 to 50.09% with no cycle lost (failure note "Corrector stopped passing the reference with the bias block's largest current").
+
 ## 4. The line with defined band plates
 
 The band capacitors' switches sit on vdd and every off plate is tied to its own tap (failure note "The off band capacitors' bottom plates floated"). The tuning bench, which holds the line alone, was run with it at the four conditions, first with the driver's bias filter on res_xhigh_po (design runs xa-tuning, xb-tuning, tune-new-c1 and xc2-tuning) and then with that filter on res_high_po (design runs fix-a, fix-b, fix-c1 and fix-c2 under c1-runs, schematic, with the pump's larger mirror units). The results are given in the following table, the second set of runs first and the figures of section 2 in parentheses.
@@ -74,7 +79,7 @@ The band capacitors' switches sit on vdd and every off plate is tied to its own 
 | reach_fast_window | at least 1.396 | **1.384** (1.382) | **1.224** (1.223) | **1.190** | **1.355** (1.354) |
 | reach_slow_window | at least 1.41 | 1.720 (1.720) | **1.375** (1.375) | **1.366** | 1.660 (1.657) |
 
-With res_xhigh_po in the filter, six of the eight points at vctl = 0 V at (c1) gave no delay (seven with the larger pump units), because the solver settled on a false point of the filter (failure note "The line's bias settled on a false point at ss with low passives"). With res_high_po every point gave a delay, and no figure at the other conditions moved by more than 0.2%. The bench also prints the highest and lowest voltage of the replica's nodes, the line's bias rails and filters, and one stage's tail and plates over every point. At (c1) they lie within -0.040 and 1.780 V against a 1.71 V supply. The highest is the on plate of S5 in band 1 at vctl = vdd, 70 mV over the supply on the edge that couples into it, and it is the same without the filter change. The lowest is the filtered vbp, which drives gates, a MIM capacitor and a poly resistor only. The corrector and corrector_rails benches, which hold the changed stage as S0 and S1, were not run again at the crossings.
+With res_xhigh_po in the filter, six of the eight points at vctl = 0 V at (c1) gave no delay (seven with the larger pump units), because the solver settled on a false point of the filter (failure note "The line's bias settled on a false point at ss with low passives"). With res_high_po every point gave a delay, and no figure at the other conditions moved by more than 0.2%. The bench also prints the highest and lowest voltage of the replica's nodes, the line's bias rails and filters, and one stage's tail and plates over every point. At (c1) they lie within -0.040 and 1.780 V against a 1.71 V supply. The highest is the on plate of S5 in band 1 at vctl = vdd, 70 mV over the supply on the edge that couples into it, and it is the same without the filter change. The lowest is the filtered vbp, which drives gates, a MIM capacitor and a poly resistor only. The corrector and corrector_rails figures of section 2 were run with the plates defined.
 
 ## 5. Run time
 

@@ -10,4 +10,6 @@ During the preset both controls sat at 0.147 V, far below the balance point of t
 
 ## 3. Fix
 
-None yet; the circuit is unchanged. The source's cascode gate (or vref) needs room for the mirror and switch at 1.71 V and -40 C with ss devices, and the preset must leave the controls inside the stages' working range at that condition.
+The source now has room for its mirror and switch (failure note "Corrector stopped passing the reference with the bias block's largest current"), and the corrector bench takes its bias from the bias block, which gives 6.9 uA here. In the preset the controls sit at 0.71 V against vref at 0.80 V, and M8 has 88 mV of margin. Five of the corrector bench's six cases now settle at 49.86 to 50.20%, but the 40% input at 80 MHz still loses 22 of the 39 reference edges after the release, and corrector_rails gives no figure in two of its four cases (design runs F_cor_a and F_rails_a, schematic).
+
+What remains is the stages' own range at this condition. With both controls held at fixed levels on a 0.1 V grid from 0.5 to 1.1 V, the two stages passed a 40% pulse at 80 MHz only at vctrlp = 0.8 V with vctrln at 0.7 or 0.8 V (84.5 and 33.5% out), where at tt and at (c1) they pass it over most of 0.7 to 1.0 V on both controls (design runs, schematic). The stages' lvt devices near their cold thresholds (0.72 V for the PMOS) leave almost no level at 1.71 V where both the pull-up and the pull-down are strong enough, so the loop's gain there is steep and it falls into a limit cycle. The stage is not mended yet.
