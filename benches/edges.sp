@@ -10,11 +10,13 @@ edges: output periods of the line and combiner started near lock
 * ============================================================================
 .param fref_mhz = 80
 .param tref     = {1u / fref_mhz}
-* Fourteen cycles: with the band plates defined, period_dj_pp and every
-* period stay within 1.2 ps over the last three cycles at every corner and
-* frequency. Period 9 settles last, because the line's offset still moves
-* for some cycles after the corrector's controls have settled.
-.param cycles   = 14
+* Sixteen cycles: with the corrector's pump sized for the bias block's
+* largest current, period_dj_pp and every period stay within 1.1 ps over
+* the last three cycles at every corner and frequency, where fourteen left
+* tt at 40 MHz moving 2.0 to 2.2 ps. Period 9 settles last. At tt and
+* 40 MHz phi0's duty still crept by a few thousandths of a percent a cycle
+* while the corrector's controls moved by under 0.1 mV.
+.param cycles   = 16
 .param keep     = 6
 .param edge     = 100p
 

@@ -383,9 +383,9 @@ runs and is not met yet and stands there with its figure.
      - hides a miss
      - Three cycles, each period as well as period_dj_pp, and the plates'
        slow state removed in the circuit (N2), so every nominal run settles
-       within 1.2 ps over its last three of 14 cycles.
-     - rows period_dj and period_dj_mismatch (miss); the count on every
-       mismatch sample (open, find_edges_unsettled)
+       within 1.1 ps and every mismatch sample within 2 ps over its last
+       three of 16 cycles.
+     - rows period_dj and period_dj_mismatch (miss)
    * - N7
      - N4's extra gain cannot go into the model alone.
      - misses a row

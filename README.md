@@ -49,38 +49,42 @@ ref_in -> DCC -> driver -> S0 -> S1 -> ... -> S9 -> S10 (dummy)     band[2:0], v
 Every figure below is from the schematic netlists (leaf cells from xschem with
 junction areas, estimated wire loads in the SPICE levels); nothing is
 extracted from a layout yet. The figures come from the sign-off run of
-`.ci/run` on a clean clone with an empty HOME of the revision "Band steps of
-the design with 1 pF corrector capacitors: notes, review row, pending list
-and the logic case's comment" (`signoff run signoff/dll.toml`, every bench at
-every corner where its row applies), read from its table and its run folders.
-Its design has the band capacitors' plates defined, the pump's mirror units
-at four times the area and the driver's bias filter on res_high_po. Rows that
-are not met or not built stand in `signoff/pending` with their reasons.
+`.ci/run` on a clean clone with an empty HOME of the revision "Corrector
+pump: source headroom for the bias block's largest current; corrector
+benches biased from the bias block" (`signoff run signoff/dll.toml`, every
+bench at every corner where its row applies), read from its table and its
+run folders. That run held the edges bench at 14 cycles, where tt at 40 MHz
+had not settled, so the two period_dj rows come from design runs of the
+edges bench at its 16 cycles on the same design (E16 and E16_mm). The design
+has the band capacitors' plates defined, the pump's mirror units at four
+times the area, the driver's bias filter on res_high_po and the corrector's
+pump sized for the bias block's largest current. Rows that are not met or
+not built stand in `signoff/pending` with their reasons.
 
 The specification's rows that have a bench are given in the following table.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | lock_typical, lock_corners | 1 | 1 | 1 | 1 | loop bench, whole loop on transistors from about +0.1 Tref, 30 cycles |
-| static_phase_error (ps) | at most 60 | 3.11 | 0.42 | 3.95 | loop bench, mean of the last 10 comparisons |
-| output_duty (%) | 45.5 to 54.5 | 50.63 | 52.11 | 49.22 | loop bench, last 10 cycles |
+| static_phase_error (ps) | at most 60 | 2.47 | 0.35 | 3.06 | loop bench, mean of the last 10 comparisons |
+| output_duty (%) | 45.5 to 54.5 | 50.60 | 52.06 | 49.00 | loop bench, last 10 cycles |
 | power (mW) | at most 12 | 5.567 | | | loop bench, tt only (the same runs print 5.754 at ss and 6.061 at ff) |
 | range_low (MHz) | at most 360 | 165 | 165 | 176 | tuning bench |
 | range_high (MHz) | at least 720 | 992 | 831 | 1186 | tuning bench |
 | band_overlap (%) | at least 10 | 81 | 58 | 105 | tuning bench |
-| corrector_duty (%) | 49.5 to 50.5 | 49.96 to 50.06 | 49.95 to 50.12 | 49.93 to 50.05 | corrector bench, 40 to 60% in, 40 and 80 MHz |
-| corrector_duty_mismatch (%) | 49.5 to 50.5 | 49.80 to 50.09 | | | corrector bench, ten fixed-seed samples at tt, 40 and 60% in, 40 and 80 MHz |
+| corrector_duty (%) | 49.5 to 50.5 | 49.95 to 50.09 | 49.97 to 50.10 | 49.90 to 50.08 | corrector bench, bias from the bias block, 40 to 60% in, 40 and 80 MHz |
+| corrector_duty_mismatch (%) | 49.5 to 50.5 | 49.84 to 50.18 | | | corrector bench, ten fixed-seed samples at tt, 40 and 60% in, 40 and 80 MHz |
 | logic_reset | 0 | 0 | | | Icarus reset test, every output including prdata and cal_fail |
-| period_dj (ps) | at most 80 | 5.46 at 80 MHz, 12.65 at 40 MHz | 21.47, 67.21 | 17.92, 39.10 | edges bench started near lock, corrector in its loop, 14 cycles; a figure only when period_dj_pp and every period stay within 2 ps over the last three cycles, which every run did within 1.2 ps |
-| period_dj_mismatch (ps) | at most 80 | 44.9 to 164.0 at 80 MHz, 59.3 to 266.7 at 40 MHz (miss) | | | edges bench, ten fixed-seed samples at tt at 40 and 80 MHz; 16 of the twenty runs settled, four moved 2.03 to 4.02 ps over their last three cycles and gave no figure |
-| static_phase_error_mismatch (ps) | at most 60 | 0.07 to 19.51 | | | tracking bench, whole loop started near lock, 30 cycles, ten samples at tt |
+| period_dj (ps) | at most 80 | 5.54 at 80 MHz, 15.05 at 40 MHz | 22.34, 70.03 | 18.05, 36.34 | edges bench started near lock, corrector in its loop, 16 cycles; a figure only when period_dj_pp and every period stay within 2 ps over the last three cycles, which every run did within 1.1 ps |
+| period_dj_mismatch (ps) | at most 80 | 47.5 to 166.7 at 80 MHz, 59.7 to 276.5 at 40 MHz (miss) | | | edges bench, ten fixed-seed samples at tt at 40 and 80 MHz, 16 cycles; every run settled |
+| static_phase_error_mismatch (ps) | at most 60 | 0.46 to 20.69 | | | tracking bench, whole loop started near lock, 30 cycles, ten samples at tt |
 | lock_rail_low (cycles) | at most 300 | 24 | 30 | 22 | model bench, worst over 40, 60 and 80 MHz and every locking band |
 | lock_rail_high (cycles) | at most 300 | 63 | 59 | 51 | model bench |
 | lock_two_period (cycles) | at most 300 | 180 | 186 | 188 | model bench, every band that holds two periods |
 | lock_missing_pulses (cycles) | at most 300 | 16 | 19 | 12 | model bench, four pulses held high and held low |
 | relock_reference_step | 1 | 1 | 1 | 1 | model bench, 80 to 72, 80 to 64, 60 to 80, 40 to 80 and 80 to 40 MHz |
 | bandwidth_low, bandwidth_high (MHz) | 1.5 to 8 | 2.10 to 4.45 | 1.64 to 3.16 | 2.10 to 7.31 | model bench, every band locking at 80 MHz, lock point at vref_lo, at lock and at vref_hi (first-order model) |
-| model_agreement (%) | at most 20 | 7.59 | 5.54 | 8.32 | loop bench, model stepped from the transistors' second comparison |
+| model_agreement (%) | at most 20 | 7.50 | 5.56 | 8.20 | loop bench, model stepped from the transistors' second comparison |
 | logic_unreachable_reference | 1 | 1 | | | cocotb logic bench around the model, references 1.05 and 1.4 times beyond each end band |
 | logic_bench (failures) | 0 | 2 (miss) | | | cocotb logic bench; the listed misses stand in signoff/pending |
 
@@ -103,7 +107,7 @@ The project's own rows are given in the following table.
 | window_high_headroom (V) | at least 0.41 | 0.548 | 0.519 | 0.576 | bias bench |
 | bias_ptat (ppm/K) | at least 2460 | 2866 | 2932 | 2798 | bias bench |
 | sampler_resolution (ns) | at most 6.0 | 0.648 | 0.882 | 0.519 | sampler bench |
-| corrector_from_rails (cycles) | at most 64 | 39.8 | 47.9 | 38.7 | corrector_rails bench, worst of 40 and 60% in at 40 and 80 MHz from either rail |
+| corrector_from_rails (cycles) | at most 64 | 41.8 | 43.9 | 39.7 | corrector_rails bench, bias from the bias block, worst of 40 and 60% in at 40 and 80 MHz from either rail |
 
 The loop run starts in sequencer step 3 with the band that
 the search keeps at each corner (band 0 at tt and ss, band 1 at ff), vctl about
@@ -130,14 +134,16 @@ row.
 A loop run of 30 cycles at tt took 359 s of CPU with the simulator settings of
 `doc/cpu_time.md` and 426 s without them, measured as a pair on a shared
 machine. `.ci/run` prints the CPU time of every run of the sign-off. The
-`.ci/run` of the revision above, on a clean clone with an empty HOME, ended
-with SIGNOFF OPEN and both faults caught after 2983 s of wall time and
-17,558 s of CPU on 8 cores, with an acquire run beside it. That machine runs
-the same decks about twice as fast as the one of the run on record (6880 s
-and 48,230 s), so the times measure no cut. The edges bench, at 14 cycles
-since the band plates were defined, costs about 1.4 to 1.5 times its former
-CPU in pairs, and the plan's 60 minutes and half the CPU stay open
-(doc/cpu_time.md, sections 8 to 13).
+`.ci/run` of the revision above, on a clean clone with an empty HOME, took
+2717 s of wall time and 19,345 s of CPU on 8 cores and ended with SIGNOFF
+FAIL, because period_dj at tt and 40 MHz had not settled within the edges
+bench's 14 cycles; both faults were caught. That machine runs the same decks
+about twice as fast as the one of the run on record (6880 s and 48,230 s),
+so the times measure no cut. The edges bench, at 16 cycles since the
+corrector's pump was resized, costs about 1.1 times its former CPU in a pair,
+and the corrector benches, biased from the bias block, about 1.2 times. The
+plan's 60 minutes and half the CPU stay open (doc/cpu_time.md, sections 8
+to 14).
 
 ## 3. Sign conventions
 

@@ -415,9 +415,9 @@ The corrector and corrector_rails benches keep 50 and 80 cycles. With 0.7 pF the
 
 The design of this section passed `.ci/run` on a clean clone with an empty HOME (revision "Band steps of the design with 1 pF corrector capacitors: notes, review row, pending list and the logic case's comment") in 2983 s of wall time and 17,558 s of CPU on 8 cores, with one acquire run beside it and three band_step runs in its first half hour. It ended SIGNOFF OPEN with 36 of 50 items of the specification and both faults caught. The revision after it, which changed only the README, the pending list and these notes, passed `.ci/run` the same way alone on the machine in 2466 s of wall time and 17,833 s of CPU. The CPU by bench of the first run was: edges 4671 s (26 runs), tracking 3524 s, loop 2606 s, corrector 1430 s, faults 923 s, corrector_rails 781 s, model 724 s, drift 646 s, override_step 533 s, tuning 472 s, and the short benches 1248 s. The tracking deck with its new start, in a pair at tt against the deck and design of revision "Model notes and review table: the two lock points by value" started together, took 232.2 against 202.7 s (1.15), with the settled error at 6.61 against 3.33 ps (design runs pair_track_new and pair_track_main).
 
-## 14. Corrector benches biased from the bias block
+## 14. Corrector benches biased from the bias block, and sixteen edges cycles
 
-The corrector and corrector_rails benches now take ib_dcc, ib_rep and vbn_ls from the bias block, and the corrector bench writes ref_in and phi0 for its count of lost edges, with the corrector's pump of the failure note "Corrector stopped passing the reference with the bias block's largest current". Each pair below was started together with the decks and design of revision "Pending list and CPU notes: the second clean-clone run's time, the third edges attempt's corrector, the filter bias named as an inference", one ngspice thread each, on the shared machine (design runs P_cor, P_rails, P2_cor and P2_rails, schematic). The following table gives the pairs.
+The corrector and corrector_rails benches now take ib_dcc, ib_rep and vbn_ls from the bias block, and the corrector bench writes ref_in and phi0 for its count of lost edges, with the corrector's pump of the failure note "Corrector stopped passing the reference with the bias block's largest current". Each pair below was started together with the decks and design of revision "Pending list and CPU notes: the second clean-clone run's time, the third edges attempt's corrector, the filter bias named as an inference", one ngspice thread each, on the shared machine (design runs P_cor, P_rails, P2_cor, P2_rails and PE, schematic). The edges deck runs 16 cycles with the resized pump, because at 14 the clean-clone sign-off of revision "Corrector pump: source headroom for the bias block's largest current; corrector benches biased from the bias block" found period_dj_pp at tt and 40 MHz still moving 2.03 ps over its last three cycles, and start values of the corrector's controls read at a phi0 rise of that run moved it 2.19 ps (design run E1). The following table gives the pairs.
 
 | Bench | Condition | Former deck (s) | Deck now (s) | Ratio |
 |---|---|---|---|---|
@@ -425,5 +425,6 @@ The corrector and corrector_rails benches now take ib_dcc, ib_rep and vbn_ls fro
 | corrector | ss, 40 MHz, 60% input | 24.2 | 29.6 | 1.22 |
 | corrector_rails | tt, 80 MHz, 40% input | 68.3 | 81.7 | 1.20 |
 | corrector_rails | ss, 40 MHz, 60% input | 67.2 | 84.4 | 1.26 |
+| edges | tt, 80 MHz, 14 against 16 cycles | 173.8 | 195.3 | 1.12 |
 
-The rise was not split between the bias block, the record of the two waves and the changed pump. Weighted by the clean-clone run of section 13 (corrector 1430 s, corrector_rails 781 s), the two benches add about 490 s to a sign-off run of about 17,600 s, so the half of the CPU stays open (find_ci_wall_time).
+The rise was not split between the bias block, the record of the two waves and the changed pump. Weighted by the clean-clone run of section 13 (corrector 1430 s, corrector_rails 781 s, edges 4671 s), the three benches add about 1050 s to a sign-off run of about 17,600 s, so the half of the CPU stays open (find_ci_wall_time). The six nominal edges runs at 16 cycles took 200 to 268 s with eight runs on the machine (design run E16).

@@ -65,7 +65,7 @@ reach_fast_window misses at all four conditions and reach_slow_window at both ho
 
 ### 3.5 Corrector with slow devices and low passives
 
-The bias block's current rises as res_xhigh_po falls, and at (c1) it gives ib_dcc = 15.4 uA at 1.71 V. The corrector bench of section 2's first set fed ib_dcc from an ideal 10 uA reference and passed there. With its bias from the bias block and the former pump, none of its six cases gave a duty, and 25 to 32 of the 39 reference cycles after the release reached no phi0 rise (design run base_c1, schematic), because the pump's source mirror ran out of headroom. With the mended pump both rows of the project's own at (c1) are met, at 49.96 to 50.09% with no cycle lost (failure note "Corrector stopped passing the reference with the bias block's largest current").
+The bias block's current rises as res_xhigh_po falls, and at (c1) it gives ib_dcc = 15.4 uA at 1.71 V. The corrector bench first fed ib_dcc from an ideal 10 uA reference and passed there (49.94 to 50.13%). With its bias from the bias block and the former pump, none of its six cases gave a duty, and 25 to 32 of the 39 reference cycles after the release reached no phi0 rise (design run base_c1, schematic), because the pump's source mirror ran out of headroom. With the mended pump both rows of the project's own at (c1) are met, at 49.96 to 50.09% with no cycle lost (failure note "Corrector stopped passing the reference with the bias block's largest current").
 
 ## 4. The line with defined band plates
 
