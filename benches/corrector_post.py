@@ -41,7 +41,6 @@ except ValueError:
 
 # every reference cycle from the preset's release to the end of the run
 lost = unpaired_cycles(reference, output, released * tref, t[-1])
-judged = np.count_nonzero((reference >= released * tref) & (reference + tref <= t[-1]))
-print(f"corrector_post: {judged} reference cycles from the release, "
-      f"{output.size} phi0 rises in the run")
+print(f"corrector_post: {np.count_nonzero(reference >= released * tref)} reference "
+      f"rises from the release, {output.size} phi0 rises in the run")
 print(f"lost_edges = {lost}")

@@ -111,8 +111,6 @@ def unpaired_cycles(reference, output, t_from, t_end):
     if cycles.size < 2:
         raise ValueError(f"fewer than two reference edges from {t_from:.4g} s")
     period = float(np.median(np.diff(cycles)))
-    if output.size == 0:
-        return int(np.count_nonzero(cycles + period <= t_end))
 
     # delay to the output edge that each reference edge launches
     following = np.searchsorted(output, cycles, side="left")

@@ -143,7 +143,7 @@ C {devices/lab_pin.sym} 1580 -300 0 0 {name=l69 lab=ckd}
 C {devices/lab_pin.sym} 1620 -330 0 0 {name=l70 lab=nsrc}
 C {devices/lab_pin.sym} 1620 -300 0 0 {name=l71 lab=vdd}
 C {devices/lab_pin.sym} 1620 -270 0 0 {name=l72 lab=yp}
-T {W=1: about 80 mV at 15 uA; wider switches inject enough charge to move the duty} 1640 -350 0 0 0.2 0.2 {}
+T {W=1: about 90 mV at 15 uA; wider switches inject enough charge to move the duty} 1640 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -140 0 0 {name=M13 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 -140 0 0 {name=l73 lab=ckb}
 C {devices/lab_pin.sym} 1620 -170 0 0 {name=l74 lab=nsrc}
